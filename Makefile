@@ -1,0 +1,57 @@
+# dobra-lna build, simulation and sign-off
+
+CELLS     := lna_stage1 lna_stage2 det_pair lna_bias atest_mux
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES   := sp noise chip infer detector power startup two_tone
+SIGNOFF   := signoff
+
+.PHONY: all build netlist rtl test sim check calibrate sweep results clean
+
+all: build
+
+build: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem wants a ~/.xschem; an empty HOME has none
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/lna_seq.vvp
+
+build/rtl/lna_seq.vvp: rtl/lna_seq.sv rtl/lna_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+test:
+	tclsh tests/run_tests.tcl
+
+# typical corner, one bench at a time
+sim: build
+	@mkdir -p build/sim
+	@for bench in $(BENCHES); do \
+	    echo "== $$bench"; \
+	    $(SIGNOFF) sim signoff/dobra_lna.toml $$bench --corner tt 2>&1 | tee build/sim/$$bench.log || exit 1; \
+	done
+
+check: build test
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+calibrate: build
+	tclsh scripts/calibrate.tcl
+
+sweep:
+	tclsh scripts/m1_sweep.tcl
+
+results:
+	tclsh scripts/results.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later by reading the plan against the
+specification. Each finding below was shown with a worked case. The last column names the row, test
+or recorded run that covers it, and says where that coverage is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A core input of 150 ohm tracks the poly resistor through the constant-gm bias (+28 % at
+       ss_hot, -25 % at ff_cold) and reaches 184 to 191 ohm, so S11 with the 2 nH wire misses -8 dB.
+     - serious
+     - Nominal Z_core of 115 ohm (110 to 120). The bottom plate of C_S faces g1. 40 fF of wiring is
+       budgeted at RF_IN.
+     - Rows s11_band and s11_bond at every corner. The crossing run at ss with res and cap low is
+       still to be recorded.
+   * - M1 at 8 mA gives about 50 mS, not 70 mS, so the feedback ratio, R_F, R_L and the noise
+       estimate were set for a device 30 to 45 % too strong.
+     - serious
+     - Stage 1 is budgeted at about 50 mS (W about 150 um), C_L/C_gd about 4.75, R_F 500 to 700 ohm.
+     - The M1 width sweep against the Q of L_G (``make sweep``, recorded in the design notes), rows
+       nf_band and power.
+   * - A detector at 10 uA driving 6.5 pF through the mux needs 77 to 124 ns to settle to 1 %, and a
+       downward step slews on the bias current and reads 1 to 2.3 dB high.
+     - serious
+     - 40 uA per detector, mux gates of 300 ohm or less, ATEST discharged to VSS for 2 clocks at each
+       tone-off state.
+     - Rows settle_out and settle_ref, with the detector bench driving through the mux into 5.5 pF.
+   * - The inferred-gain budget carried a node term that cancels and missed the edge term of C_T's
+       MIM spread, so it summed to 2.05 dB. The wire length and an open RF input move the result
+       too.
+     - serious
+     - Restated budget of about 1.7 dB at 2 nH. The infer bench fixes 2 nH and terminates the RF
+       input in 50 ohm. C_T is one square plate.
+     - Rows gain_inferred and gain_inferred_mismatch. The make target at 1.5 and 2.5 nH with the
+       cap corners is still to be written.
+   * - Normal mode depended on reset, on VDDD and on a finished sequence. An unreset register could
+       power up in LNA-off, and a late VDDD held the stages off.
+     - serious
+     - Every analog control is 0 V for normal mode and decoded on VDDA. TEST_EN low gates every
+       control to normal at once and clears the state register. TEST_EN, RST_N and CLK have weak
+       pull-downs, and the spare state codes return to NORMAL.
+     - Row startup with VDDD 5 us late. The chip bench aborts a test pass in the LNA-off state and
+       then measures gain. The sequencer's own power-up test with an unknown register is still to
+       come with its self-checking bench.
+   * - At the 7 dB gain floor the output detector steps by 0.24 to 0.39 mV, below what ngspice's
+       default reltol resolves on a 0.5 to 1 V node, and the CPU budget left out several runs.
+     - serious
+     - The infer bench runs with reltol 1e-5 from the normal-mode operating point and stops after
+       its last reading. The CPU table was recounted.
+     - The infer bench, and one recorded infer run at reltol 1e-6 in the design notes.
+   * - One reading at 50 MHz is too noisy near the gain floor (27 uV rms per reading at 85 C against
+       a 0.29 mV step).
+     - medium
+     - The tester stops CLK while READY is high and averages for 20 us, and switches its tone within
+       SETTLE less 150 ns.
+     - A .noise run of the detector output for the datasheet, still to be recorded.
+   * - With no tone both steps are noise, and their ratio plus K_cal reads 7 dB or more on about
+       half of the dies.
+     - medium
+     - infer.tcl refuses a reference step outside 5 to 13 mV and an output step that does not clear
+       the LNA-off step by 50 uV.
+     - The tests of infer.tcl with a missing tone, a tone one state late and a tone stuck on.
+   * - The acceptance rows run in a configuration of kind models, which does not extract, so a
+       drawn core whose finger straps add 30 % to C_gd (Z_core 115 to 93 ohm) would still pass on
+       the schematic. Wires between drawn cells and to the inductors appear in neither view.
+     - serious
+     - Once the three cells are drawn, lna_core must use their freshly extracted netlists in every
+       acceptance row and fail without them. Estimated loads stay on the wires between cells and to
+       the inductors.
+     - Not built yet, since no cell is drawn. The rule stands in the pending list until the drawn
+       core lands.

@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# Inferred gain from the ATEST readings of the production test
+
+package require Tcl 8.6
+
+namespace eval infer {
+    # -25 dBm tone at the test node, volts
+    variable ref_step_min 5.0e-3
+    variable ref_step_max 13.0e-3
+    # the output step must clear the LNA-off step by this much, volts
+    variable floor_margin 50.0e-6
+    variable readings {ref_off ref_on out_off out_on lnaoff_off lnaoff_on}
+}
+
+proc infer::fail {message} {
+    puts stderr "infer.tcl: $message"
+    exit 1
+}
+
+# Lines "name = value", as ngspice's print writes them.
+proc infer::read_readings {path} {
+    if {![file readable $path]} {
+        error "no readings at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
+            error "line $line_number is not 'name = value': $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "line $line_number has no number: $line"
+        }
+        if {[dict exists $values $name]} {
+            error "$name is given twice"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# G_inf = 10 log10(dV_out / dV_ref) + K_cal, with each step tone-on minus tone-off.
+proc infer::gain {values k_cal} {
+    variable readings
+    variable ref_step_min
+    variable ref_step_max
+    variable floor_margin
+    foreach name $readings {
+        if {![dict exists $values $name]} {
+            error "reading $name is missing"
+        }
+    }
+    set ref_step [expr {[dict get $values ref_on] - [dict get $values ref_off]}]
+    set out_step [expr {[dict get $values out_on] - [dict get $values out_off]}]
+    set off_step [expr {[dict get $values lnaoff_on] - [dict get $values lnaoff_off]}]
+
+    if {$ref_step < $ref_step_min || $ref_step > $ref_step_max} {
+        error [format "no tone: reference step %.4f mV is outside %.1f to %.1f mV" \
+                   [expr {$ref_step * 1e3}] [expr {$ref_step_min * 1e3}] [expr {$ref_step_max * 1e3}]]
+    }
+    if {$out_step - $off_step < $floor_margin} {
+        error [format "no gain: output step %.4f mV does not clear the LNA-off step %.4f mV" \
+                   [expr {$out_step * 1e3}] [expr {$off_step * 1e3}]]
+    }
+    return [dict create \
+                gain_db [expr {10.0 * log10($out_step / $ref_step) + $k_cal}] \
+                ref_step $ref_step out_step $out_step off_step $off_step]
+}
+
+proc infer::main {argv} {
+    global env
+    set path ""
+    set k_cal ""
+    if {[info exists env(SIGNOFF_DIR)]} {set path [file join $env(SIGNOFF_DIR) readings.txt]}
+
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -kcal {set argv [lassign $argv k_cal]}
+            default {
+                if {[string match -* $option]} {fail "unknown option $option"}
+                set path $option
+            }
+        }
+    }
+    if {$k_cal eq ""} {
+        set calibration [file join [file dirname [info script]] infer_cal.tcl]
+        if {[catch {source $calibration} message]} {
+            fail "no calibration: $message"
+        }
+        set k_cal $::infer::k_cal
+    }
+    if {![string is double -strict $k_cal]} {fail "bad calibration constant $k_cal"}
+    if {$path eq ""} {fail "no readings file given"}
+
+    if {[catch {
+        set values [read_readings $path]
+        set result [gain $values $k_cal]
+    } message]} {
+        fail $message
+    }
+    puts [format "ref_step_mv = %.6f" [expr {[dict get $result ref_step] * 1e3}]]
+    puts [format "out_step_mv = %.6f" [expr {[dict get $result out_step] * 1e3}]]
+    puts [format "off_step_mv = %.6f" [expr {[dict get $result off_step] * 1e3}]]
+    puts [format "gain_inferred_db = %.4f" [dict get $result gain_db]]
+    if {[dict exists $values s21_db]} {
+        set s21 [dict get $values s21_db]
+        puts [format "s21_4g_db = %.4f" $s21]
+        puts [format "gain_error_db = %.4f" [expr {abs([dict get $result gain_db] - $s21)}]]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    infer::main $argv
+}

@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# Own tests of the measurement scripts nf.tcl and infer.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set work [file join $root build tests]
+file mkdir $work
+
+set passed 0
+set failed 0
+set missed {}
+set known_misses {}
+set misses_file [file join $root tests known_misses.txt]
+if {[file exists $misses_file]} {
+    set handle [open $misses_file]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} {lappend known_misses [lindex $line 0]}
+    }
+    close $handle
+}
+
+proc report {name ok detail} {
+    global passed failed missed known_misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $known_misses} {
+        incr failed
+        lappend missed $name
+        puts "miss  $name (listed): $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+# Runs a script; returns {exit-code output}.
+proc run_script {script args} {
+    global root
+    set command [list tclsh [file join $root scripts $script] {*}$args]
+    set code [catch {exec -ignorestderr {*}$command 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {return $value}
+    return ""
+}
+
+proc expect_value {name script arguments figure_name expected tolerance} {
+    lassign [run_script $script {*}$arguments] code output
+    set value [figure $output $figure_name]
+    set ok [expr {$code == 0 && $value ne "" && abs($value - $expected) <= $tolerance}]
+    report $name $ok "exit $code, $figure_name = '$value', expected $expected +- $tolerance ($output)"
+}
+
+proc expect_refusal {name script arguments pattern} {
+    lassign [run_script $script {*}$arguments] code output
+    set ok [expr {$code != 0 && [string match -nocase $pattern $output]}]
+    report $name $ok "exit $code, output: $output"
+}
+
+# noise figure: resistor circuits with known answers
+cd $work
+foreach {deck temp source expected} {
+    noise_r50_290k  16.85 50  3.0103
+    noise_r50_358k  84.85 50  3.4918
+    noise_r100_290k 16.85 100 4.7712
+} {
+    set code [catch {exec ngspice -b [file join $cases $deck.sp] 2>@1} log]
+    if {$code || ![file exists $deck.dat]} {
+        report nf_$deck 0 "ngspice did not write $deck.dat: $log"
+        continue
+    }
+    expect_value nf_$deck nf.tcl [list -temp $temp -rs $source $work/$deck.dat] nf_max_db $expected 0.005
+}
+
+# referenced to 290 K, not to the simulation temperature
+lassign [run_script nf.tcl -temp 84.85 $work/noise_r50_358k.dat] code output
+report nf_not_referenced_to_sim_temp [expr {$code == 0 && abs([figure $output nf_max_db] - 3.0103) > 0.3}] $output
+
+# worst in band, both orders, out-of-band points ignored
+foreach {file worst where} {
+    band_rising 4.7712 4.8000
+    band_rising_reversed 4.7712 4.8000
+    band_falling 4.7712 3.1000
+    band_falling_reversed 4.7712 3.1000
+} {
+    expect_value nf_worst_$file nf.tcl [list -temp 16.85 $cases/$file.dat] nf_max_db $worst 0.001
+    expect_value nf_where_$file nf.tcl [list -temp 16.85 $cases/$file.dat] nf_worst_ghz $where 0.001
+}
+
+# bad input fails
+expect_refusal nf_missing_file nf.tcl [list -temp 27 $work/no_such_noise.dat] "*no noise data*"
+expect_refusal nf_garbled nf.tcl [list -temp 27 $cases/noise_garbled.dat] "*not numeric*"
+expect_refusal nf_one_column nf.tcl [list -temp 27 $cases/noise_one_column.dat] "*field*"
+expect_refusal nf_empty nf.tcl [list -temp 27 $cases/noise_empty.dat] "*no noise points*"
+expect_refusal nf_short_band nf.tcl [list -temp 16.85 $cases/band_short.dat] "*do not span*"
+expect_refusal nf_no_temperature nf.tcl [list $cases/band_rising.dat] "*temperature*"
+
+# inferred gain: 10 log10(1.2 / 8.8) + 20 = 11.347 dB, error against 12 dB
+expect_value infer_known_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_inferred_db 11.3470 0.001
+expect_value infer_known_error infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_error_db 0.6530 0.001
+expect_value infer_committed_calibration infer.tcl [list $cases/infer_known.txt] ref_step_mv 8.8 1e-6
+
+# refusals
+expect_refusal infer_swapped infer.tcl [list -kcal 20 $cases/infer_swapped.txt] "*no tone*"
+expect_refusal infer_output_swapped infer.tcl [list -kcal 20 $cases/infer_out_swapped.txt] "*no gain*"
+expect_refusal infer_missing_tone infer.tcl [list -kcal 20 $cases/infer_no_tone.txt] "*no tone*"
+expect_refusal infer_tone_late infer.tcl [list -kcal 20 $cases/infer_tone_late.txt] "*no tone*"
+expect_refusal infer_tone_stuck infer.tcl [list -kcal 20 $cases/infer_tone_stuck.txt] "*no tone*"
+expect_refusal infer_no_gain infer.tcl [list -kcal 20 $cases/infer_no_gain.txt] "*no gain*"
+expect_refusal infer_missing_reading infer.tcl [list -kcal 20 $cases/infer_missing_reading.txt] "*missing*"
+expect_refusal infer_garbled infer.tcl [list -kcal 20 $cases/infer_garbled.txt] "*no number*"
+expect_refusal infer_missing_file infer.tcl [list -kcal 20 $work/no_such_readings.txt] "*no readings*"
+
+if {[llength $missed] > 0} {
+    puts "listed misses: [join $missed {, }]"
+}
+puts "$passed passed, $failed failed"
+set unlisted [expr {$failed - [llength $missed]}]
+exit [expr {$unlisted > 0 ? 1 : 0}]
