@@ -7,7 +7,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl test sim check calibrate sweep results clean
+.PHONY: all build netlist rtl test sim check calibrate sweep reltol results clean
 
 all: build
 
@@ -49,6 +49,9 @@ calibrate: build
 
 sweep:
 	tclsh scripts/m1_sweep.tcl
+
+reltol: build
+	tclsh scripts/infer_reltol.tcl
 
 results:
 	tclsh scripts/results.tcl

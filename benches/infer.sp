@@ -1,7 +1,9 @@
-dobra-lna production gain test: the test sequence, then S21 at 4 GHz
+dobra-lna production gain test: S21 at 4 GHz, then the test sequence
 .param vdd=1.8 vddd=1.8 lbond=2n
 .param tone_dbm=-25 ftone=4e9
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
+.param probe_dbm=-40
+.param probe_emf={2*sqrt(2*50*1e-3*pwr(10, probe_dbm/10))}
 
 .include $ROOT/spice/ind_q8.spice
 .include $ROOT/spice/lna_core.spice
@@ -11,13 +13,16 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * RF input terminated in 50 ohm through the package, as on the load board
-vport1 rf_term 0 dc 0 ac 1 portnum 1 z0 50
-lbond rf_term rf_in {lbond}
+* Before the test pass a -40 dBm probe tone measures |S21| at 4 GHz between
+* 50 ohm terminations. ngspice runs the Icarus co-simulation only once per
+* deck, so S21 comes from this transient and not from a second analysis.
+brf rf_emf 0 v = {probe_emf} * sin(2*pi*ftone*time) * (time > 20n ? 1 : 0) * (time < 80n ? 1 : 0)
+rsrc rf_emf rf_pkg 50
+lbond rf_pkg rf_in {lbond}
 cpad rf_in 0 300f
 
-* mixer input: the 50 ohm port and 150 fF
-vport2 rf_port 0 dc 0 ac 0 portnum 2 z0 50
-rport2 rf_out rf_port 1m
+* mixer input
+rload rf_out 0 50
 cload rf_out 0 150f
 
 * tester: clock, reset, TEST_EN, and a tone that follows TONE_REQ
@@ -27,12 +32,12 @@ vclk clk_src 0 pulse(0 {vddd} 10n 1n 1n 9n 20n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 40n 0 41n {vddd})
 rrst rst_src rst_n 50
-vtest test_src 0 pwl(0 0 100n 0 101n {vddd})
+vtest test_src 0 pwl(0 0 120n 0 121n {vddd})
 rtest test_src test_en 50
 rtone_req tone_req tone_seen 10k
 ctone_req tone_seen 0 5p
-btone tone_emf 0 v = {tone_emf} * sin(2*pi*ftone*time) * (v(tone_seen) > {vddd/2} ? 1 : 0)
-rtone tone_emf test_in 50
+btone tester_emf 0 v = {tone_emf} * sin(2*pi*ftone*time) * (v(tone_seen) > {vddd/2} ? 1 : 0)
+rtone tester_emf test_in 50
 ctest test_in 0 300f
 
 * test pin load
@@ -50,10 +55,16 @@ set numdgt=12
 
 * the whole test sequence
 option reltol=1e-5
-save v(atest) v(ready) v(vddd) v(tone_req) v(xdut.lna_off)
+save v(atest) v(ready) v(vddd) v(rf_out) v(rf_emf)
 * A step limit keeps the co-simulation clear of a timestep collapse that
 * ngspice otherwise meets at some clock edges.
 tran 10p 3.1u 0 100p
+
+* S21 from the probe tone, in normal mode
+meas tran probe_out pp v(rf_out) from=50n to=80n
+meas tran probe_in pp v(rf_emf) from=50n to=80n
+let s21_db = 20*log10(2*probe_out/probe_in)
+echo "s21_db = $&s21_db"
 
 * one reading per READY window: BIAS_MON, then the off and on halves of REF, OUT and OFF
 meas tran vddd_level avg v(vddd) from=1u to=2u
@@ -79,22 +90,6 @@ let lnaoff_on = reading[6]
 echo "vmon_v = $&vmon"
 print ref_off ref_on out_off out_on lnaoff_off lnaoff_on > readings.txt
 
-* S21 in normal mode
-* The Icarus co-simulation cannot start again for a second analysis, and its
-* outputs then stay at logic 0, which is normal mode, as TEST_EN low gives.
-* The controls are read back so that any other state fails the run.
-save all
-op
-let control_max = vecmax(abs(v(xdut.lna_off)))
-let control_max = control_max + vecmax(abs(v(xdut.det_on))) + vecmax(abs(v(xdut.tnode_free)))
-let control_max = control_max + vecmax(abs(v(xdut.sel_ref))) + vecmax(abs(v(xdut.sel_out)))
-sp lin 1 4G 4G
-let s21_db = db(s_2_1)
-if control_max > 0.1
-  echo "infer: the controls are not in normal mode during the .sp"
-  let s21_db = 1000
-end
-echo "s21_db = $&s21_db"
 print s21_db >> readings.txt
 .endc
 .end

@@ -25,19 +25,25 @@ xcore rf_in rf_out test_in atest 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1
-set specwindow=none
 save v(rf_out) v(emf1)
 tran 2p 160n 60n 2p
 
 meas tran emf_peak max v(emf1)
 let pin_dbm = 10*log10(emf_peak^2 / 8 / 50 / 1e-3)
+set pin = "$&pin_dbm"
 
-* 100 ns of record gives 10 MHz bins, coherent with both tones
+* 100 ns of record holds a whole number of cycles of both tones and both
+* third-order products, so a plain DFT at each frequency is exact.
 linearize v(rf_out)
-fft v(rf_out)
-let fund_db = (db(v(rf_out)[399]) + db(v(rf_out)[401])) / 2
-let im3_db = (db(v(rf_out)[397]) + db(v(rf_out)[403])) / 2
-let iip3 = pin_dbm + (fund_db - im3_db) / 2
+let vout = v(rf_out)
+let phase = 2*pi*time
+let fund_lo = 2*sqrt(mean(vout*cos(3.99e9*phase))^2 + mean(vout*sin(3.99e9*phase))^2)
+let fund_hi = 2*sqrt(mean(vout*cos(4.01e9*phase))^2 + mean(vout*sin(4.01e9*phase))^2)
+let im3_lo = 2*sqrt(mean(vout*cos(3.97e9*phase))^2 + mean(vout*sin(3.97e9*phase))^2)
+let im3_hi = 2*sqrt(mean(vout*cos(4.03e9*phase))^2 + mean(vout*sin(4.03e9*phase))^2)
+let fund_db = (db(fund_lo) + db(fund_hi)) / 2
+let im3_db = (db(im3_lo) + db(im3_hi)) / 2
+let iip3 = $pin + (fund_db - im3_db) / 2
 echo "iip3_dbm = $&iip3"
 let im3_below = fund_db - im3_db
 echo "im3_below_db = $&im3_below"

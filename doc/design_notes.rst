@@ -25,3 +25,67 @@ than normal mode fails the run.
 run, depending on the print step). Tighter tolerances, slower bridge edges and Gear integration did
 not help. A 100 ps limit on the internal step removed it in every case tried, so the chip and infer
 benches set it.
+
+**The clock counted twice at fine time steps.** With reltol 1e-5 the infer bench ran every state of
+the sequence in half its time, so the READY windows no longer matched the tone and the steps came
+out negative. The input adc_bridge had two thresholds (0.4 and 0.6 of VDDD) and reports an unknown
+between them. Icarus treats both 0 to x and x to 1 as rising edges, and the fine steps resolved the
+band on every clock edge. The bridge now has a single threshold at half of VDDD.
+
+Input network and stage 1
+-------------------------
+
+**Top of the band poorly matched.** With L_G at the value that resonates the input capacitance
+(12 nH) and a small C_L, Z_core was about 85 - j24 ohm and S11 was -7.8 dB at 4.8 GHz. C_L and G_L
+were raised, L_G lowered to 6.5 nH and C_S refitted. L_G barely moves the noise figure of the whole
+chain (3.44 dB at 6.5 nH, 3.48 dB at 12.3 nH) while S11 at tt went from -9.2 to -13.2 dB.
+
+**Feedback and load resistors too small for a narrow poly strip.** A 0.35 um res_high_po has about
+718 ohm in its heads alone, so R_F (647 ohm) and R_L (158 ohm) are drawn in the 1.41 um and 5.73 um
+wide versions of the same device.
+
+**R_L takes DC current.** R_L sits across L_D to carry no bias, but the inductor model's 31 ohm
+series resistance leaves about a sixth of M1's current in R_L. The benches read stage currents from
+the inductors, so stage 1 reads 6.7 mA while M1 draws 8.0 mA.
+
+Stage 2
+-------
+
+**M2 in triode at ss_hot.** With M2 and M3 both 60 um and the cascode gate at 1.25 V, M2 had 0.25 V
+across it at tt. At ss_hot the bias then pushed it to 10.5 mA and S21 fell to 5.1 dB. M3 is now
+160 um, M2 70 um, and the cascode gate replica is sized at M3's current density, which leaves about
+0.45 V across M2 at tt and 0.37 V at ss_cold.
+
+Bias
+----
+
+**Start-up stuck with both gate lines shorted.** The first start-up device kicked current from the
+PMOS gate line into the NMOS gate line. At ss_cold and 1.71 V this held a state with 0.4 uA in the
+reference. The kick device now pulls the PMOS gate line to VSS.
+
+**vb1 settled slowly.** C_S and C_F hang on vb1 through L_G, so the node holds about 18 pF. With
+10 kohm in series the worst start-up was 1.29 us at ss_cold. RB1 is now 5 kohm (0.75 us).
+
+**Replicas off by their drain voltage.** The diode-connected M1 replica sits at 0.88 V where M1's
+drain is near 1.6 V, so the current ratio is about 91 against a width ratio of 60. The mirror counts
+were trimmed for 8.0 mA at tt. This leaves M1 at 11.3 mA at ff_cold (+41 %), where a constant-gm
+bias would give about +16 %. S11 at ff_cold with 2.5 nH is -8.1 dB against -6 dB, so it stands for
+now.
+
+Detectors and ATEST mux
+-----------------------
+
+**Output detector slow at ss_hot (70 ns).** The reference detector's 2 mV step couples through its
+gate capacitance into vbd and lifts it by about 9 uV for some 100 ns. That is more than 1 % of the
+output detector's 0.56 mV step. With an ideal vbd the figure is 42 ns. Splitting the gate resistors
+with a mid capacitor, or adding capacitance on vbd, made one detector or the other slower. A stiffer
+vbd (a few kohm) in lna_bias is the fix, and is not made yet.
+
+**Steps about a quarter of the plan's.** The followers' bodies are at VSS and they run in moderate
+inversion (gm/ID about 19/V), so the reference steps by 2.0 to 2.9 mV for the -25 dBm tone instead
+of the 8.8 mV the plan assumed. infer.tcl's window for the reference step is set to 1 to 4 mV from
+these figures.
+
+**Mux dead zone.** At ss_cold both devices of a transmission gate are off between about 0.75 and
+1.15 V, so VMON must stay at or below 0.65 V. It is 0.48 to 0.67 V today, which puts the ss_hot gate
+at about 300 ohm.

@@ -7,7 +7,7 @@ source [file join $root scripts infer.tcl]
 
 set run_dir [file join build signoff dobra_lna.sim.infer spec infer tt]
 file delete -force $run_dir
-if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt >@stdout 2>@stderr} message]} {
+if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0 >@stdout 2>@stderr} message]} {
     # the post script refuses without a calibration; the readings are what we need
     puts "signoff sim: $message"
 }

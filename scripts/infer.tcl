@@ -4,9 +4,9 @@
 package require Tcl 8.6
 
 namespace eval infer {
-    # -25 dBm tone at the test node, volts
-    variable ref_step_min 5.0e-3
-    variable ref_step_max 13.0e-3
+    # reference step for the -25 dBm tone, volts (2.0 to 2.9 mV over the corners)
+    variable ref_step_min 1.0e-3
+    variable ref_step_max 4.0e-3
     # the output step must clear the LNA-off step by this much, volts
     variable floor_margin 50.0e-6
     variable readings {ref_off ref_on out_off out_on lnaoff_off lnaoff_on}

@@ -27,7 +27,10 @@ adac [lna_off_d det_on_d sel_bias_d sel_ref_d sel_out_d atest_dis_d tnode_free_d
 +     tone_req_d ready_d state0_d state1_d state2_d]
 +    [lna_off_l det_on_l sel_bias_l sel_ref_l sel_out_l atest_dis_l tnode_free_l
 +     tone_req_l ready_l state0_l state1_l state2_l] seq_dac
-.model seq_adc adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p)
+* One threshold, so the bridge never passes an unknown between 0 and 1. Icarus
+* takes 0 to x and x to 1 as two rising edges, which doubled the clock once
+* the time steps were fine enough to resolve the band between two thresholds.
+.model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p)
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=150p t_fall=150p)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_seq.vvp"]
 

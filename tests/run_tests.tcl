@@ -106,10 +106,10 @@ expect_refusal nf_empty nf.tcl [list -temp 27 $cases/noise_empty.dat] "*no noise
 expect_refusal nf_short_band nf.tcl [list -temp 16.85 $cases/band_short.dat] "*do not span*"
 expect_refusal nf_no_temperature nf.tcl [list $cases/band_rising.dat] "*temperature*"
 
-# inferred gain: 10 log10(1.2 / 8.8) + 20 = 11.347 dB, error against 12 dB
-expect_value infer_known_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_inferred_db 11.3470 0.001
-expect_value infer_known_error infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_error_db 0.6530 0.001
-expect_value infer_committed_calibration infer.tcl [list $cases/infer_known.txt] ref_step_mv 8.8 1e-6
+# inferred gain: 10 log10(0.8 / 2.2) + 20 = 15.6067 dB, error against 16 dB
+expect_value infer_known_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_inferred_db 15.6067 0.001
+expect_value infer_known_error infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_error_db 0.3933 0.001
+expect_value infer_committed_calibration infer.tcl [list $cases/infer_known.txt] ref_step_mv 2.2 1e-6
 
 # refusals
 expect_refusal infer_swapped infer.tcl [list -kcal 20 $cases/infer_swapped.txt] "*no tone*"

@@ -51,8 +51,9 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 520 0 0 0 {name=RL L=1.5 model=res_high_po
 C {lab_pin.sym} 520 -30 0 0 {name=l14 lab=vdda}
 C {lab_pin.sym} 520 30 0 0 {name=l15 lab=d1}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=vss}
-T {G_L 158 ohm across L_D, no DC;
-with gds it sets G_L/C_L = G_F/C_gd} 540 40 0 0 0.18 0.18 {}
+T {G_L 158 ohm across L_D; it takes about a sixth
+of M1's DC current from the inductor's 31 ohm.
+With gds it sets G_L/C_L = G_F/C_gd} 540 40 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=CL model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l17 lab=d1}
 C {lab_pin.sym} 680 30 0 0 {name=l18 lab=vss}
