@@ -67,6 +67,9 @@ let s21_db = 20*log10(2*probe_out/probe_in)
 echo "s21_db = $&s21_db"
 
 * one reading per READY window: BIAS_MON, then the off and on halves of REF, OUT and OFF
+* READY falls on the edge that starts the next state, and the pin load makes
+* it fall late, so the discharge of ATEST shows in its last nanoseconds. The
+* tester averages inside the window, clear of both edges.
 meas tran vddd_level avg v(vddd) from=1u to=2u
 let half = vddd_level/2
 let reading = vector(7)
@@ -75,7 +78,9 @@ while index < 7
   let pulse = index + 1
   meas tran ready_rise when v(ready)=$&half rise=$&pulse
   meas tran ready_fall when v(ready)=$&half fall=$&pulse
-  meas tran window avg v(atest) from=$&ready_rise to=$&ready_fall
+  let window_start = ready_rise + 10n
+  let window_end = ready_fall - 20n
+  meas tran window avg v(atest) from=$&window_start to=$&window_end
   let reading[index] = window
   let index = index + 1
 end

@@ -2,6 +2,35 @@ Design notes
 ============
 
 Each entry is a failure met while building the design, with its cause and the fix that went in.
+The M1 width sweep, which sets the input device, is recorded first.
+
+M1 width sweep
+--------------
+
+``make sweep`` holds stage 1 at 8 mA, sweeps the width of M1 and retunes L_G for each width so that
+the core input stays near 115 ohm, for L_G quality factors of 5, 8, 12 and 20. It runs plain ngspice
+at tt on the kit's devices with an ideal bias, so it sets the width and is no sign-off figure. The
+table is the output of that target on this revision.
+
+.. code-block:: text
+
+    W(um)  gm(mS)  LG(nH) A1@3.1 A1@4.8   NF Q=5  Q=8  Q=12  Q=20  worst Q=8
+       60    24.6   26.49   2.68   2.53    4.16  4.10  4.06  4.03   4.19 (tank clamped)
+       80    32.9   21.15   5.03   4.44    3.07  3.00  2.96  2.92   3.12
+      100    39.7   17.58   5.03   4.23    2.80  2.72  2.67  2.63   2.84
+      125    47.0   14.51   4.96   3.94    2.62  2.52  2.46  2.41   2.65
+      150    53.3   12.32   4.87   3.66    2.52  2.40  2.33  2.28   2.54
+      175    58.7   10.71   4.78   3.40    2.46  2.33  2.25  2.19   2.46
+      200    63.5    9.45   4.68   3.18    2.42  2.28  2.19  2.12   2.42
+      250    71.5    7.66   4.48   2.80    2.40  2.23  2.12  2.04   2.37
+      300    78.0    6.44   4.28   2.50    2.42  2.21  2.10  2.00   2.37
+
+NF is in dB at 4 GHz, and A1 is the stage-1 gain in V/V. For Q of 8 and above the curve has no
+minimum below 300 um and only levels off, while at Q = 5 it bottoms out near 250 um. We took 150 um:
+it is within 0.19 dB of the best point at Q = 8, and stage 1 keeps a gain of 3.66 at 4.8 GHz against
+2.50 at 300 um. That gain matters because M2 already gives 22 % of the noise of the whole chain. In
+the full amplifier L_G ends at 6.5 nH rather than the 12.3 nH of the sweep, for the match (see
+below).
 
 Sequencer co-simulation
 -----------------------
@@ -89,3 +118,18 @@ these figures.
 **Mux dead zone.** At ss_cold both devices of a transmission gate are off between about 0.75 and
 1.15 V, so VMON must stay at or below 0.65 V. It is 0.48 to 0.67 V today, which puts the ss_hot gate
 at about 300 ohm.
+
+Test benches
+------------
+
+**Readings lower with the tone than without.** The first infer runs under signoff read every
+tone-on level 3 to 5 mV below its tone-off level, while the detector nodes themselves rose by
+2.4 mV. READY falls on the clock edge that starts the next state, and its 2 pF pin load makes it
+cross half of VDDD a few nanoseconds after the ATEST discharge of the next state has begun. An
+average from READY's rise to its fall took in part of that discharge. The bench now averages from
+10 ns after READY rises to 20 ns before it falls, as a tester must.
+
+**Plain ngspice and signoff disagree by 2.5 % in the bias.** signoff starts ngspice with
+``set ngbehavior=hsa``, and the operating points differ (VMON 0.580 V against 0.595 V at tt, the
+detector level 0.227 V against 0.251 V). Figures in these notes from a plain ngspice run are marked
+as such. Every row is judged under signoff's settings.
