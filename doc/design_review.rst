@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by reading the plan against the
-specification. Each finding below was shown with a worked case. The last column names the row, test
-or recorded run that covers it, and says where that coverage is still to come.
+The findings below came from two readings of the plan against the specification, one before any
+circuit was drawn and one later, each shown with a worked case and no simulation. The last column
+names the row, test or recorded run that covers each one, and says where that coverage is still to
+come.
 
 .. list-table::
    :header-rows: 1
