@@ -36,8 +36,11 @@ sim: build
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
-	    $(SIGNOFF) sim signoff/dobra_lna.toml $$bench --corner tt 2>&1 | tee build/sim/$$bench.log || exit 1; \
+	    $(SIGNOFF) sim signoff/dobra_lna.toml $$bench --corner tt --samples 0 > build/sim/$$bench.log 2>&1; \
+	    status=$$?; cat build/sim/$$bench.log; [ $$status -eq 0 ] || exit 1; \
 	done
+	@echo "== rows at tt"
+	@cat $(BENCHES:%=build/sim/%.log) | grep '^row ' | sort
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
