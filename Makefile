@@ -54,7 +54,7 @@ sweep:
 	tclsh scripts/m1_sweep.tcl
 
 reltol: build
-	tclsh scripts/infer_reltol.tcl
+	tclsh scripts/infer_reltol.tcl $(REUSE)
 
 results:
 	tclsh scripts/results.tcl

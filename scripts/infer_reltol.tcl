@@ -9,9 +9,12 @@ set work [file join build reltol]
 # the deck as signoff wrote it for tt, run again with one tolerance changed
 file delete -force $work
 file mkdir $work
-if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0 >@stdout 2>@stderr} message]} {
-    puts stderr "infer_reltol.tcl: signoff sim failed: $message"
-    exit 1
+# -reuse takes the tt run that signoff left, instead of making it again
+if {"-reuse" ni $argv || ![file exists [file join $source_dir readings.txt]]} {
+    if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0 >@stdout 2>@stderr} message]} {
+        puts stderr "infer_reltol.tcl: signoff sim failed: $message"
+        exit 1
+    }
 }
 foreach name [glob -tails -directory $source_dir *] {
     if {$name in {run.log post.log}} continue
@@ -28,6 +31,8 @@ set handle [open [file join $work run.sp] w]
 puts -nonewline $handle $deck
 close $handle
 file delete [file join $work readings.txt]
+# ngspice starts with signoff's own settings (ngbehavior=hsa and others)
+set env(SPICE_USERINIT_DIR) [file normalize [file join build signoff dobra_lna.sim.infer spice]]
 cd $work
 set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
 cd $root
