@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the design, with its cause and the fix that went in.
-The M1 width sweep, which sets the input device, is recorded first.
+The figures in these entries come from plain ngspice runs made while designing, at the corner they
+name, unless they name a signoff run. The M1 width sweep, which sets the input device, is recorded
+first.
 
 M1 width sweep
 --------------
@@ -60,6 +62,16 @@ the sequence in half its time, so the READY windows no longer matched the tone a
 out negative. The input adc_bridge had two thresholds (0.4 and 0.6 of VDDD) and reports an unknown
 between them. Icarus treats both 0 to x and x to 1 as rising edges, and the fine steps resolved the
 band on every clock edge. The bridge now has a single threshold at half of VDDD.
+
+Solver tolerance of the infer bench
+-----------------------------------
+
+The output step at the gain floor is a fraction of a millivolt on a 0.2 V node, so the infer bench
+runs at reltol 1e-5. ``make reltol REUSE=-reuse`` reran the typical infer deck, as signoff had
+written it on commit f872b30, at reltol 1e-6 under signoff's ngspice settings. gain_error_db moved
+from 0.0000 dB (the calibration point) to 0.0207 dB, well inside the 0.1 dB allowed for it. The run
+at 1e-6 took about 35 minutes of wall time, beside a CI run, against 10 minutes at 1e-5, so it
+stays out of CI.
 
 Input network and stage 1
 -------------------------
@@ -131,5 +143,5 @@ average from READY's rise to its fall took in part of that discharge. The bench 
 
 **Plain ngspice and signoff disagree by 2.5 % in the bias.** signoff starts ngspice with
 ``set ngbehavior=hsa``, and the operating points differ (VMON 0.580 V against 0.595 V at tt, the
-detector level 0.227 V against 0.251 V). Figures in these notes from a plain ngspice run are marked
-as such. Every row is judged under signoff's settings.
+detector level 0.227 V against 0.251 V). Every row is judged under signoff's settings, and the
+README's table comes from a signoff run.

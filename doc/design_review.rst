@@ -55,7 +55,8 @@ come.
      - serious
      - The infer bench runs with reltol 1e-5 from the normal-mode operating point and stops after
        its last reading. The CPU table was recounted.
-     - The infer bench, and one recorded infer run at reltol 1e-6 in the design notes.
+     - The infer bench, and one recorded run at reltol 1e-6 (``make reltol``), which moved
+       gain_error_db by 0.021 dB at tt.
    * - One reading at 50 MHz is too noisy near the gain floor (27 uV rms per reading at 85 C against
        a 0.29 mV step).
      - medium
