@@ -93,8 +93,6 @@ let out_on = reading[4]
 let lnaoff_off = reading[5]
 let lnaoff_on = reading[6]
 echo "vmon_v = $&vmon"
-print ref_off ref_on out_off out_on lnaoff_off lnaoff_on > readings.txt
-
-print s21_db >> readings.txt
+print ref_off ref_on out_off out_on lnaoff_off lnaoff_on s21_db > readings.txt
 .endc
 .end

@@ -4,14 +4,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts infer.tcl]
+source [file join $root scripts infer_run.tcl]
 
-set run_dir [file join build signoff dobra_lna.sim.infer spec infer tt]
-file delete -force $run_dir
-if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0 >@stdout 2>@stderr} message]} {
-    # the post script refuses without a calibration; the readings are what we need
-    puts "signoff sim: $message"
-}
-set readings [file join $run_dir readings.txt]
+# The post script refuses without a calibration, so signoff may fail here;
+# the readings are what we need.
+set message [infer::typical_run 0]
+if {$message ne ""} {puts "signoff sim: $message"}
+set readings [file join $infer::typical_dir readings.txt]
 if {[catch {
     set values [infer::read_readings $readings]
     if {![dict exists $values s21_db]} {error "the readings carry no s21_db"}

@@ -3,18 +3,18 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set source_dir [file join build signoff dobra_lna.sim.infer spec infer tt]
+source [file join $root scripts infer_run.tcl]
+set source_dir $infer::typical_dir
 set work [file join build reltol]
 
 # the deck as signoff wrote it for tt, run again with one tolerance changed
 file delete -force $work
 file mkdir $work
 # -reuse takes the tt run that signoff left, instead of making it again
-if {"-reuse" ni $argv || ![file exists [file join $source_dir readings.txt]]} {
-    if {[catch {exec signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0 >@stdout 2>@stderr} message]} {
-        puts stderr "infer_reltol.tcl: signoff sim failed: $message"
-        exit 1
-    }
+set message [infer::typical_run [expr {"-reuse" in $argv}]]
+if {$message ne ""} {
+    puts stderr "infer_reltol.tcl: signoff sim failed: $message"
+    exit 1
 }
 foreach name [glob -tails -directory $source_dir *] {
     if {$name in {run.log post.log}} continue
@@ -32,9 +32,9 @@ puts -nonewline $handle $deck
 close $handle
 file delete [file join $work readings.txt]
 # ngspice starts with signoff's own settings (ngbehavior=hsa and others)
-set env(SPICE_USERINIT_DIR) [file normalize [file join build signoff dobra_lna.sim.infer spice]]
+set env(SPICE_USERINIT_DIR) [file normalize $infer::typical_spice]
 cd $work
-set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+catch {exec ngspice -b run.sp > run.log 2>@1} message
 cd $root
 if {![file exists [file join $work readings.txt]]} {
     puts stderr "infer_reltol.tcl: ngspice wrote no readings ($message); see $work/run.log"
