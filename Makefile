@@ -4,14 +4,16 @@ CELLS     := lna_stage1 lna_stage2 det_pair lna_bias atest_mux
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl test sim check calibrate sweep reltol results clean
+.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol results clean
 
 all: build
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# drawn cells: each script writes its GDS into the current folder
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 rtl: build/rtl/lna_seq.vvp
 
