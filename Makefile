@@ -9,7 +9,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol results clean
+.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings results clean
 
 all: build
 
@@ -66,6 +66,10 @@ sweep:
 
 reltol: build
 	tclsh scripts/infer_reltol.tcl $(REUSE)
+
+# crossings of the specification's ranges, outside CI
+crossings: build
+	tclsh scripts/crossings.tcl
 
 results:
 	tclsh scripts/results.tcl

@@ -70,18 +70,18 @@ C {lab_pin.sym} 620 330 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l31 lab=vss}
 T {kick, pulls vp to vss} 580 400 0 0 0.2 0.2 {}
 T {MSI pulls vp all the way to vss. A kick from vp to vn was tried first and held a dead state at ss_cold and 1.71 V, with both gate lines shorted and every device in weak inversion.} 380 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP1 L=1 W=72 nf=18 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP1 L=1 W=88 nf=22 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l32 lab=vp}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 820 30 0 1 {name=l34 lab=vb1r}
+C {lab_pin.sym} 820 30 0 1 {name=l34 lab=vb1x}
 C {lab_pin.sym} 820 0 0 1 {name=l35 lab=vdda}
-T {9 units, 90 uA} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MR1 L=0.15 W=2.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {11 units, 110 uA} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MR1 L=0.15 W=5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=vb1r}
-C {lab_pin.sym} 820 270 0 1 {name=l37 lab=vb1r}
+C {lab_pin.sym} 820 270 0 1 {name=l37 lab=vb1x}
 C {lab_pin.sym} 820 330 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l39 lab=vss}
-T {half of one 5 um M1 finger} 760 360 0 0 0.2 0.2 {}
+T {one 5 um M1 finger, the same model bin} 760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 300 0 0 {name=RB1 L=4.1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=l40 lab=vb1r}
 C {lab_pin.sym} 1000 330 0 1 {name=l41 lab=vb1}
@@ -231,3 +231,68 @@ C {lab_pin.sym} 3420 330 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3420 300 0 1 {name=l136 lab=vss}
 T {small inverters, the control is static} 3240 40 0 0 0.2 0.2 {}
 T {A dead VDDD leaves lna_off at 0 V, so the stages stay on.} 3180 380 0 0 0.2 0.2 {}
+T {replica drain hold} 780 880 0 0 0.4 0.4 {}
+T {MR1's drain is held near VDDA - 0.35 V rather than at its gate, so it sees about the V_DS of M1 and MP1 stays saturated at 1.71 V. MA passes MP1's surplus into RZ, which sets vb1r; MDV, RV and MNV put MA's gate one pfet V_GS and 0.35 V below VDDA.} 780 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MA L=0.5 W=16 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1000 0 0 {name=l200 lab=vb1g}
+C {lab_pin.sym} 820 970 0 1 {name=l201 lab=vb1x}
+C {lab_pin.sym} 820 1030 0 1 {name=l202 lab=vb1r}
+C {lab_pin.sym} 820 1000 0 1 {name=l203 lab=vb1x}
+T {own well at its source; about 10 uA} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1000 0 0 {name=RZ L=95 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 1 {name=l204 lab=vb1r}
+C {lab_pin.sym} 1000 1030 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 980 1000 0 0 {name=l206 lab=vss}
+T {90 kohm: MA carries vb1r/RZ, about the reference current} 1020 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MDV L=0.5 W=16 nf=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1200 0 0 {name=l207 lab=vb1w}
+C {lab_pin.sym} 820 1170 0 1 {name=l208 lab=vdda}
+C {lab_pin.sym} 820 1230 0 1 {name=l209 lab=vb1w}
+C {lab_pin.sym} 820 1200 0 1 {name=l210 lab=vdda}
+T {as MA} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1200 0 0 {name=RV L=39 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 1 {name=l211 lab=vb1w}
+C {lab_pin.sym} 1000 1230 0 1 {name=l212 lab=vb1g}
+C {lab_pin.sym} 980 1200 0 0 {name=l213 lab=vss}
+T {36 kohm at 10 uA: 0.35 V} 1020 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNV L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 0 {name=l214 lab=vn}
+C {lab_pin.sym} 1220 1170 0 1 {name=l215 lab=vb1g}
+C {lab_pin.sym} 1220 1230 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 1220 1200 0 1 {name=l217 lab=vss}
+T {as MNA} 1240 1240 0 0 0.2 0.2 {}
+T {temperature-flat feed} 1380 880 0 0 0.4 0.4 {}
+T {The beta multiplier's current rises about 0.3 %/K, so M1 alone on it spreads from -31 % to +42 % over the corners and crossings. About half of MR1's feed is VGS(MQ)/RQ instead, with MQ in weak inversion, which falls with temperature and tracks the poly against the threshold.} 1380 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MPQ L=1 W=8 nf=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1000 0 0 {name=l220 lab=vp}
+C {lab_pin.sym} 1420 970 0 1 {name=l221 lab=vdda}
+C {lab_pin.sym} 1420 1030 0 1 {name=l222 lab=vq}
+C {lab_pin.sym} 1420 1000 0 1 {name=l223 lab=vdda}
+T {1 unit} 1440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=MQ L=1 W=20 nf=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1200 0 0 {name=l224 lab=vr}
+C {lab_pin.sym} 1420 1170 0 1 {name=l225 lab=vq}
+C {lab_pin.sym} 1420 1230 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1420 1200 0 1 {name=l227 lab=vss}
+T {0.5 uA/um, weak inversion} 1440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MF L=0.5 W=10 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1000 0 0 {name=l228 lab=vq}
+C {lab_pin.sym} 1620 970 0 1 {name=l229 lab=vc}
+C {lab_pin.sym} 1620 1030 0 1 {name=l230 lab=vr}
+C {lab_pin.sym} 1620 1000 0 1 {name=l231 lab=vss}
+T {low threshold keeps vq clear of VDDA at ss_cold} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RQ L=14 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 1 {name=l232 lab=vr}
+C {lab_pin.sym} 1600 1230 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 1580 1200 0 0 {name=l234 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=MPF L=1 W=48 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 1000 0 0 {name=l235 lab=vc}
+C {lab_pin.sym} 1820 970 0 1 {name=l236 lab=vdda}
+C {lab_pin.sym} 1820 1030 0 1 {name=l237 lab=vc}
+C {lab_pin.sym} 1820 1000 0 1 {name=l238 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MPFX L=1 W=240 nf=60 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1000 0 0 {name=l239 lab=vc}
+C {lab_pin.sym} 2020 970 0 1 {name=l240 lab=vdda}
+C {lab_pin.sym} 2020 1030 0 1 {name=l241 lab=vb1x}
+C {lab_pin.sym} 2020 1000 0 1 {name=l242 lab=vdda}
+T {copies VGS(MQ)/RQ into MR1's feed} 2040 1040 0 0 0.2 0.2 {}
