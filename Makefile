@@ -9,7 +9,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings results clean
+.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png results clean
 
 all: build
 
@@ -70,6 +70,20 @@ reltol: build
 # crossings of the specification's ranges, outside CI
 crossings: build
 	tclsh scripts/crossings.tcl
+
+# bond-wire term of the inferred gain, then one infer transient at 2.5 nH
+infer-bond: build
+	$(SIGNOFF) sim signoff/dobra_lna.toml infer_bond --corner tt,ss_cold,ff_cold --at lbond=1.5e-9,2.5e-9 --samples 0
+	$(SIGNOFF) sim signoff/dobra_lna.toml infer --corner ss_cold --at lbond=2.5e-9 --samples 0
+
+# pictures of the drawn cells for the documents
+PYTHON_EXE ?= python3
+layout-png: layout
+	@mkdir -p doc/img
+	@for gds in $(LAYOUTS); do \
+	    cell=$$(basename $$gds .gds); \
+	    $(PYTHON_EXE) scripts/layout_png.py $$gds doc/img/$$cell.png || exit 1; \
+	done
 
 results:
 	tclsh scripts/results.tcl

@@ -40,16 +40,19 @@ close $config
 # one bench a process, each over every crossing
 set jobs {}
 foreach bench $benches {
-    set log $folder/$bench.log
     set extra [expr {$bench eq "bias_op" ? "--schematic" : ""}]
-    lappend jobs $bench [open "|signoff sim $folder/crossings.toml $bench --corner [join $names ,] --samples 0 $extra > $log 2>@1" r]
+    lappend jobs $bench [open "|signoff sim $folder/crossings.toml $bench --corner [join $names ,] --samples 0 $extra 2>@1" r]
 }
 set failed 0
 foreach {bench channel} $jobs {
+    set output [read $channel]
     if {[catch {close $channel} message]} {
-        puts "$bench: $message"
+        puts "$bench failed"
         set failed 1
     }
+    set log [open $folder/$bench.log w]
+    puts -nonewline $log $output
+    close $log
 }
 
 set summary [open $folder/summary.txt w]
