@@ -19,10 +19,10 @@ C {lab_pin.sym} -360 30 0 0 {name=l2 lab=tnode}
 T {C_T 100 fF, one square plate;
 bottom plate on tnode, which is
 grounded in normal mode} -340 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=CS model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=CS model=cap_mim_m3_1 W=25.4 L=25.4 MF=4 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l3 lab=rf_in}
 C {lab_pin.sym} -200 30 0 0 {name=l4 lab=g1}
-T {C_S 5.2 pF; bottom plate on g1,
+T {C_S 5.2 pF in four 25.4 um units; bottom plate on g1,
 keeps its substrate cap off RF_IN} -180 40 0 0 0.18 0.18 {}
 
 T {amplifier} 0 -120 0 0 0.25 0.25 {}
@@ -41,10 +41,10 @@ C {lab_pin.sym} 200 30 0 0 {name=l10 lab=feedback}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=vss}
 T {R_F 650 ohm; 1.41 um wide because
 a 0.35 um body has 700 ohm of heads} 220 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CF model=cap_mim_m3_1 W=15.4 L=15.4 MF=4 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l12 lab=g1}
 C {lab_pin.sym} 360 30 0 0 {name=l13 lab=feedback}
-T {C_F 1.9 pF DC block} 380 40 0 0 0.18 0.18 {}
+T {C_F 1.9 pF DC block, four 15.4 um units} 380 40 0 0 0.18 0.18 {}
 
 T {drain tank} 520 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 520 0 0 0 {name=RL L=1.5 model=res_high_po_5p73 spiceprefix=X mult=1}
