@@ -1,4 +1,6 @@
 # lna_stage1 layout: input network, clamp and first stage
+# start from an empty cell; a stale .mag here would point at old generated cells
+file delete -force lna_stage1.mag
 load lna_stage1 -force
 snap internal
 
@@ -60,7 +62,7 @@ proc big_nfet {name cx cy flip} {
         if {$half > 0} {
             set y1 0.0; set y2 2.45
         } else {
-            set y1 -2.45; set y2 -0.35
+            set y1 -2.45; set y2 -0.4
         }
         foreach layer {metal2 metal3} {
             rect $layer [expr {$cx - $reach}] [expr {$cy + $y1}] [expr {$cx + $reach}] [expr {$cy + $y2}]
@@ -76,7 +78,7 @@ proc big_nfet {name cx cy flip} {
     if {$source > 0} {
         rect metal2 [expr {$cx - 7.45}] [expr {$cy + 0.0}] [expr {$cx + 7.45}] [expr {$cy + 3.45}]
     } else {
-        rect metal2 [expr {$cx - 7.45}] [expr {$cy - 3.45}] [expr {$cx + 7.45}] [expr {$cy - 0.35}]
+        rect metal2 [expr {$cx - 7.45}] [expr {$cy - 3.45}] [expr {$cx + 7.45}] [expr {$cy - 0.4}]
     }
 }
 
@@ -160,10 +162,11 @@ place xrl sky130_fd_pr__res_high_po_5p73 92.0 54.5 -3.43 -3.395 l 1.5
 # d1 from the resistors to the spine on met2
 rect metal1 85.6 52.0 89.2 53.5
 rect via1 84.5 51.8 85.5 52.9
-rect metal2 73.0 51.0 85.6 53.0
-rect via2 73.2 51.2 75.3 52.8
-rect metal3 73.0 51.0 75.5 53.0
-rect via3 73.2 51.2 75.3 52.8
+rect metal2 84.4 49.4 85.6 53.0
+rect metal2 73.0 49.4 85.6 51.4
+rect via2 73.2 49.6 75.3 51.2
+rect metal3 73.0 49.4 75.5 51.4
+rect via3 73.2 49.6 75.3 51.2
 
 # feedback node from C_F up to R_F
 rect metal3 82.55 47.3 84.0 57.05
@@ -198,6 +201,10 @@ rect via1 20.8 74.17 35.2 74.43
 # decode inverter
 place xmn sky130_fd_pr__nfet_01v8 42.0 66.0 -0.79 -1.785 w 2 l 0.15 nf 1
 place xmp sky130_fd_pr__pfet_01v8 47.0 66.0 -0.79 -2.83 w 4 l 0.15 nf 1
+
+# unused bottom gate pads, grown to the minimum met1 area
+rect metal1 41.855 64.3 42.145 64.84
+rect metal1 46.855 63.3 47.145 63.795
 
 # clamp_gate
 rect metal1 42.105 65.8 46.895 66.2
@@ -254,6 +261,5 @@ label_port vdda metal2 55.2 73.0 56.8 74.4 6
 label_port vss metal1 10.0 0.1 12.0 0.5 7
 
 select clear
-save lna_stage1
 gds write lna_stage1
 quit -noprompt
