@@ -40,13 +40,9 @@ rtestc tnodec 0 50
 
 .control
 set num_threads=1
-save all
 op
 let m1_ma = -i(vdda)*1000
-let vd1_dc = v(d1)
-let vg1_dc = v(g1)
 echo "m1_ma = $&m1_ma"
-print vd1_dc vg1_dc v(tnode) v(xdut.clamp_gate)
 ac lin 1 4e9 4e9
 let w = 2*pi*4e9
 let gain = mag(v(d1)/v(rf_in))
