@@ -42,10 +42,11 @@ T {70 um at 5 mA: about 27 mS, sets
 the second stage gain near 1.3} 40 160 0 0 0.18 0.18 {}
 
 T {cascode bypass} 260 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CB model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CB model=cap_mim_m3_1 W=15.4 L=15.4 MF=4 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vbc}
 C {lab_pin.sym} 260 30 0 0 {name=l15 lab=vss}
-T {1.9 pF} 280 40 0 0 0.18 0.18 {}
+T {1.9 pF as four 15.4 um units; the MIM
+generator draws no side over 30 um} 280 40 0 0 0.18 0.18 {}
 
 T {output coupling} 420 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=CO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
