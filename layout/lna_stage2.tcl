@@ -2,14 +2,13 @@
 
 load lna_stage2 -force
 drc off
-snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# moves a generated use so that its origin (the centre of its bounding box) lands on x y
+# generated use centred on x y
 proc place {name x y {flip 0}} {
     select cell $name
     if {$flip} {sideways}
@@ -28,14 +27,14 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # floorplan
-set tx 40.0
-set y2 27.0
+set tx 39.6
+set y2 26.5
 set y3 [expr {$y2 + 6.9}]
 set yc [expr {$y2 + 3.5}]
-set cc_x 13.4
-set co_x 65.5
-set cb_y 9.2
-set rb_x 28.3
+set cc_x 13.0
+set co_x 65.1
+set cb_y 7.9
+set rb_x 27.9
 set rb_y [expr {$y2 + 5.5}]
 
 # devices, each generated at the origin and then moved, since gencell won't stack a copy on an identical one
@@ -84,7 +83,7 @@ column_vias $tx $y2 14
 column_vias $tx $y3 32
 
 # M2 source strap, straight down to the ring and on to the C_B bottom plate
-rect metal2 [expr {$tx - 3.55}] 17.5 [expr {$tx + 3.55}] [expr {$y2 - 0.2}]
+rect metal2 [expr {$tx - 3.55}] [expr {$cb_y + 8.3}] [expr {$tx + 3.55}] [expr {$y2 - 0.2}]
 
 # cascode node: M2 drain strap up into M3 source strap
 rect metal2 [expr {$tx - 3.55}] [expr {$y2 + 0.2}] [expr {$tx + 3.55}] [expr {$y3 - 0.2}]
@@ -122,22 +121,24 @@ rect via1 [expr {$tx - 3.4}] [expr {$ring_bottom + 0.1}] [expr {$tx + 3.4}] [exp
 rect li [expr {$rb_x + 0.66}] [expr {$y3 - 0.9}] [expr {$tx - 9.9}] [expr {$y3 - 0.5}]
 
 # g2: C_C top plate, RB and the M2 gate comb
-rect metal4 [expr {$cc_x + 11.0}] [expr {$y2 - 1.0}] [expr {$cc_x + 13.4}] [expr {$y2 + 1.0}]
-rect metal3 [expr {$cc_x + 12.3}] [expr {$y2 - 1.0}] [expr {$cc_x + 14.5}] [expr {$y2 + 1.0}]
-rect via3 [expr {$cc_x + 12.45}] [expr {$y2 - 0.85}] [expr {$cc_x + 13.25}] [expr {$y2 + 0.85}]
-rect via2 [expr {$cc_x + 13.6}] [expr {$y2 - 0.85}] [expr {$cc_x + 14.35}] [expr {$y2 + 0.85}]
-rect metal2 [expr {$cc_x + 13.5}] [expr {$y2 - 1.0}] [expr {$tx - 3.76}] [expr {$y2 + 1.0}]
+# The via pad stays 1.4 um clear of the C_C bottom plate, as the MIM spacing rules ask.
+rect metal4 [expr {$cc_x + 11.0}] [expr {$y2 - 0.2}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.4}]
+rect metal3 [expr {$cc_x + 13.3}] [expr {$y2 - 1.4}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.4}]
+rect via3 [expr {$cc_x + 13.45}] [expr {$y2 - 0.05}] [expr {$cc_x + 14.45}] [expr {$y2 + 1.25}]
+rect via2 [expr {$cc_x + 13.45}] [expr {$y2 - 1.25}] [expr {$cc_x + 14.45}] [expr {$y2 - 0.35}]
+rect metal2 [expr {$cc_x + 13.3}] [expr {$y2 - 1.4}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.0}]
+rect metal2 [expr {$cc_x + 13.3}] [expr {$y2 - 1.0}] [expr {$tx - 3.85}] [expr {$y2 + 1.0}]
 rect metal1 [expr {$rb_x - 0.2}] [expr {$y2 - 0.9}] [expr {$rb_x + 0.2}] [expr {$y2 + 0.9}]
 rect via1 [expr {$rb_x - 0.15}] [expr {$y2 - 0.8}] [expr {$rb_x + 0.15}] [expr {$y2 + 0.8}]
-rect via1 [expr {$tx - 4.24}] [expr {$y2 - 0.9}] [expr {$tx - 3.76}] [expr {$y2 + 0.9}]
+rect via1 [expr {$tx - 4.24}] [expr {$y2 - 0.9}] [expr {$tx - 3.85}] [expr {$y2 + 0.9}]
 
 # vb2: RB top terminal up to the cell edge
 set top_edge [expr {$yc + 12.2}]
 rect metal1 [expr {$rb_x - 0.25}] [expr {$rb_y + 4.6}] [expr {$rb_x + 0.25}] $top_edge
 
 # vbc: M3 gate comb over to the C_B top plates
-rect via1 [expr {$tx + 8.1}] [expr {$y3 - 2.5}] [expr {$tx + 8.5}] [expr {$y3 - 1.0}]
-rect metal2 [expr {$tx + 8.1}] [expr {$y3 - 2.6}] [expr {$tx + 12.0}] [expr {$y3 - 0.9}]
+rect via1 [expr {$tx + 8.15}] [expr {$y3 - 2.5}] [expr {$tx + 8.5}] [expr {$y3 - 1.0}]
+rect metal2 [expr {$tx + 8.15}] [expr {$y3 - 2.6}] [expr {$tx + 12.0}] [expr {$y3 - 0.9}]
 rect metal3 [expr {$tx + 10.8}] [expr {$y3 - 2.6}] [expr {$tx + 12.8}] [expr {$y3 - 0.9}]
 rect via2 [expr {$tx + 11.0}] [expr {$y3 - 2.45}] [expr {$tx + 11.6}] [expr {$y3 - 1.05}]
 rect via3 [expr {$tx + 12.0}] [expr {$y3 - 2.45}] [expr {$tx + 12.6}] [expr {$y3 - 1.05}]
