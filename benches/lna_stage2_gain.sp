@@ -1,6 +1,8 @@
 lna_stage2 voltage gain into the mixer input
 .param vdd=1.8 vb2_dc=1.02 vbc_dc=1.25
 
+* vb2 of 1.02 V gives about 5 mA in M2 at tt, close to the 1.0 V that lna_bias delivers
+
 .include $ROOT/spice/ind_q8.spice
 
 vdda vdda 0 {vdd}
