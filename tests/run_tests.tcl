@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Own tests of the measurement scripts nf.tcl and infer.tcl
+# Own tests of the measurement scripts nf.tcl, infer.tcl and reading_noise.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -121,6 +121,26 @@ expect_refusal infer_no_gain infer.tcl [list -kcal 20 $cases/infer_no_gain.txt] 
 expect_refusal infer_missing_reading infer.tcl [list -kcal 20 $cases/infer_missing_reading.txt] "*missing*"
 expect_refusal infer_garbled infer.tcl [list -kcal 20 $cases/infer_garbled.txt] "*no number*"
 expect_refusal infer_missing_file infer.tcl [list -kcal 20 $work/no_such_readings.txt] "*no readings*"
+
+# reading noise: white density S0 gives S0/T on the difference of two averages
+set steps [list -steps $cases/reading_steps.txt]
+expect_value reading_white_out reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
+    reading_noise_out_uv 223.607 1.0
+expect_value reading_white_ref reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
+    reading_noise_ref_uv 447.214 2.0
+expect_value reading_white_short_window reading_noise.tcl \
+    [list {*}$steps -window 10e-6 -spacing 15e-6 $cases/reading_white.dat] reading_noise_out_uv 316.228 1.5
+
+# floor step 0.1 mV from 1 mV at 17 dB, so 4.343 * hypot(2.23607, 0.223607) dB
+expect_value reading_white_gain_sigma reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
+    gain_sigma_floor_db 9.7596 0.05
+
+expect_refusal reading_missing_file reading_noise.tcl [list {*}$steps $work/no_such_spectra.dat] "*no noise data*"
+expect_refusal reading_garbled reading_noise.tcl [list {*}$steps $cases/reading_garbled.dat] "*not numeric*"
+expect_refusal reading_empty reading_noise.tcl [list {*}$steps $cases/reading_empty.dat] "*no noise points*"
+expect_refusal reading_missing_steps reading_noise.tcl [list -steps $work/no_such_steps.txt $cases/reading_white.dat] \
+    "*no steps*"
+expect_refusal reading_overlap reading_noise.tcl [list {*}$steps -spacing 10e-6 $cases/reading_white.dat] "*overlap*"
 
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"

@@ -23,18 +23,20 @@ C {lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=ref_in}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=ref_gate}
 T {200 fF, bottom plate on the input:
 0.9 of the tone reaches the gate} 20 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -120 -300 0 0 {name=R1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -120 -300 0 0 {name=R1 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -120 -330 0 0 {name=l3 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} -120 -270 0 0 {name=l4 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} -140 -300 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {50k: corner 14 MHz} -300 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -250 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 kohm: its thermal noise would
+add 6 uV to a reading at 50 kohm} -300 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -250 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 -250 0 0 {name=l6 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 80 -280 0 1 {name=l7 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -220 0 1 {name=l8 sig_type=std_logic lab=ref_det}
 C {lab_pin.sym} 80 -250 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {2 uA/um, moderate inversion;
-only 21 fF of gate on the input} 110 -300 0 0 0.25 0.25 {}
+T {1 uA/um, weak inversion. A longer or
+wider follower is quieter, but its gate
+divides the tone against C1.} 110 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -160 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 -190 0 0 {name=l10 sig_type=std_logic lab=ref_det}
 C {lab_pin.sym} 260 -130 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -72,12 +74,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 2 0 {name=C2 model=cap_mim_m3_1 W=9.8
 C {lab_pin.sym} 700 -430 0 0 {name=l41 sig_type=std_logic lab=out_in}
 C {lab_pin.sym} 700 -370 0 0 {name=l42 sig_type=std_logic lab=out_gate}
 T {as C1} 720 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 580 -300 0 0 {name=R2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 -300 0 0 {name=R2 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 580 -330 0 0 {name=l43 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 580 -270 0 0 {name=l44 sig_type=std_logic lab=out_gate}
 C {lab_pin.sym} 560 -300 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {as R1} 480 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -250 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -250 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -250 0 0 {name=l46 sig_type=std_logic lab=out_gate}
 C {lab_pin.sym} 780 -280 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 780 -220 0 1 {name=l48 sig_type=std_logic lab=out_det}

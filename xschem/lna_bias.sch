@@ -165,33 +165,32 @@ C {lab_pin.sym} 2200 470 0 1 {name=l90 lab=sc}
 C {lab_pin.sym} 2200 530 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2180 500 0 0 {name=l92 lab=vss}
 T {7.3 kohm, about 0.45 V across M2} 2220 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPD L=1 W=8 nf=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 0 0 0 {name=l93 lab=vp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2420 0 0 0 {name=RPD L=98 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l94 lab=vdda}
 C {lab_pin.sym} 2420 30 0 1 {name=l95 lab=vbd}
-C {lab_pin.sym} 2420 0 0 1 {name=l96 lab=vdda}
-T {1 unit} 2440 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 0 0 0 {name=l93 lab=vss}
+T {91 kohm, about 10 uA. vbd and vbn are fed from resistors, not from vp,
+because the reference's flicker noise set the detector reading noise.} 2440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 300 0 0 {name=RD L=10.1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 1 {name=l97 lab=vbd}
 C {lab_pin.sym} 2400 330 0 1 {name=l98 lab=dn}
 C {lab_pin.sym} 2380 300 0 0 {name=l99 lab=vss}
 T {11 kohm, lifts vbd to 0.9 V} 2420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=MD L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=MD L=8 W=16 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 500 0 0 {name=l100 lab=dn}
 C {lab_pin.sym} 2420 470 0 1 {name=l101 lab=dn}
 C {lab_pin.sym} 2420 530 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l103 lab=vss}
-T {same as MNA} 2440 520 0 0 0.2 0.2 {}
+T {large for low flicker noise} 2440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CD W=22 L=22 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 1 {name=l104 lab=vbd}
 C {lab_pin.sym} 2600 330 0 1 {name=l105 lab=vss}
 T {1 pF} 2620 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPN L=1 W=8 nf=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 0 0 0 {name=l106 lab=vp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2820 0 0 0 {name=RPN L=141 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l107 lab=vdda}
 C {lab_pin.sym} 2820 30 0 1 {name=l108 lab=vbn}
-C {lab_pin.sym} 2820 0 0 1 {name=l109 lab=vdda}
-T {1 unit, 10 uA} 2840 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 0 0 0 {name=l106 lab=vss}
+T {131 kohm, about 10 uA} 2840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MN L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l110 lab=vbn}
 C {lab_pin.sym} 2820 270 0 1 {name=l111 lab=vbn}
