@@ -139,3 +139,25 @@ C {lab_pin.sym} 1620 -120 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -150 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {minimum inverters, they drive only
 the two switch gates} 1380 -80 0 0 0.25 0.25 {}
+
+T {array dummies, every terminal on vss} 1380 40 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=M17 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 140 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 110 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 170 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 140 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 140 0 0 {name=M18 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 140 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 110 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 170 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 140 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M19 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 300 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 270 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 330 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 300 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M20 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 300 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 270 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 330 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 300 0 1 {name=l115 sig_type=std_logic lab=vss}
