@@ -17,20 +17,21 @@ xmux vmon ref_det out_det atest sel_bias sel_ref sel_out atest_dis vdda vss ates
 * bias
 xbias vb1 vb2 vbc vbd vbn vmon lna_off vdda vss lna_bias
 
-* estimated wire loads
-cw_rf_in rf_in vss 40f
-cw_g1 g1 vss 15f
-cw_d1 d1 vss 20f
-cw_d2 d2 vss 15f
-cw_rf_out rf_out vss 15f
-cw_tnode tnode vss 15f
-cw_vb1 vb1 vss 10f
-cw_vb2 vb2 vss 10f
-cw_vbc vbc vss 10f
-cw_vbd vbd vss 10f
-cw_vbn vbn vss 10f
-cw_vmon vmon vss 10f
-cw_ref_det ref_det vss 10f
-cw_out_det out_det vss 10f
-cw_atest atest vss 20f
+* wires between the cells and to the inductors, from the floorplan
+* The drawn cells bring their own wiring in their extracted netlists.
+cw_rf_in rf_in vss 3f
+cw_g1 g1 vss 4f
+cw_d1 d1 vss 9f
+cw_d2 d2 vss 4f
+cw_rf_out rf_out vss 11f
+cw_tnode tnode vss 21f
+cw_vb1 vb1 vss 12f
+cw_vb2 vb2 vss 12f
+cw_vbc vbc vss 12f
+cw_vbd vbd vss 7f
+cw_vbn vbn vss 7f
+cw_vmon vmon vss 8f
+cw_ref_det ref_det vss 3f
+cw_out_det out_det vss 3f
+cw_atest atest vss 8f
 .ends lna_core
