@@ -3,7 +3,7 @@
 
 * stage 1 and its inductors
 xs1 rf_in tnode g1 d1 tnode_free vdda vss lna_stage1
-xlg g1 vb1 ind_q8 l=6.5n
+xlg g1 vb1 ind_q8 l=5n
 xld d1 vdda ind_q8 l=10n
 
 * stage 2 and its tank
