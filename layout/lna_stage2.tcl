@@ -42,7 +42,9 @@ box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm2 w 5 l 0.15 nf 14 guard 0
 place xm2 $tx $y2
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm3 w 5 l 0.15 nf 32 guard 0
+# M3's metal1 covers only the outer 40 % of each strip, source at the bottom and drain at the top,
+# so the d2 and cascode strips never run side by side (that coupling made d2 negative above 14 GHz)
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm3 w 5 l 0.15 nf 32 guard 0 viasrc -40 viadrn +40
 place xm3 $tx $y3
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 22 l 22
@@ -68,31 +70,31 @@ gate_ring $tx $y2 3.7 4.3
 gate_ring $tx $y3 8.0 8.6
 
 # source and drain columns up to metal2: sources (even columns) in the lower half, drains in the upper half
-proc column_vias {cx cy fingers} {
+proc column_vias {cx cy fingers {inner 0.3}} {
     set first [expr {$cx - $fingers * 0.24}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$first + $k * 0.48}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$cy - 2.3}] [expr {$x + 0.13}] [expr {$cy - 0.3}]
+            rect via1 [expr {$x - 0.13}] [expr {$cy - 2.3}] [expr {$x + 0.13}] [expr {$cy - $inner}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$cy + 0.3}] [expr {$x + 0.13}] [expr {$cy + 2.3}]
+            rect via1 [expr {$x - 0.13}] [expr {$cy + $inner}] [expr {$x + 0.13}] [expr {$cy + 2.3}]
         }
     }
 }
 column_vias $tx $y2 14
-column_vias $tx $y3 32
+column_vias $tx $y3 32 0.5
 
 # M2 source strap, straight down to the ring and on to the C_B bottom plate
 rect metal2 [expr {$tx - 3.55}] [expr {$cb_y + 8.3}] [expr {$tx + 3.55}] [expr {$y2 - 0.2}]
 
-# cascode node: M2 drain strap up into M3 source strap
-rect metal2 [expr {$tx - 3.55}] [expr {$y2 + 0.2}] [expr {$tx + 3.55}] [expr {$y3 - 0.2}]
-rect metal2 [expr {$tx - 7.87}] [expr {$y3 - 2.4}] [expr {$tx + 7.87}] [expr {$y3 - 0.2}]
+# cascode node: M2 drain strap up into M3 source strap, kept 1 um off the d2 strap
+rect metal2 [expr {$tx - 3.55}] [expr {$y2 + 0.2}] [expr {$tx + 3.55}] [expr {$y3 - 0.5}]
+rect metal2 [expr {$tx - 7.87}] [expr {$y3 - 2.4}] [expr {$tx + 7.87}] [expr {$y3 - 0.5}]
 
 # d2: M3 drain strap out to the C_O bottom plate
-rect metal2 [expr {$tx - 7.87}] [expr {$y3 + 0.2}] [expr {$tx + 12.7}] [expr {$y3 + 3.6}]
-rect via2 [expr {$tx + 11.0}] [expr {$y3 + 0.4}] [expr {$tx + 12.5}] [expr {$y3 + 3.4}]
-rect metal3 [expr {$tx + 10.8}] [expr {$y3 + 0.2}] [expr {$co_x - 11.8}] [expr {$y3 + 3.6}]
+rect metal2 [expr {$tx - 7.87}] [expr {$y3 + 0.5}] [expr {$tx + 12.7}] [expr {$y3 + 3.6}]
+rect via2 [expr {$tx + 11.0}] [expr {$y3 + 0.7}] [expr {$tx + 12.5}] [expr {$y3 + 3.4}]
+rect metal3 [expr {$tx + 10.8}] [expr {$y3 + 0.5}] [expr {$co_x - 11.8}] [expr {$y3 + 3.6}]
 
 # guard ring with substrate ties, wide at the bottom where the M2 source current lands
 proc ring_side {x1 y1 x2 y2} {
