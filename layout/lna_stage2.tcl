@@ -1,4 +1,4 @@
-# lna_stage2: cascode M2/M3 in one guard ring, C_C and RB on the left, C_O on the right, C_B underneath
+# lna_stage2: cascode M2/M3 in one guard ring, C_C and RB on the left, C_O and RCB on the right, C_B underneath
 
 load lna_stage2 -force
 drc off
@@ -36,6 +36,8 @@ set co_x 65.1
 set cb_y 7.9
 set rb_x 27.9
 set rb_y [expr {$y2 + 5.5}]
+set rcb_x [expr {$tx + 12.3}]
+set rcb_y [expr {$y2 - 5.0}]
 
 # devices, each generated at the origin and then moved, since gencell won't stack a copy on an identical one
 box 0 0 0 0
@@ -58,6 +60,9 @@ place xcb $tx $cb_y
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb l 9
 place xrb $rb_x $rb_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_po xrcb w 1 l 2 guard 0
+place xrcb $rcb_x $rcb_y
 
 # gate combs: top and bottom bars over the poly pads, joined by side strips
 proc gate_ring {cx cy inner outer} {
@@ -138,13 +143,27 @@ rect via1 [expr {$tx - 4.24}] [expr {$y2 - 0.9}] [expr {$tx - 3.85}] [expr {$y2 
 set top_edge [expr {$yc + 12.2}]
 rect metal1 [expr {$rb_x - 0.25}] [expr {$rb_y + 4.6}] [expr {$rb_x + 0.25}] $top_edge
 
-# vbc: M3 gate comb over to the C_B top plates
+# vbc: M3 gate comb out to the port strip on metal4
 rect via1 [expr {$tx + 8.15}] [expr {$y3 - 2.5}] [expr {$tx + 8.5}] [expr {$y3 - 1.0}]
 rect metal2 [expr {$tx + 8.15}] [expr {$y3 - 2.6}] [expr {$tx + 12.0}] [expr {$y3 - 0.9}]
 rect metal3 [expr {$tx + 10.8}] [expr {$y3 - 2.6}] [expr {$tx + 12.8}] [expr {$y3 - 0.9}]
 rect via2 [expr {$tx + 11.0}] [expr {$y3 - 2.45}] [expr {$tx + 11.6}] [expr {$y3 - 1.05}]
 rect via3 [expr {$tx + 12.0}] [expr {$y3 - 2.45}] [expr {$tx + 12.6}] [expr {$y3 - 1.05}]
-rect metal4 [expr {$tx + 11.8}] [expr {$cb_y + 8.2}] [expr {$tx + 12.8}] [expr {$y3 - 0.9}]
+rect metal4 [expr {$tx + 11.8}] [expr {$rcb_y + 1.15}] [expr {$tx + 12.8}] [expr {$y3 - 0.9}]
+
+# RCB head contacts up to metal4: the top one on vbc, the bottom one on the C_B top plates
+proc head_stack {x y} {
+    rect via1 [expr {$x - 0.25}] [expr {$y - 0.8}] [expr {$x + 0.25}] [expr {$y + 0.8}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.95}] [expr {$x + 0.4}] [expr {$y + 0.95}]
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.8}] [expr {$x + 0.3}] [expr {$y + 0.8}]
+    rect metal3 [expr {$x - 0.45}] [expr {$y - 0.95}] [expr {$x + 0.45}] [expr {$y + 0.95}]
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.75}] [expr {$x + 0.3}] [expr {$y + 0.75}]
+}
+head_stack $rcb_x [expr {$rcb_y + 2.1}]
+head_stack $rcb_x [expr {$rcb_y - 2.1}]
+
+# C_B top plates
+rect metal4 [expr {$tx + 11.8}] [expr {$cb_y + 8.2}] [expr {$tx + 12.8}] [expr {$rcb_y - 1.15}]
 rect metal4 [expr {$tx - 29.5}] [expr {$cb_y + 8.2}] [expr {$tx + 28.0}] [expr {$cb_y + 9.2}]
 foreach unit_x {-28.42 -9.96 8.5 26.96} {
     rect metal4 [expr {$tx + $unit_x - 1.0}] [expr {$cb_y + 7.3}] [expr {$tx + $unit_x + 1.0}] [expr {$cb_y + 8.3}]

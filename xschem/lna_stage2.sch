@@ -43,14 +43,21 @@ the second stage gain near 1.3} 40 160 0 0 0.18 0.18 {}
 
 T {cascode bypass} 260 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CB model=cap_mim_m3_1 W=15.4 L=15.4 MF=4 spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vbc}
+C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=cb_top}
 C {lab_pin.sym} 260 30 0 0 {name=l15 lab=vss}
 T {1.9 pF as four 15.4 um units; the MIM
 generator draws no side over 30 um} 280 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_generic_po.sym} 340 0 0 0 {name=RCB W=1 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 340 -30 0 1 {name=l18 lab=vbc}
+C {lab_pin.sym} 340 30 0 1 {name=l19 lab=cb_top}
+T {about 100 ohm in series with C_B damps
+the cascode gate above the band. With a
+stiff bypass, M3's drain-source coupling
+makes d2 negative near 14 to 20 GHz.} 280 100 0 0 0.18 0.18 {}
 
-T {output coupling} 420 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=CO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l16 lab=rf_out}
-C {lab_pin.sym} 420 30 0 0 {name=l17 lab=d2}
+T {output coupling} 580 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 0 0 {name=CO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 580 -30 0 0 {name=l16 lab=rf_out}
+C {lab_pin.sym} 580 30 0 0 {name=l17 lab=d2}
 T {C_O 1 pF; bottom plate on d2. L_2 alone
-tunes d2, so there is no tank cap} 440 40 0 0 0.18 0.18 {}
+tunes d2, so there is no tank cap} 600 40 0 0 0.18 0.18 {}
