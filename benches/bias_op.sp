@@ -58,7 +58,7 @@ foreach dev xbias.xmna xbias.xmnb xbias.xmr1 xbias.xmnv xbias.xmr2 xbias.xmr3 xb
   echo "headroom $dev $&margin mV"
   let headroom_min_mv = min(headroom_min_mv, margin)
 end
-foreach dev xbias.xmpa xbias.xmpb xbias.xmp1 xbias.xma xbias.xmdv xbias.xmpq xbias.xmp2 xbias.xmpc xbias.xmpd xbias.xmpn xbias.xmpm
+foreach dev xbias.xmpa xbias.xmpb xbias.xmp1 xbias.xma xbias.xmdv xbias.xmpq xbias.xmp2 xbias.xmpc xbias.xmpm
   set vds_path = "@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds]"
   set vdsat_path = "@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]"
   let vds = $vds_path

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The findings below came from two readings of the plan against the specification, one before any
-circuit was drawn and one later, each shown with a worked case and no simulation. The last column
-names the row, test or recorded run that covers each one, and says where that coverage is still to
-come.
+The findings below came from three readings of the plan against the specification, each shown
+with a worked case and no simulation: one before any circuit was drawn, one after the first
+landing of the schematics, and one of the step that drew the core. The last column names the row,
+test or recorded run that covers each one, and says where that coverage is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,8 @@ come.
      - serious
      - Nominal Z_core of 115 ohm (110 to 120). The bottom plate of C_S faces g1. 40 fF of wiring is
        budgeted at RF_IN.
-     - Rows s11_band and s11_bond at every corner. The crossing run at ss with res and cap low is
-       still to be recorded.
+     - Rows s11_band and s11_bond at every corner on the extracted core. The crossing at ss, -40 C
+       and 1.71 V with res and cap low (``make crossings``, in the design notes).
    * - M1 at 8 mA gives about 50 mS, not 70 mS, so the feedback ratio, R_F, R_L and the noise
        estimate were set for a device 30 to 45 % too strong.
      - serious
@@ -33,14 +33,16 @@ come.
      - 40 uA per detector, mux gates of 300 ohm or less, ATEST discharged to VSS for 2 clocks at each
        tone-off state.
      - Rows settle_out and settle_ref, with the detector bench driving through the mux into 5.5 pF.
+       The crossing at ff, -40 C and 1.89 V with res and cap high missed both rows with the first
+       detector bias and is now a fifth corner of the configuration.
    * - The inferred-gain budget carried a node term that cancels and missed the edge term of C_T's
        MIM spread, so it summed to 2.05 dB. The wire length and an open RF input move the result
        too.
      - serious
      - Restated budget of about 1.7 dB at 2 nH. The infer bench fixes 2 nH and terminates the RF
        input in 50 ohm. C_T is one square plate.
-     - Rows gain_inferred and gain_inferred_mismatch. The make target at 1.5 and 2.5 nH with the
-       cap corners is still to be written.
+     - Rows gain_inferred and gain_inferred_mismatch on the extracted core. ``make infer-bond`` at
+       1.5 and 2.5 nH at tt and both cap corners, recorded in the design notes.
    * - Normal mode depended on reset, on VDDD and on a finished sequence. An unreset register could
        power up in LNA-off, and a late VDDD held the stages off.
      - serious
@@ -62,12 +64,15 @@ come.
      - medium
      - The tester stops CLK while READY is high and averages for 20 us, and switches its tone within
        SETTLE less 150 ns.
-     - A .noise run of the detector output for the datasheet, still to be recorded.
+     - The detector_noise bench, a .noise estimate at every corner (see the second-round row on
+       flicker noise).
    * - With no tone both steps are noise, and their ratio plus K_cal reads 7 dB or more on about
        half of the dies.
      - medium
-     - infer.tcl refuses a reference step outside 5 to 13 mV and an output step that does not clear
-       the LNA-off step by 50 uV.
+     - infer.tcl refuses a reference step outside 1 to 4 mV and an output step that does not clear
+       the LNA-off step by 50 uV. The window is lower than the plan's 5 to 13 mV because the
+       followers run in moderate inversion with their bodies on VSS, so the reference steps by 1.4
+       to 2.4 mV for the -25 dBm tone on the extracted core.
      - The tests of infer.tcl with a missing tone, a tone one state late and a tone stuck on.
    * - The acceptance rows run in a configuration of kind models, which does not extract, so a
        drawn core whose finger straps add 30 % to C_gd (Z_core 115 to 93 ohm) would still pass on
@@ -76,5 +81,35 @@ come.
      - Once the three cells are drawn, lna_core must use their freshly extracted netlists in every
        acceptance row and fail without them. Estimated loads stay on the wires between cells and to
        the inductors.
-     - Not built yet, since no cell is drawn. The rule stands in the pending list until the drawn
-       core lands.
+     - The configuration names the GDS of lna_stage1, lna_stage2 and det_pair, so every acceptance
+       row simulates their extracted netlists, and a missing or broken layout fails the run. Wire
+       loads stay only between cells and to the inductors, from the floorplan in
+       ``doc/floorplan.rst``.
+   * - A bias repair that copies M1's drain voltage leaves the replica's mirror device or an
+       amplifier's input pair in triode at ss_cold and 1.71 V, because M1's drain is only 0.15 to
+       0.24 V below VDDA.
+     - serious
+     - The replica's drain is held about 0.35 V below VDDA (0.23 to 0.44 V over the corners and
+       crossings), and half of the replica's feed is a temperature-flat current, which keeps M1
+       within -18 to +21 % of typical.
+     - The bias_op bench at every corner, which prints V_DS less vdsat of every mirror and
+       amplifier device, the crossing runs, and the startup row.
+   * - The reading noise at the gain floor is flicker noise of the followers and of the vbd and vbn
+       sources, which averaging barely removes, about 1 dB of inferred-gain deviation.
+     - serious
+     - vbd and vbn fed from VDDA through poly resistors instead of the reference's mirrors,
+       followers of 40 um, gate resistors of 5 kohm. Repeated tone pairs in one reading come with
+       the sequencer's next work.
+     - The detector_noise bench at every corner (a .noise estimate). It gives 0.96 dB at tt on the
+       extracted core against the 0.25 dB aimed for, so the item stands in the pending list.
+   * - The drawn stage 1 puts 75 to 95 fF more on g1 and costs S11 at ss_hot.
+     - medium
+     - L_G recentred at 5 nH rather than changing R_F, R_L or C_L.
+     - Rows s11_band at ss_hot and s11_bond at 1.5 nH on the extracted core.
+   * - The kit's MIM generator clips w and l above 30 um, so C_S, C_F and C_B would draw short and
+       fail LVS.
+     - medium
+     - C_S as four units of 25.4 um, C_F and C_B as four units of 15.4 um, repeated in the xschem
+       leaves.
+     - LVS of both stages in their own configurations, and the extracted C_S of 5222 fF against
+       5233 fF for one 51 um plate.

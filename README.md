@@ -25,17 +25,21 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
  lna_seq:  test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
 ```
 
-| Block | View | Contents |
-|---|---|---|
-| lna_stage1 | xschem | C_S, C_T and the test-node clamp, M1, R_F with C_F, tank capacitor, R_L |
-| lna_stage2 | xschem | C_C, cascode M2/M3 with the gate resistor and bypass, C_O |
-| det_pair | xschem | the reference and output envelope detectors, 40 uA each |
-| atest_mux | xschem | three transmission gates and the ATEST discharge switch |
-| lna_bias | xschem | beta-multiplier reference, start-up, replicas and mirrors |
-| ind_q8 | SPICE | lumped inductor, Q = 8 at 4 GHz |
-| lna_core, dobra_lna | SPICE | the analog core with inductors and wire loads, and the macro with the sequencer and pin buffers |
-| lna_seq | SystemVerilog | the test sequencer |
-| nf.tcl, infer.tcl | Tcl | noise figure with the source at 290 K, inferred gain with its validity checks |
+| Block | View | Layout | Contents |
+|---|---|---|---|
+| lna_stage1 | xschem | Magic Tcl, layout/lna_stage1.tcl | C_S, C_T and the test-node clamp, M1, R_F with C_F, tank capacitor, R_L |
+| lna_stage2 | xschem | Magic Tcl, layout/lna_stage2.tcl | C_C, cascode M2/M3 with the gate resistor and bypass, C_O |
+| det_pair | xschem | Magic Tcl, layout/det_pair.tcl | the reference and output envelope detectors, 40 uA each, in one common-centroid array |
+| atest_mux | xschem | not drawn | three transmission gates and the ATEST discharge switch |
+| lna_bias | xschem | not drawn | beta-multiplier reference, start-up, replicas and mirrors, detector bias |
+| ind_q8 | SPICE | outside the core | lumped inductor, Q = 8 at 4 GHz |
+| lna_core, dobra_lna | SPICE | | the analog core with inductors and the wire loads between cells, and the macro with the sequencer and pin buffers |
+| lna_seq | SystemVerilog | | the test sequencer |
+| nf.tcl, infer.tcl, reading_noise.tcl | Tcl | | noise figure with the source at 290 K, inferred gain with its validity checks, detector reading noise |
+
+![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png)
+
+The drawn cells are placed as in `doc/floorplan.rst`, which gives the wire loads left between them.
 
 ## Ports
 
@@ -94,17 +98,20 @@ From `signoff run signoff/dobra_lna.toml` (signoff 1.6c) on commit f872b30, 2026
 
 ## Using it
 
-The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-simulation library (d_cosim), Icarus Verilog, xschem, tclsh and `signoff`, the sign-off command of this team. `signoff` judges every row of the specification at every corner; its last line must read `SIGNOFF PASS` for anything to be signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-simulation library (d_cosim), Icarus Verilog, xschem, Magic, netgen, KLayout (its Python module for the pictures), tclsh and `signoff`, the sign-off command of this team. `signoff` judges every row of the specification at every corner; its last line must read `SIGNOFF PASS` for anything to be signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the xschem cells into build/xschem and compiles the sequencer for d_cosim |
+| `make build` | netlists the xschem cells into build/xschem, draws the three core cells with Magic into build/layout and compiles the sequencer for d_cosim |
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make test` | runs the tests of nf.tcl and infer.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make calibrate` | derives K_cal for infer.tcl from the infer bench at tt and writes scripts/infer_cal.tcl |
 | `make sweep` | the M1 width sweep against the Q of L_G |
 | `make reltol` | reruns the typical infer deck at reltol 1e-6 and prints the change in gain_error_db (`REUSE=-reuse` takes the last tt run) |
+| `make crossings` | runs sp, noise, detector and chip at the crossings of the supply, temperature, process and passive ranges, and the bias operating point (V_DS less vdsat of every bias device) at the corners and crossings |
+| `make infer-bond` | the bond-wire term of the inferred gain at 1.5 and 2.5 nH against its closed form, then one infer run at 2.5 nH and ss_cold |
+| `make layout-png` | draws doc/img/CELL.png from each cell's GDS with KLayout |
 | `make results` | copies the last sign-off table into this README |
 
 CI runs `.ci/run`, which checks for these tools and calls `make check`.
