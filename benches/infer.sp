@@ -52,9 +52,13 @@ cout_s2 state2 0 2p
 .control
 set num_threads=1
 set numdgt=12
+* ngspice drops trtol from 7 to 1 whenever XSPICE devices are present, which
+* made the extracted core's run take over 20 minutes. The bridges have real
+* edges and the step is capped at 100 ps, so the default trtol is kept.
+set xtrtol=7
 
 * the whole test sequence
-option reltol=1e-5
+option reltol=1e-5 klu
 save v(atest) v(ready) v(vddd) v(rf_out) v(rf_emf)
 * A step limit keeps the co-simulation clear of a timestep collapse that
 * ngspice otherwise meets at some clock edges.

@@ -107,25 +107,53 @@ reference. The kick device now pulls the PMOS gate line to VSS.
 **vb1 settled slowly.** C_S and C_F hang on vb1 through L_G, so the node holds about 18 pF. With
 10 kohm in series the worst start-up was 1.29 us at ss_cold. RB1 is now 5 kohm (0.75 us).
 
-**Replicas off by their drain voltage.** The diode-connected M1 replica sits at 0.88 V where M1's
-drain is near 1.6 V, so the current ratio is about 91 against a width ratio of 60. The mirror counts
-were trimmed for 8.0 mA at tt. This leaves M1 at 11.3 mA at ff_cold (+41 %), where a constant-gm
-bias would give about +16 %. S11 at ff_cold with 2.5 nH is -8.1 dB against -6 dB, so it stands for
-now.
+**Replicas off by their drain voltage.** The diode-connected M1 replica sat at 0.88 V where M1's
+drain is near 1.6 V, so the current ratio was about 91 against a width ratio of 60, and M1 ran from
+5.4 mA (ss_cold) to 12.3 mA (ff_cold). MR1's drain is now held near VDDA - 0.35 V by MA, a pfet
+whose gate sits one pfet V_GS (MDV) and 0.35 V (RV at the reference current) below VDDA. MA passes
+MP1's surplus into RZ, which sets vb1r, so the loop needs no amplifier of its own. M1's drain sits
+0.15 to 0.24 V below VDDA, so the V_DS gap fell from 0.7 V to 0.1 to 0.2 V, and MP1 keeps at least
+90 mV above vdsat at ss_cold and 1.71 V.
+
+**Replica in another model bin.** With the drain held, the ratio was still 66 at tt and 106 at
+ff_cold. MR1 was 2.5 um wide, half of M1's 5 um finger, and the kit's model bins for the two widths
+disagree at the fast corner. MR1 is now one full 5 um finger (ratio 30), and the ratio stays within
+30.1 to 32.6 over the corners and crossings.
+
+**Reference current rises with temperature.** Even with an exact replica, M1 followed the beta
+multiplier, which gives 0.80 of its typical current at -40 C and 1.14 at 85 C, so M1 spread from
+-31 % (ss_cold) to +42 % (ff, 85 C, low res). About 60 % of MR1's feed now comes from a second
+current, VGS(MQ)/RQ with MQ a low-threshold device in weak inversion, which falls with temperature.
+MQ's drain node is held by the follower MF, and MPF/MPFX copy the current into MR1's drain. With a
+standard-threshold MQ and MPF the chain did not fit between the rails at ss_cold and 1.71 V (MF
+and MPQ in triode), hence the low-threshold devices.
+
+The table is the operating point from ``make crossings`` (bias_op bench, schematic netlists, which
+give the same DC point as the extracted ones) on the commit that adds this entry. M1 stays within
+-18 to +21 % of typical at the four corners of the specification and at four of the crossings. At
+the crossing of fast devices, -40 C, 1.89 V and high-resistance passives it runs 28 % low. There
+both currents follow the poly resistance, which no mix of the two removes, and every row is met
+there. It is a fifth corner of the configuration for the detector settling (see Crossings).
+
+BIAS_TABLE
+
+**Detector bias noise.** vbd and vbn came from the beta multiplier through pfet mirrors, which
+copied its flicker noise into both detectors. They are now fed from VDDA through poly resistors (RPD
+about 91 kohm, RPN about 131 kohm), with MD made 16 by 8 um. Their supply rejection is weaker, which
+matters little because both detectors share them and the test reads differences.
 
 Detectors and ATEST mux
 -----------------------
 
-**Output detector slow at ss_hot (70 ns).** The reference detector's 2 mV step couples through its
-gate capacitance into vbd and lifts it by about 9 uV for some 100 ns. That is more than 1 % of the
-output detector's 0.56 mV step. With an ideal vbd the figure is 42 ns. Splitting the gate resistors
-with a mid capacitor, or adding capacitance on vbd, made one detector or the other slower. A stiffer
-vbd (a few kohm) in lna_bias is the fix, and is not made yet.
+**Output detector slow at ss_hot (70 ns).** The reference detector's 2 mV step coupled through its
+gate capacitance into vbd and lifted it by about 9 uV for some 100 ns, more than 1 % of the output
+detector's 0.56 mV step. The gate resistors are now 5 kohm instead of 50 kohm (chosen for the
+reading noise below), which ties each gate closer to vbd.
 
 **Steps about a quarter of the plan's.** The followers' bodies are at VSS and they run in moderate
-inversion (gm/ID about 19/V), so the reference steps by 2.0 to 2.9 mV for the -25 dBm tone instead
-of the 8.8 mV the plan assumed. infer.tcl's window for the reference step is set to 1 to 4 mV from
-these figures.
+inversion (gm/ID about 19/V), so the reference steps by 1.4 to 2.4 mV for the -25 dBm tone on the
+extracted core instead of the 8.8 mV the plan assumed. infer.tcl's window for the reference step is
+1 to 4 mV from these figures.
 
 **Mux dead zone.** At ss_cold both devices of a transmission gate are off between about 0.75 and
 1.15 V, so VMON must stay at or below 0.65 V. It is 0.48 to 0.67 V today, which puts the ss_hot gate
