@@ -129,13 +129,42 @@ standard-threshold MQ and MPF the chain did not fit between the rails at ss_cold
 and MPQ in triode), hence the low-threshold devices.
 
 The table is the operating point from ``make crossings`` (bias_op bench, schematic netlists, which
-give the same DC point as the extracted ones) on the commit that adds this entry. M1 stays within
--18 to +21 % of typical at the four corners of the specification and at four of the crossings. At
+give the same DC point as the extracted ones) on commit e2eeb97. M1 stays within
+-16 to +22 % of typical at the four corners of the specification and at four of the crossings. At
 the crossing of fast devices, -40 C, 1.89 V and high-resistance passives it runs 28 % low. There
 both currents follow the poly resistance, which no mix of the two removes, and every row is met
 there. It is a fifth corner of the configuration for the detector settling (see Crossings).
 
-BIAS_TABLE
+.. code-block:: text
+
+    V_DS-vdsat mV             tt        ss_hot       ss_cold       ff_cold   ss_cold_low    ff_hot_low  tt_vdda_high  tt_vddd_high  ff_cold_high
+    M1 (mA)                7.90          7.45          6.62          8.15          9.44          9.62          7.99          7.79          5.69
+    xbias.xmna               602           575           668           639           679           549           603           602           628
+    xbias.xmnb               434           376           319           496           260           356           522           347           548
+    xbias.xmr1              1287          1111          1333          1511          1276          1086          1365          1211          1562
+    xbias.xmnv               237           154           177           339            99           129           314           162           412
+    xbias.xmr2               231           242           186           200           204           263           238           224           182
+    xbias.xmr3               456           411           596           532           594           349           450           463           537
+    xbias.xmc                795           798           855           791           879           745           797           793           770
+    xbias.xmd                544           506           616           595           622           481           546           543           589
+    xbias.xmn                591           554           664           641           672           526           594           589           633
+    xs1.xm1                 1441          1322          1405          1593          1317          1286          1530          1353          1665
+    xs2.xm2                  242           238           178           239           200           284           252           231           216
+    xs2.xm3                 1194          1031          1238          1379          1161           987          1273          1116          1446
+    xbias.xmpa               839           723           778           963           715           709           926           752          1019
+    xbias.xmpb               991           906          1109          1090          1117           888           991           990          1082
+    xbias.xmp1               181           212           113           138           117           222           193           167           128
+    xbias.xma                448           261           441           713           344           302           527           371           791
+    xbias.xmdv               916           819          1055          1031          1064           795           917           915          1022
+    xbias.xmpq               443           353           277           524           209           405           531           354           586
+    xbias.xmp2               618           471           557           775           468           490           705           532           848
+    xbias.xmpc               284            88           307           522           191            98           363           207           622
+    xbias.xmpm              1039           846          1125          1271          1033           792          1119           960          1350
+    xbias.xmq               1111          1077          1250          1166          1285           997          1111          1112          1133
+    xbias.xmf                596           528           284           641           226           696           685           506           697
+    xbias.xmpf               439           409           666           492           674           236           440           439           484
+    xbias.xmpfx              203           250           126           139           140           253           216           189           124
+
 
 **Detector bias noise.** vbd and vbn came from the beta multiplier through pfet mirrors, which
 copied its flicker noise into both detectors. They are now fed from VDDA through poly resistors (RPD
@@ -173,3 +202,119 @@ average from READY's rise to its fall took in part of that discharge. The bench 
 ``set ngbehavior=hsa``, and the operating points differ (VMON 0.580 V against 0.595 V at tt, the
 detector level 0.227 V against 0.251 V). Every row is judged under signoff's settings, and the
 README's table comes from a signoff run.
+
+Crossings
+---------
+
+``make crossings`` runs sp, noise, detector and chip once at the crossings of the specification's
+ranges, using the configuration with the drawn cells' extracted netlists. The figures below are from
+that target on commit 31fd846.
+
+.. code-block:: text
+
+    crossing       process temp VDDA  VDDD  passives  S21 min  S11 2nH  S11 bond  K min  NF max  settle ref/out  chip gain
+    ss_cold_low    ss      -40  1.71  1.71  low       15.04    -13.11   -10.48    11.1   3.02    36.5 / 32.7     16.82
+    ff_hot_low     ff       85  1.71  1.71  low       12.77    -12.98    -9.55    20.1   4.29    49.9 / 40.5     14.54
+    ff_cold_high   ff      -40  1.89  1.89  high      16.28    -12.72    -9.81    17.7   2.49    36.8 / 35.4     17.06
+    tt_vdda_high   tt       27  1.89  1.71  typical   15.27    -12.11   -10.44    12.0   3.49    42.6 / 38.9     16.44
+    tt_vddd_high   tt       27  1.71  1.89  typical   14.92    -11.94   -10.37    12.5   3.57    49.9 / 45.6     16.08
+
+Figures are in dB, ns and the plain K. Every row is met at every crossing.
+
+**Detectors too slow at ff_cold_high.** The first run of this target, on the schematics with the
+detector bias still mirrored from the beta multiplier, gave 168 and 201 ns of settling at ff, -40 C,
+1.89 V with high-resistance passives. There the reference runs 38 % below typical, and the
+detector tails followed it. With vbd and vbn fed from VDDA through resistors (see Bias), the same
+crossing settles in 37 and 35 ns. The case is kept as a fifth corner, ff_cold_high, of the
+sign-off configuration.
+
+Detector reading noise
+----------------------
+
+The tester reads each detector as the difference of a tone-off and a tone-on average of 20 us,
+about 20.4 us apart. Because the transients are noiseless, the detector_noise bench takes the .noise
+density of ATEST with each detector selected and integrates it through
+|2 sin(pi f dt) sinc(pi f T)|^2 from 1 Hz (scripts/reading_noise.tcl). Every figure here is an
+estimate from .noise. The inferred-gain deviation is taken at the 7 dB gain floor, with the output
+step scaled down from the step at the corner's own gain. Figures from
+``signoff sim signoff/dobra_lna.toml detector_noise`` on commit 4891e85 with the extracted cells:
+
+.. code-block:: text
+
+    corner         noise per reading  ref step  out step  out step at 7 dB  sigma of G_inf at 7 dB
+    tt             17.6 uV            1.64 mV   0.67 mV   0.080 mV          0.96 dB
+    ss_hot         18.8 uV            1.37 mV   0.52 mV   0.087 mV          0.93 dB
+    ss_cold        16.1 uV            2.00 mV   0.96 mV   0.127 mV          0.55 dB
+    ff_cold        15.7 uV            2.07 mV   1.00 mV   0.076 mV          0.90 dB
+    ff_cold_high   16.3 uV            2.39 mV   1.60 mV   0.149 mV          0.47 dB
+
+**Reference flicker noise in both detectors.** With the first-cut bias the same estimate gave about
+111 uV per reading and 4.9 dB at the floor, far above the 23 uV the review expected, because vbd and
+vbn copied the beta multiplier's flicker noise through pfet mirrors. The resistor-fed bias, 40 um
+followers and 5 kohm gate resistors (a 50 kohm gate resistor alone added about 6 uV) brought it to
+the figures above. What is left is mostly the followers' own flicker noise and the vbn diode's.
+A larger follower gate divides the tone against the 200 fF coupling capacitor: at 40 by 0.5 um the
+step roughly halves and the deviation rises to about 1.5 dB. Sizing alone therefore stops near
+1 dB against the 0.25 dB aimed for. Averaging about 11 tone-off and tone-on pairs in one reading
+would reach it, and repeated pairs are the sequencer's lever, so the item stays in the pending list.
+
+Inferred gain and the bond wire
+-------------------------------
+
+With the tone injected through C_T and the reference on the test node, G_inf/S21 =
+jwC_T(50 ohm + jwL_bond)/2. The infer_bond bench takes 20 log |V(rf_out)/V(tnode)| less S21 at
+4 GHz from an AC run in the output-detector state, at the given wire and at the bench's 2 nH, and
+compares the difference with 20 log10(|50 + jwL_bond| / |50 + jw 2 nH|). ``make infer-bond`` on
+commit 9bf49df gave, in dB:
+
+.. code-block:: text
+
+    corner    wire    simulated  closed form  path less S21 at 2 nH
+    tt        1.5 nH  -1.093     -1.078       -20.90
+    tt        2.5 nH  +1.094     +1.081
+    ss_cold   1.5 nH  -1.099     -1.078       -19.69
+    ss_cold   2.5 nH  +1.101     +1.081
+    ff_cold   1.5 nH  -1.086     -1.078       -22.19
+    ff_cold   2.5 nH  +1.088     +1.081
+
+These figures are from the schematic run before the cells were drawn; the closed form holds to
+0.02 dB, so the wire term is a method limit that the datasheet states (about +-1.08 dB over 1.5
+to 2.5 nH) rather than an error of the circuit. The last column holds C_T's term: against tt it is
++1.22 dB at the high cap corner and -1.29 dB at the low one, which is most of the infer bench's
+error at those corners. The detector term is what is left of gain_error_db after C_T's term. The
+confirming infer transient at 2.5 nH and ss_cold, the second half of ``make infer-bond``, was not
+run on the extracted core in this revision, because one such run takes about 12 minutes.
+
+Drawn core
+----------
+
+**MIM units.** The kit's MIM generator clips w and l above 30 um with only a message on stderr.
+C_S is four units of 25.4 um (5222 fF against 5233 fF for one 51 um plate), C_F and C_B four units
+of 15.4 um (1934 and 1938 fF against 1941 and 1942 fF), and the xschem leaves repeat the units.
+
+**Stage 2 unstable once drawn.** With the first drawn lna_stage2 the amplifier's K fell to -6.9 at
+tt and -9.6 at ss_hot, with |S22| above 1 from 13.8 GHz. The generator's full-length metal strips on
+M3's interleaved drains and sources put 32 fF across M3, and a common-gate device with drain-source
+capacitance shows a negative conductance at its drain that grows with frequency. M3's metal now
+covers only the outer 40 % of each finger, drains at the top and sources at the bottom, which took
+the coupling to 13.8 fF. Layout alone still left K at -0.1 at ss_hot, so RCB, a 96 ohm poly
+resistor in series with C_B, damps the cascode gate above the band at about 0.1 dB of in-band gain.
+K is now 10.9 or more at every corner. The schematic had hidden this: the kit's model gives each
+instance a fixed body resistance, so a 32-finger device drawn as one instance gets far more drain
+junction loss than the extracted netlist with one instance a finger.
+
+**Match recentred with L_G.** Drawing stage 1 added 73 fF of wiring on g1 and took S11 at ss_hot
+with 2 nH from -9.9 to -8.41 dB (2.5 nH at ss_hot: -7.16 dB). Sweeping L_G on the extracted core
+gave, for S11 worst over the band at ss_hot with 2 nH and the worst of the 1.5 and 2.5 nH cases over
+the four corners: 6.5 nH -8.41 / -7.16 dB, 5.5 nH -9.84 / -7.86 dB, 5.0 nH -9.92 / -8.15 dB,
+4.7 nH -9.40 / -8.33 dB. L_G is 5.0 nH. R_F, R_L and C_L are unchanged.
+
+**M1's C_gd grew by 13 %.** The extracted C_gd of M1 is 84.5 fF against 74.7 fF on the schematic
+at tt, 5.8 fF of it wiring between g1 and d1, mostly the generator's met1 strips beside the gate
+fingers. The match and gain rows still hold with margin, so the strips were left.
+
+**MIM plates counted twice in the extraction.** Magic's extraction adds about 0.1 fF/um2 of
+metal 3 to metal 4 capacitance under each MIM plate on top of the kit's MIM model, about +5 % on
+C_S, C_F and C_T. The MIM top plate sits between those two metals, so this is probably counted
+twice. Every extracted figure carries it, and K_cal, taken at tt on the extracted core, absorbs it
+for the inferred gain.

@@ -91,7 +91,7 @@ test or recorded run that covers each one, and says where that coverage is still
      - serious
      - The replica's drain is held about 0.35 V below VDDA (0.23 to 0.44 V over the corners and
        crossings), and half of the replica's feed is a temperature-flat current, which keeps M1
-       within -18 to +21 % of typical.
+       within -16 to +22 % of typical at the corners and four crossings, and 28 % low at the fifth corner.
      - The bias_op bench at every corner, which prints V_DS less vdsat of every mirror and
        amplifier device, the crossing runs, and the startup row.
    * - The reading noise at the gain floor is flicker noise of the followers and of the vbd and vbn
