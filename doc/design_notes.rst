@@ -281,7 +281,22 @@ These figures are from the schematic run before the cells were drawn; the closed
 0.02 dB, so the wire term is a method limit that the datasheet states (about +-1.08 dB over 1.5
 to 2.5 nH) rather than an error of the circuit. The last column holds C_T's term: against tt it is
 +1.22 dB at the high cap corner and -1.29 dB at the low one, which is most of the infer bench's
-error at those corners. The detector term is what is left of gain_error_db after C_T's term. The
+error at those corners. The node term cancels by construction. The detector term is what is left
+of gain_error_db (the size of the error) after C_T's term. The table takes gain_error_db from the CI
+run of commit 780735b on the extracted core, and C_T's term from the schematic infer_bond run above.
+ss_hot and ff_cold_high were not in that run, so the term shown for them is the ss_cold figure for
+the same high cap corner, not a measurement.
+
+.. code-block:: text
+
+    corner        gain_error_db  C_T term  detectors and the rest
+    tt            0.000          0         0 (calibration point)
+    ss_hot        1.197          +1.22*    about -0.02
+    ss_cold       1.224          +1.22     about 0.00
+    ff_cold       1.278          -1.29     about +0.01
+    ff_cold_high  1.001          +1.22*    about -0.22
+
+    * the ss_cold figure for the same cap corner The
 confirming infer transient at 2.5 nH and ss_cold, the second half of ``make infer-bond``, was not
 run on the extracted core in this revision, because one such run takes about 12 minutes.
 
