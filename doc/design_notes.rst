@@ -129,7 +129,7 @@ standard-threshold MQ and MPF the chain did not fit between the rails at ss_cold
 and MPQ in triode), hence the low-threshold devices.
 
 The table is the operating point from ``make crossings`` (bias_op bench, schematic netlists, which
-give the same DC point as the extracted ones) on commit e2eeb97. M1 stays within
+give the same DC point as the extracted ones) on commit 31fd846. M1 stays within
 -16 to +22 % of typical at the four corners of the specification and at four of the crossings. At
 the crossing of fast devices, -40 C, 1.89 V and high-resistance passives it runs 28 % low. There
 both currents follow the poly resistance, which no mix of the two removes, and every row is met
@@ -237,7 +237,7 @@ density of ATEST with each detector selected and integrates it through
 |2 sin(pi f dt) sinc(pi f T)|^2 from 1 Hz (scripts/reading_noise.tcl). Every figure here is an
 estimate from .noise. The inferred-gain deviation is taken at the 7 dB gain floor, with the output
 step scaled down from the step at the corner's own gain. Figures from
-``signoff sim signoff/dobra_lna.toml detector_noise`` on commit 4891e85 with the extracted cells:
+``signoff sim signoff/dobra_lna.toml detector_noise`` on commit 3356693 with the extracted cells:
 
 .. code-block:: text
 
@@ -265,7 +265,7 @@ With the tone injected through C_T and the reference on the test node, G_inf/S21
 jwC_T(50 ohm + jwL_bond)/2. The infer_bond bench takes 20 log |V(rf_out)/V(tnode)| less S21 at
 4 GHz from an AC run in the output-detector state, at the given wire and at the bench's 2 nH, and
 compares the difference with 20 log10(|50 + jwL_bond| / |50 + jw 2 nH|). ``make infer-bond`` on
-commit 9bf49df gave, in dB:
+the working tree that became commit 8eaa524, with every cell still a schematic, gave, in dB:
 
 .. code-block:: text
 
