@@ -9,7 +9,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png results clean
+.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean
 
 all: build
 
@@ -84,6 +84,11 @@ layout-png: layout
 	    cell=$$(basename $$gds .gds); \
 	    $(PYTHON_EXE) scripts/layout_png.py $$gds doc/img/$$cell.png || exit 1; \
 	done
+
+# datasheet curves from a whole signoff run (RUN is its build/signoff/dobra_lna folder)
+RUN ?= build/signoff/dobra_lna
+plots:
+	tclsh scripts/plots.tcl $(RUN) doc/img
 
 results:
 	tclsh scripts/results.tcl

@@ -40,6 +40,9 @@ let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 let k_lowest = vecmin(rollett)
 
+* curves for the datasheet
+wrdata sp_curves.dat s21_db s11_db s12_db
+
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
 echo "s12_max_db = $&s12_max"

@@ -82,6 +82,9 @@ if ifinal2 < 1m
   let startup = 1000
 end
 
+* curves for the datasheet
+wrdata startup.dat v(vdda) istage1 istage2
+
 let i_stage1_ma = ifinal1 * 1e3
 let i_stage2_ma = ifinal2 * 1e3
 echo "startup_us = $&startup"

@@ -264,41 +264,53 @@ Inferred gain and the bond wire
 With the tone injected through C_T and the reference on the test node, G_inf/S21 =
 jwC_T(50 ohm + jwL_bond)/2. The infer_bond bench takes 20 log |V(rf_out)/V(tnode)| less S21 at
 4 GHz from an AC run in the output-detector state, at the given wire and at the bench's 2 nH, and
-compares the difference with 20 log10(|50 + jwL_bond| / |50 + jw 2 nH|). ``make infer-bond`` on
-the working tree that became commit 8eaa524, with every cell still a schematic, gave, in dB:
+compares the difference with 20 log10(|50 + jwL_bond| / |50 + jw 2 nH|). ``make infer-bond``
+(``signoff sim ... infer_bond``) on commit 02eef39, with the three drawn cells extracted, gave, in
+dB:
 
 .. code-block:: text
 
-    corner    wire    simulated  closed form  path less S21 at 2 nH
-    tt        1.5 nH  -1.093     -1.078       -20.90
-    tt        2.5 nH  +1.094     +1.081
-    ss_cold   1.5 nH  -1.099     -1.078       -19.69
-    ss_cold   2.5 nH  +1.101     +1.081
-    ff_cold   1.5 nH  -1.086     -1.078       -22.19
-    ff_cold   2.5 nH  +1.088     +1.081
+    corner        wire    simulated  closed form  path less S21 at 2 nH
+    tt            1.5 nH  -1.091     -1.078       -20.34
+    tt            2.5 nH  +1.091     +1.081
+    ss_hot        1.5 nH  -1.099     -1.078       -19.19
+    ss_hot        2.5 nH  +1.098     +1.081
+    ss_cold       1.5 nH  -1.099     -1.078       -19.20
+    ss_cold       2.5 nH  +1.097     +1.081
+    ff_cold       1.5 nH  -1.084     -1.078       -21.55
+    ff_cold       2.5 nH  +1.086     +1.081
+    ff_cold_high  1.5 nH  -1.095     -1.078       -19.20
+    ff_cold_high  2.5 nH  +1.094     +1.081
 
-These figures are from the schematic run before the cells were drawn; the closed form holds to
-0.02 dB, so the wire term is a method limit that the datasheet states (about +-1.08 dB over 1.5
-to 2.5 nH) rather than an error of the circuit. The last column holds C_T's term: against tt it is
-+1.22 dB at the high cap corner and -1.29 dB at the low one, which is most of the infer bench's
-error at those corners. The node term cancels by construction. The detector term is what is left
-of gain_error_db (the size of the error) after C_T's term. The table takes gain_error_db from the CI
-run of commit 780735b on the extracted core, and C_T's term from the schematic infer_bond run above.
-ss_hot and ff_cold_high were not in that run, so the term shown for them is the ss_cold figure for
-the same high cap corner, not a measurement.
+The last column is the simulated path at the given wire less its bond term. The closed form holds
+to 0.02 dB at every corner, so the wire term is a method limit that the datasheet states (about
++-1.08 dB over 1.5 to 2.5 nH) rather than an error of the circuit. The schematic run of the same
+bench, on the tree that became commit 8eaa524, agreed with these figures to 0.01 dB in the bond
+term.
+
+The confirming infer transient at 2.5 nH and ss_cold (the second half of ``make infer-bond``), on
+commit 02eef39 with the extracted cells, gave gain_error_db = 2.232 dB (G_inf 18.143 dB against
+S21 15.911 dB). At 2 nH the same corner gives 1.224 dB in the CI run of commit 780735b, so the wire
+moved the error by 1.008 dB, against 1.097 dB from the AC run. The 0.09 dB between them is the
+transient readings' own error at a larger output step. With a 2.5 nH wire the bench misses the
+2 dB bar of the inferred gain at ss_cold, which is the method limit above on top of C_T's spread,
+not a fault of the circuit. The specification's gain_inferred row is held with the bench's 2 nH
+wire, and the datasheet gives the correction for other wires.
+
+The terms of the inferred-gain error per corner follow. C_T's term is the path less S21 at 2 nH
+against tt from the table above. The node term cancels by construction. The detector term is what
+is left of the gain error after C_T's term. infer.tcl prints the size of the error (CI run of
+commit 780735b on the extracted core), and the table gives it the sign of C_T's term, which is
+an assumption that holds while the rest stays below C_T's term.
 
 .. code-block:: text
 
-    corner        gain_error_db  C_T term  detectors and the rest
-    tt            0.000          0         0 (calibration point)
-    ss_hot        1.197          +1.22*    about -0.02
-    ss_cold       1.224          +1.22     about 0.00
-    ff_cold       1.278          -1.29     about +0.01
-    ff_cold_high  1.001          +1.22*    about -0.22
-
-    * the ss_cold figure for the same cap corner The
-confirming infer transient at 2.5 nH and ss_cold, the second half of ``make infer-bond``, was not
-run on the extracted core in this revision, because one such run takes about 12 minutes.
+    corner        gain error  C_T term  detectors and the rest
+    tt            0.000       0         0 (calibration point)
+    ss_hot        +1.197      +1.15     +0.05
+    ss_cold       +1.224      +1.14     +0.08
+    ff_cold       -1.278      -1.21     -0.07
+    ff_cold_high  +1.001      +1.14     -0.14
 
 Drawn core
 ----------
