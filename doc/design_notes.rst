@@ -67,10 +67,12 @@ Solver tolerance of the infer bench
 -----------------------------------
 
 The output step at the gain floor is a fraction of a millivolt on a 0.2 V node, so the infer bench
-runs at reltol 1e-5. ``make reltol REUSE=-reuse`` reran the typical infer deck, as signoff had
-written it on commit f872b30, at reltol 1e-6 under signoff's ngspice settings. gain_error_db moved
-from 0.0000 dB (the calibration point) to 0.0207 dB, well inside the 0.1 dB allowed for it. The run
-at 1e-6 took about 35 minutes of wall time, beside a CI run, against 10 minutes at 1e-5, so it
+runs at reltol 1e-5, with KLU and xtrtol 7 (ngspice otherwise cuts trtol to 1 beside the XSPICE
+devices). ``make reltol`` on commit 02eef39, with the three drawn cells extracted, ran the typical
+infer bench under signoff and then the same deck at reltol 1e-6 under signoff's ngspice settings.
+gain_error_db moved from 0.0000 dB (the calibration point) to 0.0539 dB, inside the 0.1 dB allowed
+for it. The same check on the schematic deck of commit f872b30, before xtrtol was set, moved it by
+0.0207 dB. The run at 1e-6 takes about half an hour of wall time against 11 minutes at 1e-5, so it
 stays out of CI.
 
 Input network and stage 1
