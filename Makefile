@@ -90,3 +90,12 @@ results:
 
 clean:
 	rm -rf build
+
+# sequencer reset test and stock flow, as CI runs them
+.PHONY: seq-reset flow
+
+seq-reset:
+	$(SIGNOFF) sim signoff/dobra_lna.toml seq_reset --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/dobra_lna.toml flow --corner tt

@@ -22,9 +22,14 @@ proc read_text {path} {
 }
 
 # flow
-set work_home [file join $root build flow lna_seq]
-set log [file join $root build flow lna_seq.log]
-file mkdir [file dirname $log]
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set base [file normalize $::env(SIGNOFF_DIR)]
+} else {
+    set base [file join $root build flow]
+}
+set work_home [file join $base lna_seq]
+set log [file join $base lna_seq.log]
+file mkdir $base
 set start [clock seconds]
 if {[catch {orfs::run $work_home finish $log} folders]} {
     fail $folders
@@ -70,6 +75,6 @@ if {$listed != $violations} {
 }
 
 puts "flow runtime $runtime s"
-puts [format "flow.setup_slack_ns = %.4f" $slack(setup)]
-puts [format "flow.hold_slack_ns = %.4f" $slack(hold)]
-puts "flow.route_violations = $violations"
+puts [format "setup_slack_ns = %.4f" $slack(setup)]
+puts [format "hold_slack_ns = %.4f" $slack(hold)]
+puts "route_violations = $violations"
