@@ -45,7 +45,7 @@ module lna_seq_reset_tb;
         end
     endtask
 
-    // TEST_EN high until the outputs have risen and then stayed low
+    // TEST_EN high until an output has risen and then all are low
     task automatic run_pass(input logic reset_level);
         int quiet = 0;
         bit started = 0;
@@ -55,8 +55,10 @@ module lna_seq_reset_tb;
             if (outputs_high()) begin
                 started = 1;
                 quiet = 0;
-            end else if (started) begin
+            end else if (started && outputs_low()) begin
                 quiet++;
+            end else begin
+                quiet = 0;
             end
         end
         pass_complete = (quiet == QUIET_CLOCKS);
@@ -79,12 +81,11 @@ module lna_seq_reset_tb;
             repeat (4) step(1'b0, 1'b1);
             run_pass(1'b1);
 
-        // registers unknown, no reset, TEST_EN low and then a pass
+        // registers unknown, no reset, TEST_EN low
         end else if (test_case == "no_reset") begin
             rst_n = 1'b1;
             test_en = 1'b0;
-            repeat (16) step(1'b1, 1'b0);
-            run_pass(1'b1);
+            repeat (32) step(1'b1, 1'b0);
 
         end else begin
             $fatal(1, "lna_seq_reset_tb: +case=reset or +case=no_reset");

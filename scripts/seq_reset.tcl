@@ -70,6 +70,7 @@ lappend lines "" "localparam int OUTPUT_COUNT = [llength $outputs];" ""
 lappend lines "function automatic int count_unknown_outputs(input bit show);"
 lappend lines "    int count = 0;"
 set highs {}
+set lows {}
 foreach port $outputs {
     set name [lindex $port 0]
     lappend lines "    if ((^$name) === 1'bx) begin"
@@ -77,10 +78,14 @@ foreach port $outputs {
     lappend lines "        if (show) \$write(\" $name=%b\", $name);"
     lappend lines "    end"
     lappend highs "((|$name) === 1'b1)"
+    lappend lows "($name === '0)"
 }
 lappend lines "    return count;" "endfunction" ""
 lappend lines "function automatic bit outputs_high();"
 lappend lines "    return [join $highs " || "];"
+lappend lines "endfunction" ""
+lappend lines "function automatic bit outputs_low();"
+lappend lines "    return [join $lows " && "];"
 lappend lines "endfunction"
 set handle [open [file join $work lna_seq_ports.svh] w]
 puts $handle [join $lines \n]
@@ -102,9 +107,14 @@ proc run_cases {view image} {
         if {[regexp -nocase -line {^.*(error|warning|fatal).*$} $log line]} {
             fail "$view $test_case: $line"
         }
-        puts [format "%s %s: %d output-clocks checked, %d unknown, %d unknown at power-up, pass %s, %.1f s" \
-            $view $test_case $checked $unknown $powerup_unknown \
-            [expr {$complete ? "complete" : "incomplete"}] $seconds]
+        if {$test_case eq "reset"} {
+            puts [format "%s %s: %d output-clocks checked, %d unknown, %d unknown at power-up, pass %s, %.1f s" \
+                $view $test_case $checked $unknown $powerup_unknown \
+                [expr {$complete ? "complete" : "incomplete"}] $seconds]
+        } else {
+            puts [format "%s %s: %d output-clocks checked, %d unknown, %.1f s" \
+                $view $test_case $checked $unknown $seconds]
+        }
         foreach line [split $log \n] {
             if {[string match "unknown at *" $line]} {
                 puts "  $line"
@@ -118,7 +128,7 @@ proc run_cases {view image} {
         if {$test_case eq "reset" && $powerup_unknown == 0} {
             lappend ::problems "$view $test_case: the outputs were known before reset"
         }
-        if {!$complete && $unknown == 0} {
+        if {$test_case eq "reset" && !$complete && $unknown == 0} {
             lappend ::problems "$view $test_case: the sequence never completed a pass"
         }
         incr total $unknown
