@@ -6,15 +6,18 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow lna_seq orfs.tcl]
 
-set rtl [file join $root rtl lna_seq.sv]
-set bench [file join $root benches lna_seq_reset_tb.sv]
-set cell_models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set driven_inputs {clk rst_n test_en}
-
 proc fail {message} {
     puts stderr "seq_reset.tcl: $message"
     exit 1
 }
+
+if {![info exists ::env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set rtl [file join $root rtl lna_seq.sv]
+set bench [file join $root benches lna_seq_reset_tb.sv]
+set cell_models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set driven_inputs {clk rst_n test_en}
 
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
