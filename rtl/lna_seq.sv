@@ -2,16 +2,19 @@
 //
 // A rising TEST_EN starts one pass through the test states, each of which
 // connects one node to ATEST, waits SETTLE clocks and then raises READY for
-// READY_CLOCKS clocks. The tone-off states first discharge ATEST to VSS for
-// DISCHARGE clocks, so every reading settles upward. TEST_EN low gates every
-// output to normal mode at once and returns the state register to NORMAL.
+// READY_CLOCKS clocks. The detector states repeat their tone-off/tone-on pair
+// PAIRS times, and every tone-off reading first discharges ATEST to VSS for
+// DISCHARGE clocks, so it settles upward. TEST_EN low gates every output to
+// normal mode at once and returns the state register to NORMAL.
 
 `timescale 1ns / 1ps
 
 module lna_seq #(
     parameter int SETTLE = 16,
     parameter int READY_CLOCKS = 4,
-    parameter int DISCHARGE = 2
+    parameter int DISCHARGE = 2,
+    // 12 pairs bring the reading noise under 0.25 dB of gain at the 7 dB floor (tt, ss_hot)
+    parameter int PAIRS = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -40,6 +43,8 @@ module lna_seq #(
     localparam logic [COUNT_BITS-1:0] SETTLE_END = COUNT_BITS'(SETTLE);
     localparam logic [COUNT_BITS-1:0] STEP_END = COUNT_BITS'(SETTLE + READY_CLOCKS);
     localparam logic [COUNT_BITS-1:0] DISCHARGE_END = COUNT_BITS'(DISCHARGE);
+    localparam int PAIR_BITS = (PAIRS > 1) ? $clog2(PAIRS) : 1;
+    localparam logic [PAIR_BITS-1:0] LAST_PAIR = PAIR_BITS'(PAIRS - 1);
 
     // reset synchroniser: asynchronous assert, synchronous release
     logic [1:0] reset_sync;
@@ -53,6 +58,7 @@ module lna_seq #(
     logic                  discharging;
     logic                  done;        // pass finished, wait for TEST_EN low
     logic [COUNT_BITS-1:0] count;
+    logic [PAIR_BITS-1:0]  pair;
 
     // state register
     always_ff @(posedge clk or negedge reset_n) begin
@@ -62,18 +68,21 @@ module lna_seq #(
             discharging <= 1'b0;
             done        <= 1'b0;
             count       <= '0;
+            pair        <= '0;
         end else if (!test_en) begin
             step        <= NORMAL;
             tone        <= 1'b0;
             discharging <= 1'b0;
             done        <= 1'b0;
             count       <= '0;
+            pair        <= '0;
         end else begin
             case (step)
                 NORMAL: begin
                     tone        <= 1'b0;
                     discharging <= 1'b0;
                     count       <= '0;
+                    pair        <= '0;
                     if (!done) step <= BIAS_MON;
                 end
                 BIAS_MON, REF, OUT, OFF: begin
@@ -91,8 +100,13 @@ module lna_seq #(
                             discharging <= 1'b1;
                         end else if (!tone) begin
                             tone <= 1'b1;
+                        end else if (pair != LAST_PAIR) begin
+                            tone        <= 1'b0;
+                            pair        <= pair + 1'b1;
+                            discharging <= 1'b1;
                         end else begin
                             tone        <= 1'b0;
+                            pair        <= '0;
                             if (step == OFF) begin
                                 step <= NORMAL;
                                 done <= 1'b1;
@@ -111,6 +125,7 @@ module lna_seq #(
                     tone        <= 1'b0;
                     discharging <= 1'b0;
                     count       <= '0;
+                    pair        <= '0;
                 end
             endcase
         end

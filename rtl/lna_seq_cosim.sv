@@ -6,7 +6,8 @@ module lna_seq_cosim (
     output logic [11:0] pins_out    // see the bit map below
 );
 
-    lna_seq sequencer (
+    // one pair: the transient has no device noise, so more pairs only lengthen the run
+    lna_seq #(.PAIRS(1)) sequencer (
         .clk       (pins_in[0]),
         .rst_n     (pins_in[1]),
         .test_en   (pins_in[2]),

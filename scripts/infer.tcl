@@ -17,8 +17,8 @@ proc infer::fail {message} {
     exit 1
 }
 
-# Lines "name = value", as ngspice's print writes them.
-proc infer::read_readings {path} {
+# Lines "name = value", as ngspice's print writes them, in file order.
+proc infer::read_lines {path} {
     if {![file readable $path]} {
         error "no readings at $path"
     }
@@ -26,7 +26,7 @@ proc infer::read_readings {path} {
     set text [read $handle]
     close $handle
 
-    set values [dict create]
+    set entries {}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -39,15 +39,44 @@ proc infer::read_readings {path} {
                 || [string match -nocase *inf* $value]} {
             error "line $line_number has no number: $line"
         }
-        if {[dict exists $values $name]} {
+        lappend entries [list $name $value $line_number]
+    }
+    return $entries
+}
+
+# A pass with repeated pairs lists each state's readings in the order they
+# were taken (ref_off, ref_on, ref_off, ref_on, ...). Other names appear once.
+# Returns a dict of values, with each reading name holding its list.
+proc infer::read_readings {path} {
+    variable readings
+    set values [dict create]
+    set halves [dict create]
+    foreach entry [read_lines $path] {
+        lassign $entry name value line_number
+        if {$name in $readings} {
+            regexp {^(.*)_(off|on)$} $name -> state half
+            dict lappend halves $state $half
+            set taken [llength [dict get $halves $state]]
+            set due [expr {$taken % 2 ? "off" : "on"}]
+            if {$half ne $due} {
+                error "line $line_number: ${state}_$half where ${state}_$due was due, the pairs are out of order"
+            }
+            dict lappend values $name $value
+        } elseif {[dict exists $values $name]} {
             error "$name is given twice"
+        } else {
+            dict set values $name $value
         }
-        dict set values $name $value
     }
     return $values
 }
 
-# G_inf = 10 log10(dV_out / dV_ref) + K_cal, with each step tone-on minus tone-off.
+proc infer::mean {numbers} {
+    return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+}
+
+# G_inf = 10 log10(dV_out / dV_ref) + K_cal, with each step the mean of its
+# pairs' tone-on minus tone-off.
 proc infer::gain {values k_cal} {
     variable readings
     variable ref_step_min
@@ -58,13 +87,40 @@ proc infer::gain {values k_cal} {
             error "reading $name is missing"
         }
     }
-    set ref_step [expr {[dict get $values ref_on] - [dict get $values ref_off]}]
-    set out_step [expr {[dict get $values out_on] - [dict get $values out_off]}]
-    set off_step [expr {[dict get $values lnaoff_on] - [dict get $values lnaoff_off]}]
 
-    if {$ref_step < $ref_step_min || $ref_step > $ref_step_max} {
-        error [format "no tone: reference step %.4f mV is outside %.1f to %.1f mV" \
-                   [expr {$ref_step * 1e3}] [expr {$ref_step_min * 1e3}] [expr {$ref_step_max * 1e3}]]
+    # pairs complete and equal in number
+    set counts {}
+    foreach state {ref out lnaoff} {
+        set off_count [llength [dict get $values ${state}_off]]
+        set on_count [llength [dict get $values ${state}_on]]
+        if {$off_count != $on_count} {
+            error "an odd number of $state readings ([expr {$off_count + $on_count}]), the last ${state}_off has no ${state}_on"
+        }
+        lappend counts $state $on_count
+    }
+    set pairs [dict get $counts ref]
+    if {[dict get $counts out] != $pairs || [dict get $counts lnaoff] != $pairs} {
+        error "a pair is missing: ref has [dict get $counts ref] pairs, out [dict get $counts out], lnaoff [dict get $counts lnaoff]"
+    }
+
+    foreach state {ref out lnaoff} {
+        set steps($state) [lmap off [dict get $values ${state}_off] on [dict get $values ${state}_on] {
+            expr {$on - $off}
+        }]
+    }
+    set ref_step [mean $steps(ref)]
+    set out_step [mean $steps(out)]
+    set off_step [mean $steps(lnaoff)]
+
+    # every reference pair on its own, so a tone missing from one pair shows
+    set index 0
+    foreach step [concat [list $ref_step] $steps(ref)] {
+        if {$step < $ref_step_min || $step > $ref_step_max} {
+            set which [expr {$index == 0 ? "reference step" : "reference step of pair $index"}]
+            error [format "no tone: %s %.4f mV is outside %.1f to %.1f mV" $which \
+                       [expr {$step * 1e3}] [expr {$ref_step_min * 1e3}] [expr {$ref_step_max * 1e3}]]
+        }
+        incr index
     }
     if {$out_step - $off_step < $floor_margin} {
         error [format "no gain: output step %.4f mV does not clear the LNA-off step %.4f mV" \
@@ -72,7 +128,7 @@ proc infer::gain {values k_cal} {
     }
     return [dict create \
                 gain_db [expr {10.0 * log10($out_step / $ref_step) + $k_cal}] \
-                ref_step $ref_step out_step $out_step off_step $off_step]
+                ref_step $ref_step out_step $out_step off_step $off_step pairs $pairs]
 }
 
 proc infer::main {argv} {
@@ -107,6 +163,7 @@ proc infer::main {argv} {
     } message]} {
         fail $message
     }
+    puts "pairs = [dict get $result pairs]"
     puts [format "ref_step_mv = %.6f" [expr {[dict get $result ref_step] * 1e3}]]
     puts [format "out_step_mv = %.6f" [expr {[dict get $result out_step] * 1e3}]]
     puts [format "off_step_mv = %.6f" [expr {[dict get $result off_step] * 1e3}]]

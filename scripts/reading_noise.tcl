@@ -8,6 +8,8 @@ namespace eval reading {
     # tester averages 20 us per reading, the tone-on window starts 0.4 us after the tone-off one ends
     variable window 20e-6
     variable spacing 20.4e-6
+    # tone pairs per detector reading, lna_seq's PAIRS unless given
+    variable pairs ""
     variable floor_db 7.0
     # the integral starts at 1 Hz and must reach past the hold node's roll-off
     variable lowest 1.0
@@ -96,19 +98,29 @@ proc reading::read_steps {path} {
     return $values
 }
 
-# |2 sin(pi f dt) sinc(pi f T)|^2: the difference of two T-long averages dt apart
-proc reading::pair_weight {frequency window spacing} {
+# |2 sin(pi f dt) sinc(pi f T) sin(2 pi N f dt) / (N sin(2 pi f dt))|^2: the mean of N
+# tone-off/tone-on differences, each of two T-long averages, all windows dt apart
+proc reading::pair_weight {frequency window spacing pairs} {
     variable pi
     set x [expr {$pi * $frequency * $window}]
     set factor [expr {2.0 * sin($pi * $frequency * $spacing) * sin($x) / $x}]
+    if {$pairs > 1} {
+        set denominator [expr {$pairs * sin(2.0 * $pi * $frequency * $spacing)}]
+        set numerator [expr {sin(2.0 * $pi * $pairs * $frequency * $spacing)}]
+        # at the peaks of the pair sum both vanish and their ratio tends to +-1
+        if {abs($denominator) > 1e-9 * $pairs} {
+            set factor [expr {$factor * $numerator / $denominator}]
+        }
+    }
     return [expr {$factor * $factor}]
 }
 
-# Variance (V^2) of a tone-off/tone-on difference, from a density in V/sqrt(Hz).
+# Variance (V^2) of the mean tone-off/tone-on difference, from a density in V/sqrt(Hz).
 # The density is interpolated log-log between the simulated points, and the
-# weight is sampled finely enough to follow its ripple, which has a period of
-# 1/dt in frequency. Above 50 MHz the ripple is replaced by its mean, 1/(pi f T)^2.
-proc reading::pair_variance {frequencies densities window spacing} {
+# weight is sampled finely enough to follow its ripple, whose finest detail is
+# 1/(2 N dt) wide in frequency. Above 50 MHz the ripple is replaced by its
+# mean, 1/(N (pi f T)^2).
+proc reading::pair_variance {frequencies densities window spacing pairs} {
     variable pi
     variable lowest
     variable highest_needed
@@ -128,7 +140,7 @@ proc reading::pair_variance {frequencies densities window spacing} {
         lappend log_s [expr {2.0 * log($density)}]
     }
 
-    set longest [expr {max($window, $spacing)}]
+    set longest [expr {max($window, (2 * $pairs - 1) * $spacing)}]
     set fine_step [expr {1.0 / (32.0 * $longest)}]
     set fine_top [expr {min($top, 50e6)}]
     set segment 0
@@ -146,9 +158,9 @@ proc reading::pair_variance {frequencies densities window spacing} {
         set s1 [lindex $log_s [expr {$segment + 1}]]
         set power [expr {exp($s0 + ($s1 - $s0) * ($log_here - $f0) / ($f1 - $f0))}]
         if {$frequency <= $fine_top} {
-            set weight [pair_weight $frequency $window $spacing]
+            set weight [pair_weight $frequency $window $spacing $pairs]
         } else {
-            set weight [expr {1.0 / pow($pi * $frequency * $window, 2)}]
+            set weight [expr {1.0 / ($pairs * pow($pi * $frequency * $window, 2))}]
         }
         set value [expr {$power * $weight}]
         if {$previous ne ""} {
@@ -168,10 +180,26 @@ proc reading::pair_variance {frequencies densities window spacing} {
     return $total
 }
 
+# The default PAIRS of the sequencer, so the estimate follows the RTL.
+proc reading::sequencer_pairs {} {
+    set path [file join [file dirname [info script]] .. rtl lna_seq.sv]
+    if {![file readable $path]} {
+        error "no sequencer at $path to take PAIRS from"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {parameter\s+int\s+PAIRS\s*=\s*(\d+)} $text -> pairs]} {
+        error "no PAIRS parameter in $path"
+    }
+    return $pairs
+}
+
 proc reading::main {argv} {
     global env
     variable window
     variable spacing
+    variable pairs
     variable floor_db
     set spectra ""
     set steps ""
@@ -185,6 +213,7 @@ proc reading::main {argv} {
         switch -- $option {
             -window  {set argv [lassign $argv window]}
             -spacing {set argv [lassign $argv spacing]}
+            -pairs   {set argv [lassign $argv pairs]}
             -floor   {set argv [lassign $argv floor_db]}
             -steps   {set argv [lassign $argv steps]}
             default {
@@ -195,6 +224,12 @@ proc reading::main {argv} {
     }
     foreach {name value} [list window $window spacing $spacing floor $floor_db] {
         if {![is_number $value]} {fail "bad $name $value"}
+    }
+    if {$pairs eq "" && [catch {set pairs [sequencer_pairs]} message]} {
+        fail $message
+    }
+    if {![string is integer -strict $pairs] || $pairs < 1} {
+        fail "bad pair count $pairs"
     }
     if {$window <= 0 || $spacing < $window} {
         fail "the two averages must not overlap (window $window s, spacing $spacing s)"
@@ -214,8 +249,15 @@ proc reading::main {argv} {
             lappend out_densities $out_density
             lappend ref_densities $ref_density
         }
-        set out_sigma [expr {sqrt([pair_variance $frequencies $out_densities $window $spacing])}]
-        set ref_sigma [expr {sqrt([pair_variance $frequencies $ref_densities $window $spacing])}]
+        set out_sigma [expr {sqrt([pair_variance $frequencies $out_densities $window $spacing $pairs])}]
+        set ref_sigma [expr {sqrt([pair_variance $frequencies $ref_densities $window $spacing $pairs])}]
+        if {$pairs > 1} {
+            set out_single [expr {sqrt([pair_variance $frequencies $out_densities $window $spacing 1])}]
+            set ref_single [expr {sqrt([pair_variance $frequencies $ref_densities $window $spacing 1])}]
+        } else {
+            set out_single $out_sigma
+            set ref_single $ref_sigma
+        }
     } message]} {
         fail $message
     }
@@ -230,10 +272,12 @@ proc reading::main {argv} {
     # The step follows the power gain, so it scales by 10^(dB/10). The two
     # readings come from different windows and are taken as independent.
     set floor_step [expr {$out_step * pow(10.0, ($floor_db - $s21_db) / 10.0)}]
-    set relative [expr {hypot($out_sigma / $floor_step, $ref_sigma / $ref_step)}]
-    set gain_sigma [expr {10.0 / log(10.0) * $relative}]
+    set to_db [expr {10.0 / log(10.0)}]
+    set gain_sigma [expr {$to_db * hypot($out_sigma / $floor_step, $ref_sigma / $ref_step)}]
+    set single_sigma [expr {$to_db * hypot($out_single / $floor_step, $ref_single / $ref_step)}]
 
     puts "estimates from .noise of the detector outputs on ATEST, not from a noisy transient"
+    puts "reading_pairs = $pairs"
     puts [format "reading_noise_out_uv = %.4f" [expr {$out_sigma * 1e6}]]
     puts [format "reading_noise_ref_uv = %.4f" [expr {$ref_sigma * 1e6}]]
     puts [format "ref_step_mv = %.6f" [expr {$ref_step * 1e3}]]
@@ -241,6 +285,7 @@ proc reading::main {argv} {
     puts [format "s21_tone_db = %.4f" $s21_db]
     puts [format "out_step_floor_mv = %.6f" [expr {$floor_step * 1e3}]]
     puts [format "gain_sigma_floor_db = %.4f" $gain_sigma]
+    puts [format "gain_sigma_floor_one_pair_db = %.4f" $single_sigma]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -122,8 +122,19 @@ expect_refusal infer_missing_reading infer.tcl [list -kcal 20 $cases/infer_missi
 expect_refusal infer_garbled infer.tcl [list -kcal 20 $cases/infer_garbled.txt] "*no number*"
 expect_refusal infer_missing_file infer.tcl [list -kcal 20 $work/no_such_readings.txt] "*no readings*"
 
+# repeated pairs: steps 2.0/2.2/2.4 mV and 0.9/0.6/0.9 mV average to the single-pair case
+expect_value infer_pairs_gain infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] gain_inferred_db 15.6067 0.001
+expect_value infer_pairs_ref_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] ref_step_mv 2.2 1e-6
+expect_value infer_pairs_out_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] out_step_mv 0.8 1e-6
+expect_value infer_pairs_count infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] pairs 3 0
+expect_value infer_single_pair_count infer.tcl [list -kcal 20 $cases/infer_known.txt] pairs 1 0
+expect_refusal infer_pairs_odd infer.tcl [list -kcal 20 $cases/infer_pairs_odd.txt] "*odd number*"
+expect_refusal infer_pairs_missing infer.tcl [list -kcal 20 $cases/infer_pairs_missing.txt] "*pair is missing*"
+expect_refusal infer_pairs_order infer.tcl [list -kcal 20 $cases/infer_pairs_order.txt] "*out of order*"
+expect_refusal infer_pairs_tone_missed infer.tcl [list -kcal 20 $cases/infer_pairs_tone_missed.txt] "*no tone*pair 3*"
+
 # reading noise: white density S0 gives S0/T on the difference of two averages
-set steps [list -steps $cases/reading_steps.txt]
+set steps [list -pairs 1 -steps $cases/reading_steps.txt]
 expect_value reading_white_out reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
     reading_noise_out_uv 223.607 1.0
 expect_value reading_white_ref reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
@@ -135,10 +146,20 @@ expect_value reading_white_short_window reading_noise.tcl \
 expect_value reading_white_gain_sigma reading_noise.tcl [list {*}$steps $cases/reading_white.dat] \
     gain_sigma_floor_db 9.7596 0.05
 
+# N pairs of white noise: S0/(N T)
+expect_value reading_white_four_pairs reading_noise.tcl \
+    [list -pairs 4 -steps $cases/reading_steps.txt $cases/reading_white.dat] reading_noise_out_uv 111.803 0.5
+expect_value reading_white_four_pairs_gain_sigma reading_noise.tcl \
+    [list -pairs 4 -steps $cases/reading_steps.txt $cases/reading_white.dat] gain_sigma_floor_db 4.8798 0.025
+expect_value reading_white_four_pairs_one_pair reading_noise.tcl \
+    [list -pairs 4 -steps $cases/reading_steps.txt $cases/reading_white.dat] gain_sigma_floor_one_pair_db 9.7596 0.05
+expect_refusal reading_bad_pairs reading_noise.tcl [list -pairs 0 -steps $cases/reading_steps.txt $cases/reading_white.dat] \
+    "*bad pair count*"
+
 expect_refusal reading_missing_file reading_noise.tcl [list {*}$steps $work/no_such_spectra.dat] "*no noise data*"
 expect_refusal reading_garbled reading_noise.tcl [list {*}$steps $cases/reading_garbled.dat] "*not numeric*"
 expect_refusal reading_empty reading_noise.tcl [list {*}$steps $cases/reading_empty.dat] "*no noise points*"
-expect_refusal reading_missing_steps reading_noise.tcl [list -steps $work/no_such_steps.txt $cases/reading_white.dat] \
+expect_refusal reading_missing_steps reading_noise.tcl [list -pairs 1 -steps $work/no_such_steps.txt $cases/reading_white.dat] \
     "*no steps*"
 expect_refusal reading_overlap reading_noise.tcl [list {*}$steps -spacing 10e-6 $cases/reading_white.dat] "*overlap*"
 
