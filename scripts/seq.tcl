@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# Sequencer testbench around the model: Icarus run, then the inferred gain from its readings
+
+package require Tcl 8.6
+
+namespace eval seq {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Allowed |G_inf - gain_4g_db| in dB. The model's readings scatter by
+    # about 21 uV per pair (17.6 uV in the .noise estimate), so 12 pairs leave
+    # about 6 uV on each averaged step, or 0.05 dB of inferred gain at the
+    # model's typical 16.2 dB. 0.2 dB is four of those.
+    variable tolerance_db 0.2
+}
+
+proc seq::fail {message} {
+    puts stderr "seq.tcl: $message"
+    exit 1
+}
+
+proc seq::figure {text name} {
+    if {![regexp -line "^\\s*$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        fail "no figure $name in the output"
+    }
+    return $value
+}
+
+proc seq::main {argv} {
+    global env
+    variable root
+    variable tolerance_db
+    set noise 1
+    set model [file join $root model dobra_lna.sv]
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -noiseless {set noise 0}
+            -model     {set argv [lassign $argv model]}
+            default    {fail "unknown option $option"}
+        }
+    }
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set work $env(SIGNOFF_DIR)
+    } else {
+        set work [file join $root build seq]
+    }
+    file mkdir $work
+
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {fail "$tool is not installed"}
+    }
+    set sources [list [file join $root rtl lna_seq.sv] $model [file join $root benches lna_seq_tb.sv]]
+    foreach source $sources {
+        if {![file readable $source]} {fail "no source $source"}
+    }
+
+    # compile and run
+    set started [clock milliseconds]
+    set image [file join $work lna_seq_tb.vvp]
+    if {[catch {exec iverilog -g2012 -s lna_seq_tb -Plna_seq_tb.READING_NOISE=$noise -o $image {*}$sources 2>@1} log]} {
+        fail "iverilog failed: $log"
+    }
+    set readings [file join $work readings.txt]
+    file delete $readings
+    if {[catch {exec vvp -n $image +readings=$readings 2>@1} log]} {
+        fail "the simulation failed: $log"
+    }
+    set handle [open [file join $work lna_seq_tb.log] w]
+    puts $handle $log
+    close $handle
+    if {![regexp -line {^bench complete$} $log]} {
+        fail "the simulation stopped early:\n$log"
+    }
+    foreach line [split $log \n] {
+        if {[string match FAIL* $line]} {puts $line}
+    }
+    set failures [figure $log check_failures]
+    set checks [figure $log checks]
+    set model_gain [figure $log gain_4g_db]
+    if {$checks < 1} {fail "the testbench made no checks"}
+
+    # inferred gain, with the committed K_cal
+    set infer [file join $root scripts infer.tcl]
+    if {[catch {exec tclsh $infer $readings 2>@1} result]} {
+        puts "infer.tcl refused the readings: $result"
+        incr failures
+    } else {
+        set inferred [figure $result gain_inferred_db]
+        set error_db [expr {abs($inferred - $model_gain)}]
+        if {$error_db > $tolerance_db} {
+            puts [format "inferred gain %.4f dB is %.4f dB from the model's %.4f dB, more than %.2f dB" \
+                      $inferred $error_db $model_gain $tolerance_db]
+            incr failures
+        }
+        puts [format "gain_inferred_db = %.4f" $inferred]
+        puts [format "gain_error_db = %.4f" $error_db]
+        set ref_step [figure $result ref_step_mv]
+        set out_step [figure $result out_step_mv]
+        puts [format "ref_step_mv = %.6f" $ref_step]
+        puts [format "out_step_mv = %.6f" $out_step]
+
+        # the deviation that the scatter of the pairs implies for this run
+        set pairs [figure $log pairs]
+        set ref_sigma [expr {[figure $log ref_pair_scatter_uv] * 1e-3 / sqrt($pairs)}]
+        set out_sigma [expr {[figure $log out_pair_scatter_uv] * 1e-3 / sqrt($pairs)}]
+        puts [format "gain_sigma_db = %.4f" [expr {10.0 / log(10.0) * hypot($out_sigma / $out_step, $ref_sigma / $ref_step)}]]
+    }
+
+    puts "figures from the real-number model in Icarus, default (typical) parameters, reading noise [expr {$noise ? {on} : {off}}]"
+    foreach name {pairs pass_clocks pass_time_us aborts readings ref_pair_scatter_uv out_pair_scatter_uv} {
+        puts "$name = [figure $log $name]"
+    }
+    puts [format "gain_model_db = %.4f" $model_gain]
+    puts [format "gain_tolerance_db = %.2f" $tolerance_db]
+    puts "checks = $checks"
+    puts [format "runtime_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts "failures = $failures"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    seq::main $argv
+}
