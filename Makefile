@@ -90,3 +90,8 @@ results:
 
 clean:
 	rm -rf build
+
+# sequencer testbench around the model, outside signoff
+.PHONY: seq
+seq:
+	tclsh scripts/seq.tcl
