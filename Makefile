@@ -104,3 +104,8 @@ seq-reset:
 
 flow:
 	$(SIGNOFF) sim signoff/dobra_lna.toml flow --corner tt
+
+# sequencer testbench around the model, outside signoff
+.PHONY: seq
+seq:
+	tclsh scripts/seq.tcl
