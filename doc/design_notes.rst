@@ -257,8 +257,32 @@ followers and 5 kohm gate resistors (a 50 kohm gate resistor alone added about 6
 the figures above. What is left is mostly the followers' own flicker noise and the vbn diode's.
 A larger follower gate divides the tone against the 200 fF coupling capacitor: at 40 by 0.5 um the
 step roughly halves and the deviation rises to about 1.5 dB. Sizing alone therefore stops near
-1 dB against the 0.25 dB aimed for. Averaging about 11 tone-off and tone-on pairs in one reading
-would reach it, and repeated pairs are the sequencer's lever, so the item stays in the pending list.
+1 dB against the 0.25 dB aimed for.
+
+**Repeated tone pairs.** The sequencer now repeats each tone-off and tone-on pair PAIRS = 12 times,
+and the tester averages the 12 differences. reading_noise.tcl weights the density by the N
+interleaved windows. ``signoff sim signoff/dobra_lna.toml detector_noise`` at the five corners on
+commit 940811f gave, as estimates from .noise:
+
+.. code-block:: text
+
+    corner         sigma of G_inf at 7 dB, 1 pair  12 pairs
+    tt             0.955 dB                        0.240 dB
+    ss_hot         0.935 dB                        0.235 dB
+    ss_cold        0.551 dB                        0.138 dB
+    ff_cold        0.904 dB                        0.226 dB
+    ff_cold_high   0.474 dB                        0.119 dB
+
+Eleven pairs would leave 0.251 dB at tt. A pass then takes 1532 clocks and 73 averages of 20 us,
+about 1.49 ms at 50 MHz, against 143 us with one pair. The transistor infer and chip benches
+co-simulate lna_seq_cosim, which keeps one pair, because their transients carry no device noise and
+twelve equal pairs would only lengthen a run of about 11 minutes.
+
+**TEST_EN without a clock.** TEST_EN low gates every control output to normal mode at once, but the
+state register returns to NORMAL only on the next clock edge. A tester that drops and raises
+TEST_EN again without a clock in between resumes the pass where it stopped, so the tester must give
+at least one CLK edge with TEST_EN low between passes (the sequencer's testbench gives three). The
+datasheet states this.
 
 Inferred gain and the bond wire
 -------------------------------
