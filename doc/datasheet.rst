@@ -1,0 +1,169 @@
+dobra-lna datasheet
+===================
+
+dobra-lna is a low-noise amplifier macro for the lower UWB band (3.1 to 4.8 GHz) in SKY130. It
+takes the antenna signal through the package's bond wire and pad, gives about 15 dB of gain with a
+noise figure near 3.5 dB at typical, and drives the 50 ohm input of the receiver's mixer. For
+production test it reports its own gain as DC readings on one analog test pin, so a tester needs
+only a 4 GHz tone, a DC voltmeter and a 50 MHz clock.
+
+The first stage is a shunt-feedback common-source amplifier behind a resistive-capacitive input
+network, after "A fully integrated low cost packaged CMOS low noise amplifier for the UWB radio"
+(Medi and Namgoong). Its feedback resistor and input device are sized so that G_F/C_gd = G_L/C_L,
+which keeps the core input resistive and the match nearly independent of the bond wire. A tuned
+cascode second stage lifts the top of the band. A beta-multiplier bias with its own start-up feeds
+both stages.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+              tester --50 ohm-- TEST_IN (tnode) ---> reference detector ---+
+                                   |                                        |
+                               C_T 100 fF        VMON (lna_bias) ---> atest_mux ---> ATEST
+                                   |
+     source --50 ohm-- bond wire - RF_IN (pad 300 fF)
+                                   |
+                                  C_S
+                                   |
+                vb1 -- L_G ------- g1 -- M1 -- d1 -- C_C -- M2/M3 -- d2 -- C_O --+--> RF_OUT
+                                   |           |                    |            |
+                                   +-- R_F, C_F+                   L_2           +--> output detector
+                                               |
+                                         L_D, R_L, C_L
+
+     lna_bias  beta-multiplier reference with start-up, vb1, vb2, vbc, detector bias, vmon
+     lna_seq   test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
+
+The three inductors (L_G 5 nH, L_D 10 nH, L_2 2.5 nH, Q of 8 at 4 GHz) sit outside the drawn core.
+lna_stage1, lna_stage2 and det_pair are drawn. lna_bias and atest_mux are schematics.
+
+.. image:: img/lna_stage1.png
+.. image:: img/lna_stage2.png
+.. image:: img/det_pair.png
+
+Ports
+-----
+
+==========  =========  ======  ===================================================================
+Port        Direction  Domain  Function
+==========  =========  ======  ===================================================================
+RF_IN       in         VDDA    RF input, after the pad
+RF_OUT      out        VDDA    to the mixer input, AC coupled
+TEST_IN     in         VDDA    the test node, driven by the tester's tone through 50 ohm
+ATEST       out        VDDA    analog test pin, at most 5 pF of tester load
+CLK         in         VDDD    tester clock, at most 50 MHz, weak pull-down
+RST_N       in         VDDD    asynchronous assert, synchronous release, weak pull-down
+TEST_EN     in         VDDD    starts a test pass, low forces normal mode at once, weak pull-down
+TONE_REQ    out        VDDD    asks the tester for its tone
+READY       out        VDDD    ATEST has settled and may be sampled
+STATE[2:0]  out        VDDD    the current test state, for the tester's log
+VDDA        supply             analog supply
+VDDD        supply             supply of the sequencer and its pin buffers
+VSS         supply             ground
+==========  =========  ======  ===================================================================
+
+Operating conditions
+--------------------
+
+==================================  ==========================================================
+Condition                           Range
+==================================  ==========================================================
+VDDA, VDDD                          1.71 to 1.89 V, in any order
+Temperature                         -40 to 85 C
+Source                              50 ohm through a 1.5 to 2.5 nH bond wire and a 300 fF pad
+Load                                50 ohm in parallel with 150 fF (mixer input)
+Test tone                           -25 dBm at 4 GHz from 50 ohm into TEST_IN
+Tester clock                        at most 50 MHz
+ATEST load                          at most 5 pF
+==================================  ==========================================================
+
+The corners simulated are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C),
+ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C). ss corners take the resistors and MIM
+capacitors at their high corner, ff_cold at the low one, and ff_cold_high at the high one.
+
+Results
+-------
+
+The table is the specification table of the sign-off run named in its first line. Transistor rows
+simulate lna_stage1, lna_stage2 and det_pair as their extracted layouts (capacitance only), with
+lna_bias and atest_mux as schematics and the wire loads between cells from the floorplan. signoff
+writes "met on the schematic" in its status column for every row of such a run. The last column
+gives the view that produced each figure.
+
+.. results begin
+
+.. results end
+
+Curves
+------
+
+The curves are drawn by ``make plots RUN=...`` (scripts/plots.tcl) from the run folders of the
+sign-off run above, at its five corners.
+
+.. image:: img/s21.png
+.. image:: img/s11.png
+.. image:: img/nf.png
+.. image:: img/startup.png
+.. image:: img/infer.png
+
+Production gain test
+--------------------
+
+In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up
+without reset leaves the amplifier on, the test node clamped and ATEST isolated. A rising TEST_EN
+starts one pass of the sequencer. The RF input stays terminated in 50 ohm through the bond wire, as
+on the load board, while the tester drives its tone into TEST_IN through 50 ohm. The tone couples
+into RF_IN through C_T (100 fF). The reference detector reads the test node and the output detector
+reads RF_OUT, and the multiplexer puts one of them on ATEST at a time.
+
+=========  =====  =======  =================  ==========  ========  ==========================
+State      STATE  lna_off  ATEST              tnode_free  TONE_REQ  repeats
+=========  =====  =======  =================  ==========  ========  ==========================
+NORMAL     0      0        open               0           0
+BIAS_MON   1      0        bias monitor VMON  1           0         once
+REF        2      0        reference          1           0, 1      12 tone-off/tone-on pairs
+OUT        3      0        output             1           0, 1      12 pairs
+OFF        4      1        output             1           0, 1      12 pairs
+=========  =====  =======  =================  ==========  ========  ==========================
+
+Each reading waits SETTLE = 16 clocks, then raises READY for 4 clocks. Every tone-off reading first
+discharges ATEST to VSS for 2 clocks, so the detector settles upward, where its follower's current
+grows. The tester must switch its tone within SETTLE less 150 ns of TONE_REQ changing (170 ns at
+50 MHz). READY falls on the clock edge that starts the next reading, so the tester samples ATEST
+inside the READY window and clear of its falling edge. It may stop CLK while READY is high and
+average ATEST for as long as it likes. The outputs and the state hold while the clock is stopped.
+The states after OFF return to NORMAL, and the sequencer waits there until TEST_EN goes low.
+
+TEST_EN low gates every control output to normal mode at once, without a clock. The state register
+returns to NORMAL on the next CLK edge, so a tester must give at least one clock edge with TEST_EN
+low before it starts another pass. The spare state codes 5 to 7 go to NORMAL on the next clock.
+
+**Averaging time.** The reading noise is that of the difference of a tone-off and a tone-on average,
+dominated by the followers' flicker noise. With 20 us averages and the 12 pairs of each state, the
+standard deviation of the inferred gain at the 7 dB gain floor is 0.24 dB at tt and at most 0.24 dB
+at any corner (an estimate from .noise, detector_noise bench on commit 940811f, see the design
+notes). A single pair would give 0.96 dB. One pass then takes 1532 clocks and 73 averages of 20 us,
+about 1.49 ms at 50 MHz.
+
+**Inferred gain.** With each dV the mean over the pairs of the tone-on minus tone-off reading,
+
+.. code-block:: text
+
+    G_inf = 10 log10(dV_out / dV_ref) + K_cal,    K_cal = 20.2251 dB
+
+K_cal was taken once at tt on the extracted core (``make calibrate``, scripts/infer_cal.tcl).
+``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
+``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
+out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 1 to 4 mV, an output step
+that does not clear the LNA-off step by 50 uV, an odd count or a missing pair, so a missing, late or
+stuck tone fails the part instead of passing it.
+
+**Bond wire.** G_inf/S21 = jwC_T(50 ohm + jwL_bond)/2, so the tester reads S21 through the bond
+wire that the board presents. K_cal is taken with 2 nH. For another wire, add
+20 log10(|50 + jw 2 nH| / |50 + jwL_bond|) at 4 GHz to G_inf: +1.08 dB at 1.5 nH and -1.08 dB at
+2.5 nH. The AC bench agrees with this closed form to 0.02 dB at all five corners, and one infer
+transient at 2.5 nH and ss_cold confirms it to 0.09 dB (see the design notes). C_T's own spread of
+about +-1.2 dB at the capacitor corners is the largest term of the method's error and is not
+corrected.
