@@ -1,0 +1,346 @@
+// Real-number model of the dobra-lna macro for the receiver's chip simulations.
+//
+// The RF path is a sampled waveform at a fixed 5 ps step, because the mixer
+// behind it needs the carrier itself: each stage is its fitted poles, zeros and
+// gain, mapped to a discrete-time filter by the bilinear transform, with an
+// input-referred noise source and a clipped third-order term at the output. The
+// test path runs in envelope form on a 1 ns step, because the tester's tone has
+// one known frequency and the detectors only report its amplitude squared.
+
+`timescale 1ns / 1ps
+
+module dobra_lna_core_model #(
+    // sample steps (ns)
+    parameter real STEP_NS = 0.005,
+    parameter real ENVELOPE_NS = 1.0,
+
+    // Stage transfers H(s) = k (s - z1)(s - z2)(s - z3) / ((s - p1)(s - p2)(s - p3)),
+    // s in units of 2 pi GHz. s1: v(d1)/v(rf_in), s2: v(rf_out)/v(d1) into the mixer.
+    parameter real s1_k = 3.0,
+    parameter real s1_z1_re = 0.0, parameter real s1_z1_im = 0.0,
+    parameter real s1_z2_re = -30.0, parameter real s1_z2_im = 0.0,
+    parameter real s1_z3_re = -60.0, parameter real s1_z3_im = 0.0,
+    parameter real s1_p1_re = -1.0, parameter real s1_p1_im = 0.0,
+    parameter real s1_p2_re = -2.0, parameter real s1_p2_im = 2.5,
+    parameter real s1_p3_re = -2.0, parameter real s1_p3_im = -2.5,
+    parameter real s2_k = 0.5,
+    parameter real s2_z1_re = 0.0, parameter real s2_z1_im = 0.0,
+    parameter real s2_z2_re = 0.0, parameter real s2_z2_im = 0.0,
+    parameter real s2_z3_re = -40.0, parameter real s2_z3_im = 0.0,
+    parameter real s2_p1_re = -3.0, parameter real s2_p1_im = 0.0,
+    parameter real s2_p2_re = -1.5, parameter real s2_p2_im = 4.5,
+    parameter real s2_p3_re = -1.5, parameter real s2_p3_im = -4.5,
+
+    // RF_IN pin admittance (pad and core, normal mode) at 4 GHz, siemens
+    parameter real yin_g = 0.0087,
+    parameter real yin_b = 0.0010,
+    parameter real lbond = 2e-9,
+
+    // noise figure at 4 GHz with the source at 290 K, dB
+    parameter real nf_db = 3.5,
+    parameter int  rf_noise_on = 1,
+
+    // compression: input-referred IIP3 at 4 GHz, dBm available from 50 ohm
+    parameter real iip3_dbm = -6.2,
+
+    // LNA off: rf_out over rf_in at 4 GHz
+    parameter real off_gain = 0.01,
+
+    // test path at 4 GHz: tnode over the tone's EMF, C_T, the clamp's share
+    parameter real tnode_gain = 0.45,
+    parameter real c_test = 100e-15,
+    parameter real clamp_gain = 0.15,
+
+    // detectors: tone-off levels (V), square-law gains (V/V^2), settling (ns)
+    parameter real ref_level = 0.2223,
+    parameter real out_level = 0.2223,
+    parameter real ref_k = 6.4,
+    parameter real out_k = 6.4,
+    parameter real ref_tau_ns = 8.0,
+    parameter real out_tau_ns = 8.0,
+    parameter real atest_tau_ns = 6.0,
+    parameter real vmon_level = 0.58,
+
+    // reading noise at ATEST: flicker at 1 kHz and white, V/sqrt(Hz)
+    parameter real det_flicker_1k = 2.6e-7,
+    parameter real det_white = 2.5e-8,
+    parameter int  det_noise_on = 1,
+    parameter int  seed = 1
+) (
+    input  real  rf_in,
+    output real  rf_out,
+    input  real  test_tone,
+    output real  atest,
+    input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam real UNIT = 2.0 * PI * 1e9;
+    localparam real F_TONE = 4e9;
+    localparam real K_T0 = 1.380649e-23 * 290.0;
+    localparam real R_SOURCE = 50.0;
+
+    // figures from the parameters, for benches
+    real gain_4g_db;
+    real input_4g_db;
+    real stages_4g;
+    real couple_4g;
+
+    // ---------------------------------------------------------------- complex helpers
+    function automatic real cabs(input real re, input real im);
+        cabs = $sqrt(re * re + im * im);
+    endfunction
+
+    // |H(j w)| of one stage from its roots
+    function automatic real stage_mag(input real w, input real k,
+        input real z1r, input real z1i, input real z2r, input real z2i, input real z3r, input real z3i,
+        input real p1r, input real p1i, input real p2r, input real p2i, input real p3r, input real p3i);
+        stage_mag = k * cabs(-z1r, w - z1i) * cabs(-z2r, w - z2i) * cabs(-z3r, w - z3i)
+                  / (cabs(-p1r, w - p1i) * cabs(-p2r, w - p2i) * cabs(-p3r, w - p3i));
+    endfunction
+
+    // ---------------------------------------------------------------- stage filters
+    // discrete coefficients (a0 = 1) and transposed direct-form states
+    real s1_b0, s1_b1, s1_b2, s1_b3, s1_a1, s1_a2, s1_a3, s1_w0, s1_w1, s1_w2;
+    real s2_b0, s2_b1, s2_b2, s2_b3, s2_a1, s2_a2, s2_a3, s2_w0, s2_w1, s2_w2;
+
+    // k (s - r1)(s - r2)(s - r3) = c3 s^3 + c2 s^2 + c1 s + c0, roots real or in conjugate pairs
+    task automatic expand(input real k, input real r1r, input real r1i, input real r2r, input real r2i,
+                          input real r3r, input real r3i, output real c0, output real c1,
+                          output real c2, output real c3);
+        real e2r, e3r, r12r, r12i;
+        r12r = r1r * r2r - r1i * r2i;
+        r12i = r1r * r2i + r1i * r2r;
+        e2r = r12r + (r1r * r3r - r1i * r3i) + (r2r * r3r - r2i * r3i);
+        e3r = r12r * r3r - r12i * r3i;
+        c3 = k;
+        c2 = -k * (r1r + r2r + r3r);
+        c1 = k * e2r;
+        c0 = -k * e3r;
+    endtask
+
+    // bilinear transform s = c (z - 1) / (z + 1), times (z + 1)^3, in powers of 1/z
+    task automatic bilinear(input real n0, input real n1, input real n2, input real n3,
+                            output real m0, output real m1, output real m2, output real m3);
+        real c;
+        c = 2.0 / (STEP_NS * 1e-9 * UNIT);
+        m0 = n0 + n1 * c + n2 * c ** 2 + n3 * c ** 3;
+        m1 = 3.0 * n0 + n1 * c - n2 * c ** 2 - 3.0 * n3 * c ** 3;
+        m2 = 3.0 * n0 - n1 * c - n2 * c ** 2 + 3.0 * n3 * c ** 3;
+        m3 = n0 - n1 * c + n2 * c ** 2 - n3 * c ** 3;
+    endtask
+
+    task automatic discretise(input real k,
+        input real z1r, input real z1i, input real z2r, input real z2i, input real z3r, input real z3i,
+        input real p1r, input real p1i, input real p2r, input real p2i, input real p3r, input real p3i,
+        output real b0, output real b1, output real b2, output real b3,
+        output real a1, output real a2, output real a3);
+        real n0, n1, n2, n3, d0, d1, d2, d3, a0;
+        expand(k, z1r, z1i, z2r, z2i, z3r, z3i, n0, n1, n2, n3);
+        expand(1.0, p1r, p1i, p2r, p2i, p3r, p3i, d0, d1, d2, d3);
+        bilinear(n0, n1, n2, n3, b0, b1, b2, b3);
+        bilinear(d0, d1, d2, d3, a0, a1, a2, a3);
+        b0 /= a0; b1 /= a0; b2 /= a0; b3 /= a0;
+        a1 /= a0; a2 /= a0; a3 /= a0;
+    endtask
+
+    // ---------------------------------------------------------------- noise
+    int noise_seed;
+
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+        u2 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+        gaussian = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    endfunction
+
+    real rf_noise_sigma;
+    real cubic;
+    real clip_in;
+
+    // ---------------------------------------------------------------- set-up
+    initial begin
+        real w, zr, zi, yr, yi, dr, di, hr, hi, den, emf_iip3, out_iip3;
+        real zr_tone, zi_tone, yt_r, yt_i, pr, pi_, qr, qi;
+
+        noise_seed = seed;
+
+        discretise(s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
+                   s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im, s1_p3_re, s1_p3_im,
+                   s1_b0, s1_b1, s1_b2, s1_b3, s1_a1, s1_a2, s1_a3);
+        discretise(s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
+                   s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im, s2_p3_re, s2_p3_im,
+                   s2_b0, s2_b1, s2_b2, s2_b3, s2_a1, s2_a2, s2_a3);
+        s1_w0 = 0.0; s1_w1 = 0.0; s1_w2 = 0.0;
+        s2_w0 = 0.0; s2_w1 = 0.0; s2_w2 = 0.0;
+
+        // both stages at the tone
+        w = F_TONE * 2.0 * PI / UNIT;
+        stages_4g = stage_mag(w, s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
+                              s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im, s1_p3_re, s1_p3_im)
+                  * stage_mag(w, s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
+                              s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im, s2_p3_re, s2_p3_im);
+
+        // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in)
+        w = 2.0 * PI * F_TONE;
+        dr = 1.0 + R_SOURCE * yin_g - w * lbond * yin_b;
+        di = R_SOURCE * yin_b + w * lbond * yin_g;
+        input_4g_db = 20.0 * $log10(2.0 / cabs(dr, di));
+        gain_4g_db = input_4g_db + 20.0 * $log10(stages_4g);
+
+        // C_T from tnode into RF_IN, whose node sees the pad and core less C_T, and the source
+        yt_r = yin_g;
+        yt_i = yin_b - w * c_test;
+        den = R_SOURCE * R_SOURCE + (w * lbond) ** 2;
+        yt_r += R_SOURCE / den;
+        yt_i += -w * lbond / den;
+        // v(rf_in) / v(tnode) = j w C_T / (Y_node + j w C_T)
+        pr = yt_r;
+        pi_ = yt_i + w * c_test;
+        couple_4g = w * c_test / cabs(pr, pi_);
+
+        // input-referred noise at the pin: (F - 1) times the source's own share there
+        rf_noise_sigma = $sqrt((10.0 ** (nf_db / 10.0) - 1.0) * 4.0 * K_T0 * R_SOURCE)
+                       * (10.0 ** (input_4g_db / 20.0)) / 2.0
+                       * $sqrt(1.0 / (2.0 * STEP_NS * 1e-9));
+        if (rf_noise_on == 0) rf_noise_sigma = 0.0;
+
+        // y = x - cubic x^3 at the output, IIP3 amplitude taken through the gain
+        emf_iip3 = $sqrt(8.0 * R_SOURCE * 1e-3 * 10.0 ** (iip3_dbm / 10.0));
+        out_iip3 = emf_iip3 / 2.0 * 10.0 ** (gain_4g_db / 20.0);
+        cubic = 4.0 / (3.0 * out_iip3 * out_iip3);
+        clip_in = out_iip3 / 2.0;
+    end
+
+    // ---------------------------------------------------------------- RF path
+    real x, v1, v2, y;
+    real square_sum;
+    int  square_count;
+
+    initial begin
+        rf_out = 0.0;
+        square_sum = 0.0;
+        square_count = 0;
+    end
+
+    always #(STEP_NS) begin
+        x = rf_in + rf_noise_sigma * gaussian();
+
+        // transposed direct form II, stage by stage
+        v1 = s1_b0 * x + s1_w0;
+        s1_w0 = s1_b1 * x - s1_a1 * v1 + s1_w1;
+        s1_w1 = s1_b2 * x - s1_a2 * v1 + s1_w2;
+        s1_w2 = s1_b3 * x - s1_a3 * v1;
+        v2 = s2_b0 * v1 + s2_w0;
+        s2_w0 = s2_b1 * v1 - s2_a1 * v2 + s2_w1;
+        s2_w1 = s2_b2 * v1 - s2_a2 * v2 + s2_w2;
+        s2_w2 = s2_b3 * v1 - s2_a3 * v2;
+
+        // memoryless compression, flat past its peak
+        if (v2 > clip_in)       y = clip_in - cubic * clip_in ** 3;
+        else if (v2 < -clip_in) y = -clip_in + cubic * clip_in ** 3;
+        else                    y = v2 - cubic * v2 ** 3;
+
+        if (lna_off) rf_out = off_gain * rf_in;
+        else         rf_out = y;
+
+        square_sum += rf_out * rf_out;
+        square_count += 1;
+    end
+
+    // ---------------------------------------------------------------- test path
+    real tnode_amp, out_amp_sq, ref_target, out_target;
+    real ref_det, out_det;
+    real ref_flicker [0:3], out_flicker [0:3];
+    real flicker_rho [0:3], flicker_sigma [0:3], white_sigma;
+
+    initial begin
+        real corner, variance;
+        int n;
+        ref_det = 0.0;
+        out_det = 0.0;
+        atest = 0.0;
+
+        // flicker as four Lorentzians a decade apart from 100 Hz, equal variance each
+        variance = 1.466 * 1e3 * det_flicker_1k ** 2 * PI / 2.0;
+        for (n = 0; n < 4; n++) begin
+            corner = 100.0 * 10.0 ** n;
+            flicker_rho[n] = $exp(-2.0 * PI * corner * ENVELOPE_NS * 1e-9);
+            flicker_sigma[n] = $sqrt(variance * (1.0 - flicker_rho[n] ** 2));
+            // start from the stationary spread, so short runs see the flicker too
+            ref_flicker[n] = $sqrt(variance) * gaussian();
+            out_flicker[n] = $sqrt(variance) * gaussian();
+        end
+        white_sigma = det_white * $sqrt(1.0 / (2.0 * ENVELOPE_NS * 1e-9));
+    end
+
+    function automatic real settle(input real level, input real target, input real tau_ns);
+        return level + (target - level) * (1.0 - $exp(-ENVELOPE_NS / tau_ns));
+    endfunction
+
+    always #(ENVELOPE_NS) begin
+        real rf_power, ref_noise, out_noise;
+
+        tnode_amp = test_tone * (tnode_free ? tnode_gain : clamp_gain);
+
+        // the RF waveform's own power adds to the tone's, both as squared amplitudes
+        rf_power = (square_count > 0) ? 2.0 * square_sum / square_count : 0.0;
+        square_sum = 0.0;
+        square_count = 0;
+        out_amp_sq = (tnode_amp * couple_4g * (lna_off ? off_gain : stages_4g)) ** 2 + rf_power;
+
+        ref_noise = 0.0;
+        out_noise = 0.0;
+        if (det_noise_on != 0) begin
+            ref_noise = white_sigma * gaussian();
+            out_noise = white_sigma * gaussian();
+            for (int n = 0; n < 4; n++) begin
+                ref_flicker[n] = flicker_rho[n] * ref_flicker[n] + flicker_sigma[n] * gaussian();
+                out_flicker[n] = flicker_rho[n] * out_flicker[n] + flicker_sigma[n] * gaussian();
+                ref_noise += ref_flicker[n];
+                out_noise += out_flicker[n];
+            end
+        end
+
+        ref_target = det_on ? ref_level + ref_k * tnode_amp ** 2 + ref_noise : 0.0;
+        out_target = det_on ? out_level + out_k * out_amp_sq + out_noise : 0.0;
+        ref_det = settle(ref_det, ref_target, ref_tau_ns);
+        out_det = settle(out_det, out_target, out_tau_ns);
+
+        // multiplexer onto ATEST, which floats with nothing selected
+        if (atest_dis)     atest = settle(atest, 0.0, atest_tau_ns);
+        else if (sel_bias) atest = settle(atest, vmon_level, atest_tau_ns);
+        else if (sel_ref)  atest = settle(atest, ref_det, atest_tau_ns);
+        else if (sel_out)  atest = settle(atest, out_det, atest_tau_ns);
+    end
+
+endmodule
+
+
+module dobra_lna_model (
+    input  real        rf_in,
+    output real        rf_out,
+    input  real        test_tone,
+    output real        atest,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_en,
+    output logic       tone_req,
+    output logic       ready,
+    output logic [2:0] state
+);
+
+    logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free;
+
+    lna_seq sequencer (
+        .clk, .rst_n, .test_en,
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free,
+        .tone_req, .ready, .state
+    );
+
+    dobra_lna_core_model core (
+        .rf_in, .rf_out, .test_tone, .atest,
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free
+    );
+
+endmodule
