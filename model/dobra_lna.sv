@@ -14,52 +14,60 @@ module dobra_lna_core_model #(
     parameter real STEP_NS = 0.005,
     parameter real ENVELOPE_NS = 1.0,
 
-    // Stage transfers H(s) = k (s - z1)(s - z2)(s - z3) / ((s - p1)(s - p2)(s - p3)),
-    // s in units of 2 pi GHz. s1: v(d1)/v(rf_in), s2: v(rf_out)/v(d1) into the mixer.
-    parameter real s1_k = 3.0,
-    parameter real s1_z1_re = 0.0, parameter real s1_z1_im = 0.0,
-    parameter real s1_z2_re = -30.0, parameter real s1_z2_im = 0.0,
-    parameter real s1_z3_re = -60.0, parameter real s1_z3_im = 0.0,
-    parameter real s1_p1_re = -1.0, parameter real s1_p1_im = 0.0,
-    parameter real s1_p2_re = -2.0, parameter real s1_p2_im = 2.5,
-    parameter real s1_p3_re = -2.0, parameter real s1_p3_im = -2.5,
-    parameter real s2_k = 0.5,
-    parameter real s2_z1_re = 0.0, parameter real s2_z1_im = 0.0,
-    parameter real s2_z2_re = 0.0, parameter real s2_z2_im = 0.0,
-    parameter real s2_z3_re = -40.0, parameter real s2_z3_im = 0.0,
-    parameter real s2_p1_re = -3.0, parameter real s2_p1_im = 0.0,
-    parameter real s2_p2_re = -1.5, parameter real s2_p2_im = 4.5,
-    parameter real s2_p3_re = -1.5, parameter real s2_p3_im = -4.5,
+    // Stage transfers H(s) = k (s - z1)..(s - z4) / ((s - p1)..(s - p4)), s in units of
+    // 2 pi GHz, roots real or in conjugate pairs (z1, z2), (z3, z4), (p1, p2), (p3, p4).
+    // s1: v(d1)/v(rf_in), s2: v(rf_out)/v(d1) into the mixer.
+    parameter real s1_k = 0.101155,
+    parameter real s1_z1_re = -0.243678, parameter real s1_z1_im = 0.634804,
+    parameter real s1_z2_re = -0.243678, parameter real s1_z2_im = -0.634804,
+    parameter real s1_z3_re = -0.561299, parameter real s1_z3_im = 0.0,
+    parameter real s1_z4_re = 128.008, parameter real s1_z4_im = 0.0,
+    parameter real s1_p1_re = -1.51057, parameter real s1_p1_im = 1.82919,
+    parameter real s1_p2_re = -1.51057, parameter real s1_p2_im = -1.82919,
+    parameter real s1_p3_re = -0.302688, parameter real s1_p3_im = 1.11313,
+    parameter real s1_p4_re = -0.302688, parameter real s1_p4_im = -1.11313,
+    parameter real s2_k = 0.0215876,
+    parameter real s2_z1_re = -125.583, parameter real s2_z1_im = 0.0,
+    parameter real s2_z2_re = -0.497181, parameter real s2_z2_im = 0.0,
+    parameter real s2_z3_re = 0.0121776, parameter real s2_z3_im = 0.0,
+    parameter real s2_z4_re = 89.7632, parameter real s2_z4_im = 0.0,
+    parameter real s2_p1_re = -1.95058, parameter real s2_p1_im = 3.09297,
+    parameter real s2_p2_re = -1.95058, parameter real s2_p2_im = -3.09297,
+    parameter real s2_p3_re = -25.0192, parameter real s2_p3_im = 0.0,
+    parameter real s2_p4_re = -6.50457, parameter real s2_p4_im = 0.0,
 
-    // RF_IN pin admittance (pad and core, normal mode) at 4 GHz, siemens
-    parameter real yin_g = 0.0087,
-    parameter real yin_b = 0.0010,
+    // RF_IN pin admittance, pad and core in normal mode (siemens):
+    // Y(s) = (y0 + y1 s + .. + y4 s^4) / (1 + e1 s + .. + e4 s^4)
+    parameter real yin_y0 = 0.00295464, parameter real yin_y1 = 0.022021, parameter real yin_y2 = 0.0163531,
+    parameter real yin_y3 = 0.00460893, parameter real yin_y4 = 0.000844778,
+    parameter real yin_e1 = 0.679085, parameter real yin_e2 = 0.912709,
+    parameter real yin_e3 = 0.18973, parameter real yin_e4 = 0.00055419,
     parameter real lbond = 2e-9,
 
     // noise figure at 4 GHz with the source at 290 K, dB
-    parameter real nf_db = 3.5,
+    parameter real nf_db = 3.15857,
     parameter int  rf_noise_on = 1,
 
     // compression: input-referred IIP3 at 4 GHz, dBm available from 50 ohm
-    parameter real iip3_dbm = -6.2,
+    parameter real iip3_dbm = -6.17588,
 
     // LNA off: rf_out over rf_in at 4 GHz
-    parameter real off_gain = 0.01,
+    parameter real off_gain = 0.0247993,
 
     // test path at 4 GHz: tnode over the tone's EMF, C_T, the clamp's share
-    parameter real tnode_gain = 0.45,
+    parameter real tnode_gain = 0.769562,
     parameter real c_test = 100e-15,
-    parameter real clamp_gain = 0.15,
+    parameter real clamp_gain = 0.0912418,
 
     // detectors: tone-off levels (V), square-law gains (V/V^2), settling (ns)
-    parameter real ref_level = 0.2223,
-    parameter real out_level = 0.2223,
-    parameter real ref_k = 6.4,
-    parameter real out_k = 6.4,
-    parameter real ref_tau_ns = 8.0,
-    parameter real out_tau_ns = 8.0,
+    parameter real ref_level = 0.222304,
+    parameter real out_level = 0.222304,
+    parameter real ref_k = 2.20125,
+    parameter real out_k = 2.2716,
+    parameter real ref_tau_ns = 1.74478,
+    parameter real out_tau_ns = 8.78469,
     parameter real atest_tau_ns = 6.0,
-    parameter real vmon_level = 0.58,
+    parameter real vmon_level = 0.580453,
 
     // reading noise at ATEST: flicker at 1 kHz and white, V/sqrt(Hz)
     parameter real det_flicker_1k = 2.6e-7,
@@ -86,62 +94,61 @@ module dobra_lna_core_model #(
     real stages_4g;
     real couple_4g;
 
-    // ---------------------------------------------------------------- complex helpers
+    // ---------------------------------------------------------------- helpers
     function automatic real cabs(input real re, input real im);
         cabs = $sqrt(re * re + im * im);
     endfunction
 
-    // |H(j w)| of one stage from its roots
+    // ---------------------------------------------------------------- stage filters
+    // two second-order sections a stage, a0 = 1, transposed direct form states
+    real s1a_b0, s1a_b1, s1a_b2, s1a_a1, s1a_a2, s1a_w0, s1a_w1;
+    real s1b_b0, s1b_b1, s1b_b2, s1b_a1, s1b_a2, s1b_w0, s1b_w1;
+    real s2a_b0, s2a_b1, s2a_b2, s2a_a1, s2a_a2, s2a_w0, s2a_w1;
+    real s2b_b0, s2b_b1, s2b_b2, s2b_a1, s2b_a2, s2b_w0, s2b_w1;
+
+    // (s - r1)(s - r2) = s^2 + c1 s + c0, then s = c (1 - 1/z) / (1 + 1/z), times (1 + 1/z)^2
+    task automatic bilinear(input real r1r, input real r1i, input real r2r, input real r2i,
+                            output real m0, output real m1, output real m2);
+        real c, c0, c1;
+        c = 2.0 / (STEP_NS * 1e-9 * UNIT);
+        c1 = -(r1r + r2r);
+        c0 = r1r * r2r - r1i * r2i;
+        m0 = c0 + c1 * c + c * c;
+        m1 = 2.0 * c0 - 2.0 * c * c;
+        m2 = c0 - c1 * c + c * c;
+    endtask
+
+    task automatic section(input real k,
+        input real z1r, input real z1i, input real z2r, input real z2i,
+        input real p1r, input real p1i, input real p2r, input real p2i,
+        output real b0, output real b1, output real b2, output real a1, output real a2);
+        real a0;
+        bilinear(z1r, z1i, z2r, z2i, b0, b1, b2);
+        bilinear(p1r, p1i, p2r, p2i, a0, a1, a2);
+        b0 *= k / a0; b1 *= k / a0; b2 *= k / a0;
+        a1 /= a0; a2 /= a0;
+    endtask
+
+    // |H(j w)| of one stage
     function automatic real stage_mag(input real w, input real k,
-        input real z1r, input real z1i, input real z2r, input real z2i, input real z3r, input real z3i,
-        input real p1r, input real p1i, input real p2r, input real p2i, input real p3r, input real p3i);
-        stage_mag = k * cabs(-z1r, w - z1i) * cabs(-z2r, w - z2i) * cabs(-z3r, w - z3i)
-                  / (cabs(-p1r, w - p1i) * cabs(-p2r, w - p2i) * cabs(-p3r, w - p3i));
+        input real z1r, input real z1i, input real z2r, input real z2i,
+        input real z3r, input real z3i, input real z4r, input real z4i,
+        input real p1r, input real p1i, input real p2r, input real p2i,
+        input real p3r, input real p3i, input real p4r, input real p4i);
+        stage_mag = (k < 0.0 ? -k : k) * cabs(-z1r, w - z1i) * cabs(-z2r, w - z2i) * cabs(-z3r, w - z3i) * cabs(-z4r, w - z4i)
+                  / (cabs(-p1r, w - p1i) * cabs(-p2r, w - p2i) * cabs(-p3r, w - p3i) * cabs(-p4r, w - p4i));
     endfunction
 
-    // ---------------------------------------------------------------- stage filters
-    // discrete coefficients (a0 = 1) and transposed direct-form states
-    real s1_b0, s1_b1, s1_b2, s1_b3, s1_a1, s1_a2, s1_a3, s1_w0, s1_w1, s1_w2;
-    real s2_b0, s2_b1, s2_b2, s2_b3, s2_a1, s2_a2, s2_a3, s2_w0, s2_w1, s2_w2;
-
-    // k (s - r1)(s - r2)(s - r3) = c3 s^3 + c2 s^2 + c1 s + c0, roots real or in conjugate pairs
-    task automatic expand(input real k, input real r1r, input real r1i, input real r2r, input real r2i,
-                          input real r3r, input real r3i, output real c0, output real c1,
-                          output real c2, output real c3);
-        real e2r, e3r, r12r, r12i;
-        r12r = r1r * r2r - r1i * r2i;
-        r12i = r1r * r2i + r1i * r2r;
-        e2r = r12r + (r1r * r3r - r1i * r3i) + (r2r * r3r - r2i * r3i);
-        e3r = r12r * r3r - r12i * r3i;
-        c3 = k;
-        c2 = -k * (r1r + r2r + r3r);
-        c1 = k * e2r;
-        c0 = -k * e3r;
-    endtask
-
-    // bilinear transform s = c (z - 1) / (z + 1), times (z + 1)^3, in powers of 1/z
-    task automatic bilinear(input real n0, input real n1, input real n2, input real n3,
-                            output real m0, output real m1, output real m2, output real m3);
-        real c;
-        c = 2.0 / (STEP_NS * 1e-9 * UNIT);
-        m0 = n0 + n1 * c + n2 * c ** 2 + n3 * c ** 3;
-        m1 = 3.0 * n0 + n1 * c - n2 * c ** 2 - 3.0 * n3 * c ** 3;
-        m2 = 3.0 * n0 - n1 * c - n2 * c ** 2 + 3.0 * n3 * c ** 3;
-        m3 = n0 - n1 * c + n2 * c ** 2 - n3 * c ** 3;
-    endtask
-
-    task automatic discretise(input real k,
-        input real z1r, input real z1i, input real z2r, input real z2i, input real z3r, input real z3i,
-        input real p1r, input real p1i, input real p2r, input real p2i, input real p3r, input real p3i,
-        output real b0, output real b1, output real b2, output real b3,
-        output real a1, output real a2, output real a3);
-        real n0, n1, n2, n3, d0, d1, d2, d3, a0;
-        expand(k, z1r, z1i, z2r, z2i, z3r, z3i, n0, n1, n2, n3);
-        expand(1.0, p1r, p1i, p2r, p2i, p3r, p3i, d0, d1, d2, d3);
-        bilinear(n0, n1, n2, n3, b0, b1, b2, b3);
-        bilinear(d0, d1, d2, d3, a0, a1, a2, a3);
-        b0 /= a0; b1 /= a0; b2 /= a0; b3 /= a0;
-        a1 /= a0; a2 /= a0; a3 /= a0;
+    // Y_in(j w), w in 2 pi GHz, as real and imaginary parts
+    task automatic input_admittance(input real w, output real yr, output real yi);
+        real nr, ni, dr, di, d;
+        nr = yin_y0 - yin_y2 * w ** 2 + yin_y4 * w ** 4;
+        ni = yin_y1 * w - yin_y3 * w ** 3;
+        dr = 1.0 - yin_e2 * w ** 2 + yin_e4 * w ** 4;
+        di = yin_e1 * w - yin_e3 * w ** 3;
+        d = dr * dr + di * di;
+        yr = (nr * dr + ni * di) / d;
+        yi = (ni * dr - nr * di) / d;
     endtask
 
     // ---------------------------------------------------------------- noise
@@ -160,28 +167,33 @@ module dobra_lna_core_model #(
 
     // ---------------------------------------------------------------- set-up
     initial begin
-        real w, zr, zi, yr, yi, dr, di, hr, hi, den, emf_iip3, out_iip3;
-        real zr_tone, zi_tone, yt_r, yt_i, pr, pi_, qr, qi;
+        real w, yin_g, yin_b, dr, di, den, emf_iip3, out_iip3;
+        real yt_r, yt_i, pr, pi_;
 
         noise_seed = seed;
 
-        discretise(s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
-                   s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im, s1_p3_re, s1_p3_im,
-                   s1_b0, s1_b1, s1_b2, s1_b3, s1_a1, s1_a2, s1_a3);
-        discretise(s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
-                   s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im, s2_p3_re, s2_p3_im,
-                   s2_b0, s2_b1, s2_b2, s2_b3, s2_a1, s2_a2, s2_a3);
-        s1_w0 = 0.0; s1_w1 = 0.0; s1_w2 = 0.0;
-        s2_w0 = 0.0; s2_w1 = 0.0; s2_w2 = 0.0;
+        section(s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
+                s1a_b0, s1a_b1, s1a_b2, s1a_a1, s1a_a2);
+        section(1.0, s1_z3_re, s1_z3_im, s1_z4_re, s1_z4_im, s1_p3_re, s1_p3_im, s1_p4_re, s1_p4_im,
+                s1b_b0, s1b_b1, s1b_b2, s1b_a1, s1b_a2);
+        section(s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
+                s2a_b0, s2a_b1, s2a_b2, s2a_a1, s2a_a2);
+        section(1.0, s2_z3_re, s2_z3_im, s2_z4_re, s2_z4_im, s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im,
+                s2b_b0, s2b_b1, s2b_b2, s2b_a1, s2b_a2);
+        s1a_w0 = 0.0; s1a_w1 = 0.0; s1b_w0 = 0.0; s1b_w1 = 0.0;
+        s2a_w0 = 0.0; s2a_w1 = 0.0; s2b_w0 = 0.0; s2b_w1 = 0.0;
 
         // both stages at the tone
         w = F_TONE * 2.0 * PI / UNIT;
         stages_4g = stage_mag(w, s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
-                              s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im, s1_p3_re, s1_p3_im)
+                              s1_z4_re, s1_z4_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
+                              s1_p3_re, s1_p3_im, s1_p4_re, s1_p4_im)
                   * stage_mag(w, s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
-                              s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im, s2_p3_re, s2_p3_im);
+                              s2_z4_re, s2_z4_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
+                              s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im);
 
         // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in)
+        input_admittance(w, yin_g, yin_b);
         w = 2.0 * PI * F_TONE;
         dr = 1.0 + R_SOURCE * yin_g - w * lbond * yin_b;
         di = R_SOURCE * yin_b + w * lbond * yin_g;
@@ -213,7 +225,7 @@ module dobra_lna_core_model #(
     end
 
     // ---------------------------------------------------------------- RF path
-    real x, v1, v2, y;
+    real x, u, v1, v2, y;
     real square_sum;
     int  square_count;
 
@@ -226,15 +238,19 @@ module dobra_lna_core_model #(
     always #(STEP_NS) begin
         x = rf_in + rf_noise_sigma * gaussian();
 
-        // transposed direct form II, stage by stage
-        v1 = s1_b0 * x + s1_w0;
-        s1_w0 = s1_b1 * x - s1_a1 * v1 + s1_w1;
-        s1_w1 = s1_b2 * x - s1_a2 * v1 + s1_w2;
-        s1_w2 = s1_b3 * x - s1_a3 * v1;
-        v2 = s2_b0 * v1 + s2_w0;
-        s2_w0 = s2_b1 * v1 - s2_a1 * v2 + s2_w1;
-        s2_w1 = s2_b2 * v1 - s2_a2 * v2 + s2_w2;
-        s2_w2 = s2_b3 * v1 - s2_a3 * v2;
+        // transposed direct form II, section by section
+        u = s1a_b0 * x + s1a_w0;
+        s1a_w0 = s1a_b1 * x - s1a_a1 * u + s1a_w1;
+        s1a_w1 = s1a_b2 * x - s1a_a2 * u;
+        v1 = s1b_b0 * u + s1b_w0;
+        s1b_w0 = s1b_b1 * u - s1b_a1 * v1 + s1b_w1;
+        s1b_w1 = s1b_b2 * u - s1b_a2 * v1;
+        u = s2a_b0 * v1 + s2a_w0;
+        s2a_w0 = s2a_b1 * v1 - s2a_a1 * u + s2a_w1;
+        s2a_w1 = s2a_b2 * v1 - s2a_a2 * u;
+        v2 = s2b_b0 * u + s2b_w0;
+        s2b_w0 = s2b_b1 * u - s2b_a1 * v2 + s2b_w1;
+        s2b_w1 = s2b_b2 * u - s2b_a2 * v2;
 
         // memoryless compression, flat past its peak
         if (v2 > clip_in)       y = clip_in - cubic * clip_in ** 3;
