@@ -9,7 +9,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png results clean
+.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png results clean model-params model-compression model-band model-bond model-records
 
 all: build
 
@@ -90,3 +90,23 @@ results:
 
 clean:
 	rm -rf build
+
+# real-number model: its bench at every corner into build/model, then the records from those parameters
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_cold_high
+
+model-params: build
+	@for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/dobra_lna.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+model-compression:
+	tclsh scripts/model_records.tcl compression $(MODEL_CORNERS)
+
+model-band:
+	tclsh scripts/model_records.tcl band $(MODEL_CORNERS)
+
+model-bond:
+	tclsh scripts/model_records.tcl bond $(MODEL_CORNERS)
+
+model-records: model-params
+	$(MAKE) model-compression model-band model-bond

@@ -37,11 +37,11 @@ module dobra_lna_core_model #(
     parameter real s2_p4_re = -6.50457, parameter real s2_p4_im = 0.0,
 
     // RF_IN pin admittance, pad and core in normal mode (siemens):
-    // Y(s) = (y0 + y1 s + .. + y4 s^4) / (1 + e1 s + .. + e4 s^4)
-    parameter real yin_y0 = 0.00295464, parameter real yin_y1 = 0.022021, parameter real yin_y2 = 0.0163531,
-    parameter real yin_y3 = 0.00460893, parameter real yin_y4 = 0.000844778,
-    parameter real yin_e1 = 0.679085, parameter real yin_e2 = 0.912709,
-    parameter real yin_e3 = 0.18973, parameter real yin_e4 = 0.00055419,
+    // Y(s) = (y0 + y1 s + .. + y5 s^5) / (1 + e1 s + .. + e5 s^5)
+    parameter real yin_y0 = 0.000250283, parameter real yin_y1 = 0.0261871, parameter real yin_y2 = 0.0198078,
+    parameter real yin_y3 = 0.0126791, parameter real yin_y4 = 0.00276506, parameter real yin_y5 = 0.000586382,
+    parameter real yin_e1 = 0.996501, parameter real yin_e2 = 1.18202, parameter real yin_e3 = 0.491907,
+    parameter real yin_e4 = 0.135414, parameter real yin_e5 = 7.17464e-05,
     parameter real lbond = 2e-9,
 
     // noise figure at 4 GHz with the source at 290 K, dB
@@ -56,7 +56,7 @@ module dobra_lna_core_model #(
 
     // test path at 4 GHz: tnode over the tone's EMF, C_T, the clamp's share
     parameter real tnode_gain = 0.769562,
-    parameter real c_test = 100e-15,
+    parameter real c_test = 1.05947e-13,
     parameter real clamp_gain = 0.0912418,
 
     // detectors: tone-off levels (V), square-law gains (V/V^2), settling (ns)
@@ -140,19 +140,29 @@ module dobra_lna_core_model #(
     endfunction
 
     // Y_in(j w), w in 2 pi GHz, as real and imaginary parts
-    task automatic input_admittance(input real w, output real yr, output real yi);
+    function automatic real admittance(input real w, input int imaginary);
         real nr, ni, dr, di, d;
         nr = yin_y0 - yin_y2 * w ** 2 + yin_y4 * w ** 4;
-        ni = yin_y1 * w - yin_y3 * w ** 3;
+        ni = yin_y1 * w - yin_y3 * w ** 3 + yin_y5 * w ** 5;
         dr = 1.0 - yin_e2 * w ** 2 + yin_e4 * w ** 4;
-        di = yin_e1 * w - yin_e3 * w ** 3;
+        di = yin_e1 * w - yin_e3 * w ** 3 + yin_e5 * w ** 5;
         d = dr * dr + di * di;
-        yr = (nr * dr + ni * di) / d;
-        yi = (ni * dr - nr * di) / d;
-    endtask
+        return imaginary ? (ni * dr - nr * di) / d : (nr * dr + ni * di) / d;
+    endfunction
+
+    // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in), in dB
+    function automatic real input_gain_db(input real f, input real l);
+        real w, yr, yi, dr, di;
+        w = 2.0 * PI * f;
+        yr = admittance(w / UNIT, 0);
+        yi = admittance(w / UNIT, 1);
+        dr = 1.0 + R_SOURCE * yr - w * l * yi;
+        di = R_SOURCE * yi + w * l * yr;
+        return 20.0 * $log10(2.0 / cabs(dr, di));
+    endfunction
 
     // ---------------------------------------------------------------- noise
-    int noise_seed;
+    int noise_seed = seed;
 
     function automatic real gaussian();
         real u1, u2;
@@ -167,10 +177,7 @@ module dobra_lna_core_model #(
 
     // ---------------------------------------------------------------- set-up
     initial begin
-        real w, yin_g, yin_b, dr, di, den, emf_iip3, out_iip3;
-        real yt_r, yt_i, pr, pi_;
-
-        noise_seed = seed;
+        real w, yin_g, yin_b, den, emf_iip3, out_iip3;
 
         section(s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
                 s1a_b0, s1a_b1, s1a_b2, s1a_a1, s1a_a2);
@@ -192,24 +199,16 @@ module dobra_lna_core_model #(
                               s2_z4_re, s2_z4_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
                               s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im);
 
-        // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in)
-        input_admittance(w, yin_g, yin_b);
-        w = 2.0 * PI * F_TONE;
-        dr = 1.0 + R_SOURCE * yin_g - w * lbond * yin_b;
-        di = R_SOURCE * yin_b + w * lbond * yin_g;
-        input_4g_db = 20.0 * $log10(2.0 / cabs(dr, di));
+        input_4g_db = input_gain_db(F_TONE, lbond);
         gain_4g_db = input_4g_db + 20.0 * $log10(stages_4g);
+        w = 2.0 * PI * F_TONE;
+        yin_g = admittance(w / UNIT, 0);
+        yin_b = admittance(w / UNIT, 1);
 
-        // C_T from tnode into RF_IN, whose node sees the pad and core less C_T, and the source
-        yt_r = yin_g;
-        yt_i = yin_b - w * c_test;
+        // v(rf_in) / v(tnode) = j w C_T / (Y_in + 1 / (50 + j w L)), because Y_in carries C_T
+        // to ground through the clamp, and the tester's node takes its place in test mode
         den = R_SOURCE * R_SOURCE + (w * lbond) ** 2;
-        yt_r += R_SOURCE / den;
-        yt_i += -w * lbond / den;
-        // v(rf_in) / v(tnode) = j w C_T / (Y_node + j w C_T)
-        pr = yt_r;
-        pi_ = yt_i + w * c_test;
-        couple_4g = w * c_test / cabs(pr, pi_);
+        couple_4g = w * c_test / cabs(yin_g + R_SOURCE / den, yin_b - w * lbond / den);
 
         // input-referred noise at the pin: (F - 1) times the source's own share there
         rf_noise_sigma = $sqrt((10.0 ** (nf_db / 10.0) - 1.0) * 4.0 * K_T0 * R_SOURCE)

@@ -121,6 +121,10 @@ if {[catch {
     need $core {core_s21_db} core_sp
     need $detectors {vmon tnode_gain couple path_gain off_gain clamp_gain} detectors
 } message]} {
+    # end our own background run, if it is still going
+    if {[info exists detectors_pipe] && ![info exists detectors]} {
+        catch {exec kill {*}[pid $detectors_pipe]}
+    }
     fail $message
 }
 
@@ -193,16 +197,24 @@ if {[catch {
         }
     }
 
-    lassign [fit::rational $points(yin) 4 4] numerator denominator
+    lassign [fit::rational $points(yin) 5 5] numerator denominator
     lassign [fit::worst_error $points(yin) $numerator $denominator] worst_db worst_deg
     puts [format "input_fit_error_db = %.5f" $worst_db]
     puts [format "input_fit_error_deg = %.4f" $worst_deg]
-    foreach name {yin_y0 yin_y1 yin_y2 yin_y3 yin_y4} value $numerator {
+    foreach name {yin_y0 yin_y1 yin_y2 yin_y3 yin_y4 yin_y5} value $numerator {
         dict set params $name $value
     }
-    foreach name {yin_e1 yin_e2 yin_e3 yin_e4} value [lrange $denominator 1 end] {
+    foreach name {yin_e1 yin_e2 yin_e3 yin_e4 yin_e5} value [lrange $denominator 1 end] {
         dict set params $name $value
     }
+
+    # effective C_T from the test-mode coupling at 4 GHz, through the fitted Y_in
+    set w [expr {2 * 3.14159265358979 * 4e9}]
+    set yin [fit::cdiv [fit::polyval $numerator {0.0 4.0}] [fit::polyval $denominator {0.0 4.0}]]
+    set ysource [fit::cdiv {1.0 0.0} [list 50.0 [expr {$w * 2e-9}]]]
+    set node [fit::cabs [list [expr {[lindex $yin 0] + [lindex $ysource 0]}] [expr {[lindex $yin 1] + [lindex $ysource 1]}]]]
+    dict set params c_test [expr {[dict get $detectors couple] * $node / $w}]
+    puts [format "block_c_test_ff = %.3f" [expr {[dict get $params c_test] * 1e15}]]
 } message]} {
     fail "fit: $message"
 }
