@@ -54,7 +54,8 @@ module dobra_lna_core_model #(
     // LNA off: rf_out over rf_in at 4 GHz
     parameter real off_gain = 0.0247993,
 
-    // test path at 4 GHz: tnode over the tone's EMF, C_T, the clamp's share
+    // test path at 4 GHz: tnode over test_tone, read as the tester's open-circuit peak
+    // behind 50 ohm (35.6 mV for -25 dBm), effective C_T, tnode's share with the clamp on
     parameter real tnode_gain = 0.769562,
     parameter real c_test = 1.05947e-13,
     parameter real clamp_gain = 0.0912418,
@@ -69,16 +70,17 @@ module dobra_lna_core_model #(
     parameter real atest_tau_ns = 6.0,
     parameter real vmon_level = 0.580453,
 
-    // reading noise at ATEST: flicker at 1 kHz and white, V/sqrt(Hz)
+    // reading noise at ATEST, from the detector_noise bench at tt: flicker at 1 kHz and
+    // white, V/sqrt(Hz)
     parameter real det_flicker_1k = 2.6e-7,
-    parameter real det_white = 2.5e-8,
+    parameter real det_white = 2.1e-8,
     parameter int  det_noise_on = 1,
     parameter int  seed = 1
 ) (
-    input  real  rf_in,
-    output real  rf_out,
-    input  real  test_tone,
-    output real  atest,
+    input  real  rf_in,       // RF_IN pin voltage, sampled waveform (V)
+    output real  rf_out,      // RF_OUT into the mixer input (V)
+    input  real  test_tone,   // tester tone at TEST_IN: peak amplitude (V) of its 4 GHz carrier into the pin, envelope form
+    output real  atest,       // ATEST pin voltage (V)
     input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free
 );
 
