@@ -371,3 +371,58 @@ metal 3 to metal 4 capacitance under each MIM plate on top of the kit's MIM mode
 C_S, C_F and C_T. The MIM top plate sits between those two metals, so this is probably counted
 twice. Every extracted figure carries it, and K_cal, taken at tt on the extracted core, absorbs it
 for the inferred gain.
+
+Sequencer logic
+---------------
+
+**Reset test.** ``signoff sim signoff/dobra_lna.toml seq_reset`` runs lna_seq in Icarus twice, on
+the RTL and on the stock flow's synthesised netlist with the kit's cell models. In the first case
+every register starts unknown, reset is asserted before the first clock and one full pass follows.
+In the second, RST_N stays high and TEST_EN stays low for 32 clocks. Every output is read on every
+clock, and an x or z on any bit counts. Scratch copies of lna_seq.sv with one output undriven, or
+with the state register left out of the reset, gave 20036 and 200054 unknowns. A copy that left
+``done`` out of the reset stopped the RTL pass from starting at all, which the script reports as a
+failure with no figure. Leaving ``tone`` or ``count`` out of the reset is not caught, and need not
+be, because NORMAL clears both before any output uses them.
+
+**Unknown tone bit in the netlist.** After a power-up without reset, the synthesised netlist keeps
+``tone`` unknown for the whole of a later pass in a four-state simulation. Its next state while
+TEST_EN is low is NOT(tone OR NOT tone), which is 0 on silicon but stays x in Icarus. The RTL clears
+it through the case default on the first clock. The reset test therefore judges the no-reset case
+only while TEST_EN is low, which is the case the specification asks for. A gate-level bench that
+starts a pass without a reset will see the x.
+
+**Stock flow.** scripts/flow.tcl runs OpenROAD-flow-scripts on lna_seq for sky130hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, which bracket VDDD and the temperature
+range, the tester's 50 MHz clock, a 5 % derate on cells and nets, and input and output budgets of
+6 ns. The worst setup path runs from TEST_EN to READY at the slow corner, and the worst hold path is
+the reset synchroniser at the fast corner. The flow takes about 80 s on two cores.
+
+Real-number model
+-----------------
+
+model/dobra_lna.sv runs the RF path as a sampled waveform at 5 ps and the test path as an envelope
+at 1 ns. The model bench (scripts/model.tcl) fits each stage over 1 to 10 GHz as four poles, four
+zeros and a gain, and the RF_IN admittance as a fifth-order ratio, so the model gives S21 at any
+bond wire. The noise figure, IIP3 and the test path come from block runs at the same corner. The
+whole core's S21 at 4 GHz is simulated in a separate deck and only compared against, never fitted.
+
+**Test path offset.** The first model bench (commit 7fee7b0 on the model branch) left the model
+0.68 dB off its own gain in the sequencer's testbench. The bench now fits an effective C_T from the
+test-mode coupling rather than taking the drawn 100 fF: 106 fF at tt, 92 fF at the low cap corner
+and 121 fF at the high one. The tt figure is about 6 % above the drawn plate, close to the extra
+capacitance under the plate noted under Drawn core. A residual of about 0.14 dB remains at tt,
+because the model's output step is 0.650 mV against the transistors' 0.669 mV in the infer bench.
+The sequencer's testbench allows 0.2 dB between the model's inferred and own gain, and its run with
+model commit 75cc9fd met it with 0.174 dB.
+
+**Noise.** The model's RF noise is a white source at the pin, set from the noise figure at 4 GHz,
+so away from 4 GHz its noise figure follows only the input network. The detector reading noise is a
+flicker and white source sized from the detector_noise densities at tt, and is not refitted per
+corner.
+
+**The detector_noise bench's two densities.** The densities of ATEST with the output and with the
+reference detector selected agree to about 12 digits at low frequency. The two followers are matched
+and share vbd and vbn, whose flicker noise dominates, so this is expected. The columns part above
+about 1 MHz, where the reference follower sees the test node's 50 ohm and the output follower sees
+RF_OUT, which shows that the second analysis did see the changed selection.
