@@ -91,8 +91,9 @@ RUN ?= build/signoff/dobra_lna
 plots:
 	tclsh scripts/plots.tcl $(RUN) doc/img
 
+# CLONE is the checkout whose build/signoff/dobra_lna holds the run, by default this one
 results:
-	tclsh scripts/results.tcl
+	tclsh scripts/results.tcl $(CLONE)
 
 clean:
 	rm -rf build

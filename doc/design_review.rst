@@ -50,15 +50,17 @@ test or recorded run that covers each one, and says where that coverage is still
        control to normal at once and clears the state register. TEST_EN, RST_N and CLK have weak
        pull-downs, and the spare state codes return to NORMAL.
      - Row startup with VDDD 5 us late. The chip bench aborts a test pass in the LNA-off state and
-       then measures gain. The sequencer's own power-up test with an unknown register is still to
-       come with its self-checking bench.
+       then measures gain. Row logic_reset: the reset test in Icarus on the RTL and on the flow's
+       netlist, with every register unknown at power-up and, without reset, TEST_EN low. Row
+       logic_bench: the sequencer's testbench aborts a pass in every state and forces the spare
+       codes.
    * - At the 7 dB gain floor the output detector steps by 0.24 to 0.39 mV, below what ngspice's
        default reltol resolves on a 0.5 to 1 V node, and the CPU budget left out several runs.
      - serious
      - The infer bench runs with reltol 1e-5 from the normal-mode operating point and stops after
        its last reading. The CPU table was recounted.
-     - The infer bench, and one recorded run at reltol 1e-6 (``make reltol``), which moved
-       gain_error_db by 0.021 dB at tt.
+     - The infer bench, and one recorded run at reltol 1e-6 (``make reltol`` on the extracted core),
+       which moved gain_error_db by 0.054 dB at tt.
    * - One reading at 50 MHz is too noisy near the gain floor (27 uV rms per reading at 85 C against
        a 0.29 mV step).
      - medium
@@ -98,10 +100,11 @@ test or recorded run that covers each one, and says where that coverage is still
        sources, which averaging barely removes, about 1 dB of inferred-gain deviation.
      - serious
      - vbd and vbn fed from VDDA through poly resistors instead of the reference's mirrors,
-       followers of 40 um, gate resistors of 5 kohm. Repeated tone pairs in one reading come with
-       the sequencer's next work.
-     - The detector_noise bench at every corner (a .noise estimate). It gives 0.96 dB at tt on the
-       extracted core against the 0.25 dB aimed for, so the item stands in the pending list.
+       followers of 40 um, gate resistors of 5 kohm. The sequencer repeats each tone pair 12 times
+       (PAIRS of lna_seq), and the tester averages the differences.
+     - The detector_noise bench at every corner (a .noise estimate): 0.24 dB at tt and at most
+       0.24 dB at any corner for 12 pairs, against 0.96 dB for one pair. The sequencer's testbench
+       runs the 12 pairs around the model with its reading noise.
    * - The drawn stage 1 puts 75 to 95 fF more on g1 and costs S11 at ss_hot.
      - medium
      - L_G recentred at 5 nH rather than changing R_F, R_L or C_L.

@@ -34,7 +34,8 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
 | lna_bias | xschem | not drawn | beta-multiplier reference, start-up, replicas and mirrors, detector bias |
 | ind_q8 | SPICE | outside the core | lumped inductor, Q = 8 at 4 GHz |
 | lna_core, dobra_lna | SPICE | | the analog core with inductors and the wire loads between cells, and the macro with the sequencer and pin buffers |
-| lna_seq | SystemVerilog | | the test sequencer |
+| lna_seq | SystemVerilog | stock OpenROAD flow, sky130hd (flow/lna_seq) | the test sequencer, repeating each tone pair 12 times |
+| dobra_lna_model | SystemVerilog, model/dobra_lna.sv | | real-number model of gain, noise figure, compression and the test path, with parameters fitted by scripts/model.tcl at each corner |
 | nf.tcl, infer.tcl, reading_noise.tcl | Tcl | | noise figure with the source at 290 K, inferred gain with its validity checks, detector reading noise |
 
 ![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png)
@@ -57,15 +58,15 @@ The drawn cells are placed as in `doc/floorplan.rst`, which gives the wire loads
 | STATE[2:0] | out | VDDD | the current test state |
 | VDDA, VDDD, VSS | supply | | 1.71 to 1.89 V each |
 
-In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up without reset leaves the amplifier on. A test pass steps through the bias monitor and the tone-off and tone-on halves of the reference detector, the output detector and the output detector with the LNA off. Each state settles for 16 clocks and then raises READY for 4. READY falls on the edge that starts the next state, so the tester samples ATEST inside the READY window and clear of its falling edge (the benches average from 10 ns after the rise to 20 ns before the fall). The inferred gain is
+In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up without reset leaves the amplifier on. A test pass steps through the bias monitor and the tone-off and tone-on halves of the reference detector, the output detector and the output detector with the LNA off. Each of the three detector states repeats its tone-off and tone-on pair 12 times, so that the tester can average away the followers' flicker noise. Each reading settles for 16 clocks and then raises READY for 4. READY falls on the edge that starts the next state, so the tester samples ATEST inside the READY window and clear of its falling edge (the benches average from 10 ns after the rise to 20 ns before the fall). The inferred gain is
 
     G_inf = 10 log10(dV_out / dV_ref) + K_cal
 
-with each dV the tone-on minus tone-off reading, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 1 to 4 mV or an output step that does not clear the LNA-off step by 50 uV.
+with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 1 to 4 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
 
 ## Results
 
-Every transistor row below is simulated by `signoff` with lna_stage1, lna_stage2 and det_pair as their extracted layouts (Magic, capacitance only) and lna_bias and atest_mux as schematics with the wire loads between cells from the floorplan, so each figure is from the extracted core. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C, res and cap high), with res and cap at their high or low corners. The rows marked "not measured" have no bench yet (the real-number model, the sequencer's self-checking bench and reset test, and the flow). They and every other part not built yet stand in `signoff/pending` with their reasons, so the verdict is OPEN and nothing is signed off. signoff's own status column reads "met on the schematic" for every row, which we read as its label for a run in which some cells (here lna_bias and atest_mux) are still schematics; its notes list only those two as simulated with no layout extracted. Each drawn cell also has its own configuration (signoff/lna_stage1.toml, lna_stage2.toml, det_pair.toml) with DRC, LVS and one row on that cell alone.
+Every transistor row below is simulated by `signoff` with lna_stage1, lna_stage2 and det_pair as their extracted layouts (Magic, capacitance only) and lna_bias and atest_mux as schematics with the wire loads between cells from the floorplan, so each figure is from the extracted core. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C, res and cap high), with res and cap at their high or low corners. The model row compares the real-number model with the extracted core in the same run. The logic rows come from Icarus (the sequencer's testbench around the model, and the reset test on the RTL and the synthesised netlist) and from the stock OpenROAD flow. signoff's own status column reads "met on the schematic" for every row, which we read as its label for a run in which some cells (here lna_bias and atest_mux) are still schematics; its notes list only those two as simulated with no layout extracted. Each drawn cell also has its own configuration (signoff/lna_stage1.toml, lna_stage2.toml, det_pair.toml) with DRC, LVS and one row on that cell alone.
 
 <!-- results begin -->
 From `signoff run signoff/dobra_lna.toml` (signoff 1.6c) on commit 780735b, 2026-12-23 13:04 UTC, verdict OPEN. Generated by `make results` (scripts/results.tcl).
@@ -98,13 +99,13 @@ From `signoff run signoff/dobra_lna.toml` (signoff 1.6c) on commit 780735b, 2026
 
 ## Using it
 
-The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-simulation library (d_cosim), Icarus Verilog, xschem, Magic, netgen, KLayout (its Python module for the pictures), tclsh and `signoff`, the sign-off command of this team. `signoff` judges every row of the specification at every corner; its last line must read `SIGNOFF PASS` for anything to be signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-simulation library (d_cosim), Icarus Verilog, xschem, Magic, netgen, KLayout (its Python module for the pictures), yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), tclsh, gnuplot for the datasheet curves (not used in CI) and `signoff`, the sign-off command of this team. `signoff` judges every row of the specification at every corner; its last line must read `SIGNOFF PASS` for anything to be signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make build` | netlists the xschem cells into build/xschem, draws the three core cells with Magic into build/layout and compiles the sequencer for d_cosim |
 | `make sim` | runs every bench once at the typical corner and prints its figures |
-| `make test` | runs the tests of nf.tcl and infer.tcl |
+| `make test` | runs the tests of nf.tcl, infer.tcl and reading_noise.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make calibrate` | derives K_cal for infer.tcl from the infer bench at tt and writes scripts/infer_cal.tcl |
 | `make sweep` | the M1 width sweep against the Q of L_G |
@@ -112,6 +113,11 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 | `make crossings` | runs sp, noise, detector and chip at the crossings of the supply, temperature, process and passive ranges, and the bias operating point (V_DS less vdsat of every bias device) at the corners and crossings |
 | `make infer-bond` | the bond-wire term of the inferred gain at 1.5 and 2.5 nH against its closed form, then one infer run at 2.5 nH and ss_cold |
 | `make layout-png` | draws doc/img/CELL.png from each cell's GDS with KLayout |
-| `make results` | copies the last sign-off table into this README |
+| `make seq` | the sequencer's testbench around the model in Icarus, as the seq bench runs it |
+| `make seq-reset`, `make flow` | the reset test and the stock OpenROAD flow of the sequencer, through `signoff sim` |
+| `make model-params` | the model bench at the five corners into build/model |
+| `make model-compression`, `make model-band`, `make model-bond` | records from the model with those parameters: gain against input power past P1dB, S21 and NF from 1 to 10 GHz, inferred gain against S21 from 1.5 to 2.5 nH (`make model-records` runs all four) |
+| `make plots RUN=...` | draws the datasheet's curves into doc/img from the run folders of a whole sign-off run |
+| `make results CLONE=...` | copies the sign-off table of a whole run (by default this checkout's) into this README and the datasheet |
 
 CI runs `.ci/run`, which checks for these tools and calls `make check`.
