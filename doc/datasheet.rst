@@ -96,6 +96,59 @@ gives the view that produced each figure.
 
 .. results end
 
+Real-number model
+-----------------
+
+model/dobra_lna.sv holds ``dobra_lna_model``, the macro with its sequencer, and
+``dobra_lna_core_model``, the analog part with the internal controls as inputs. The RF path is a
+sampled waveform at 5 ps, because the mixer behind it needs the carrier. Each stage is four poles,
+four zeros and a gain, fitted over 1 to 10 GHz. The RF_IN admittance is a fifth-order ratio, so the
+model follows the bond wire. Noise is a seeded white source at the input, set from the noise figure
+at 4 GHz, and compression is a memoryless third-order term with its clip, set from IIP3. The test
+path runs in envelope form at 1 ns: the tone's amplitude through C_T, the detectors' square law and
+settling, the multiplexer, the ATEST discharge and LNA-off, with the detectors' reading noise.
+
+``scripts/model.tcl`` is the model bench. At each corner it simulates the blocks of the extracted
+core, fits the parameters, runs the model in Icarus on a 4 GHz tone, and compares the model's S21
+with the whole core's .sp at 4 GHz from the same run (row model_s21 in the results table). The
+records below come from ``make model-records``, which takes the parameters that the model bench
+wrote at each corner.
+
+.. model records begin
+
+.. model records end
+
+The model's noise figure is exact at 4 GHz only. Away from 4 GHz it follows the input network
+alone, so it reads about 0.5 dB high at 3.1 GHz and 0.2 dB low at 4.8 GHz against the transistors'
+.noise at tt. Use the noise figure curve above for the band.
+
+Limits of the design
+--------------------
+
+Every row of the specification is met in the run of the results table. What follows is what a
+user of the macro must still allow for.
+
+- The inferred gain carries the bond wire's term (+-1.08 dB over 1.5 to 2.5 nH), which the tester
+  must correct as above, and C_T's spread (about +-1.2 dB at the capacitor corners), which it
+  cannot. With a 2.5 nH wire and no correction, the inferred gain at ss_cold is 2.23 dB above S21,
+  past the 2 dB that the specification holds at 2 nH.
+- The reading-noise figures are estimates from .noise, because ngspice's transient devices are
+  silent. The 0.24 dB at the gain floor assumes the tester's 20 us averages and all 12 pairs.
+- Stage 1's current follows the poly resistors. It stays within -16 to +22 % of typical at the
+  corners and crossings and runs 28 % low at ff_cold_high, where every row is still met.
+- A tester must give at least one CLK edge with TEST_EN low between passes, or the next pass
+  resumes where the last one stopped.
+- lna_bias and atest_mux are schematics in every run, with the wire loads between the drawn cells
+  estimated from the floorplan.
+
+Layout
+------
+
+lna_stage1, lna_stage2 and det_pair are drawn by short Magic scripts (layout/*.tcl) with the kit's
+device generators. Each has its own sign-off configuration with zero DRC errors, an LVS match and
+one row of its own, listed with the results. The pictures under the block diagram are drawn from
+their GDS by ``make layout-png``.
+
 Curves
 ------
 
