@@ -114,13 +114,28 @@ with the whole core's .sp at 4 GHz from the same run (row model_s21 in the resul
 records below come from ``make model-records``, which takes the parameters that the model bench
 wrote at each corner.
 
-.. model records begin
 
-.. model records end
+From ``make model-records`` on commit b22364f (model parameters from the extracted core at each
+corner, 2 nH wire). Gain is the small-signal S21 at 4 GHz, P1dB is the input power at which the
+model's gain has fallen by 1 dB, and the last three columns are the inferred gain less S21 with the
+committed K_cal, at the three wires.
 
-The model's noise figure is exact at 4 GHz only. Away from 4 GHz it follows the input network
-alone, so it reads about 0.5 dB high at 3.1 GHz and 0.2 dB low at 4.8 GHz against the transistors'
-.noise at tt. Use the noise figure curve above for the band.
+.. code-block:: text
+
+    corner        gain    P1dB       G_inf - S21 at 1.5 nH  2.0 nH  2.5 nH
+    tt            16.30   -15.8 dBm  -1.22                  -0.14   +0.94
+    ss_hot        14.85   -15.4 dBm  -0.02                  +1.06   +2.14
+    ss_cold       15.85   -18.3 dBm  -0.06                  +1.02   +2.10
+    ff_cold       18.29   -15.9 dBm  -2.51                  -1.43   -0.35
+    ff_cold_high  17.40   -19.1 dBm  -0.16                  +0.92   +2.00
+
+The model's inferred gain at 2 nH agrees with the transistor infer bench to 0.2 dB at every corner
+(for example +1.02 dB against +1.22 dB at ss_cold). The same run gives S21 at 1, 3, 4, 6 and 10 GHz
+of -12.0, 14.8, 16.3, 11.0 and -6.7 dB at tt.
+
+The model's noise figure is fitted at 4 GHz only. Away from 4 GHz it follows the input network
+alone: at tt it reads 3.75 dB at 3.5 GHz and 2.96 dB at 4.5 GHz, where the transistors' .noise gives
+about 3.3 and 3.2 dB. Use the noise figure curve for the band.
 
 Limits of the design
 --------------------

@@ -426,3 +426,9 @@ reference detector selected agree to about 12 digits at low frequency. The two f
 and share vbd and vbn, whose flicker noise dominates, so this is expected. The columns part above
 about 1 MHz, where the reference follower sees the test node's 50 ohm and the output follower sees
 RF_OUT, which shows that the second analysis did see the changed selection.
+
+**Records.** ``make model-records`` on commit b22364f gave P1dB of -15.4 to -19.1 dBm over the five
+corners and the model's inferred gain against S21 at 1.5, 2 and 2.5 nH. Both tables are in the
+datasheet under Real-number model. The model's noise figure off 4 GHz wanders by a few tenths of a
+dB from one 0.5 GHz step to the next, because the white source at the pin does not follow the
+input network's noise match. The datasheet says so and points to the transistors' curve.
