@@ -128,7 +128,7 @@ close $handle
 set script [header [file join $out infer.png] {Inferred gain and S21 at 4 GHz, extracted core} \
     {corner} {gain (dB)}]
 append script "set key top left\nset yrange \[0:25\]\nset xrange \[-0.5:4.5\]\nset style fill solid 0.8\nset boxwidth 0.35\n"
-append script "plot '$data' using (\$1-0.18):3:xtic(2) with boxes lc rgb '#1f4e9a' title 'S21 (.sp)', "
+append script "plot '$data' using (\$1-0.18):3:xtic(2) with boxes lc rgb '#1f4e9a' title 'S21 (-40 dBm probe tone)', "
 append script "'$data' using (\$1+0.18):4 with boxes lc rgb '#e08020' title 'inferred (-25 dBm tone)'\n"
 gnuplot $script
 file delete $data
