@@ -205,6 +205,23 @@ average from READY's rise to its fall took in part of that discharge. The bench 
 detector level 0.227 V against 0.251 V). Every row is judged under signoff's settings, and the
 README's table comes from a signoff run.
 
+**CI past 30 minutes.** With the model, the sequencer's benches and their faults added, the CI
+run of commit 29db0a4 took 2783 s on 8 cores (beside a model record run for its first 20 minutes).
+The spec group took 2146 s and the faults 593 s. Eleven infer runs of 800 to 1050 s set the length,
+and signoff started them behind the chip runs, so the last three began only at 976 s. Two cuts were
+tried and dropped: a 25 ps step limit in the detector bench saved nothing (427 s a run against about
+430 s), because the 4 GHz tone sets the step, and a 5 MHz idle clock in the startup bench saved only
+a quarter of its time and moved the start-up figure at ff_cold_high with a 10 us ramp from 0.34 to
+1.11 us, so the bench keeps 50 MHz. Listing the longest benches first in the configuration did not help
+either: in the CI run of commit c3b7abf signoff still started the chip and sp runs first, and the
+last three infer runs again began behind the first wave, at 783 to 859 s. The start-up fault was moved to the chip bench's function row (five runs, -61 to -64 dB of gain
+with the fault, every corner missed) rather than the startup row's twenty, but the faults group of
+that run still took 643 s, about the sum of the three faults' own runs, which suggests that signoff
+reruns the faults one after another. The whole run of
+commit c3b7abf took 2868 s on 8 cores with nothing else running (spec 2169 s), so CI stays about 18
+minutes over the 30 aimed for. What is left to try is a shorter infer transient: eleven runs of
+about 850 s on eight cores always take two waves.
+
 Crossings
 ---------
 
