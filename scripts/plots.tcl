@@ -47,6 +47,17 @@ proc read_figures {path} {
     return $figures
 }
 
+# the .temp line that signoff wrote into the run's deck
+proc run_temperature {deck} {
+    set handle [open [need_file $deck]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp] || ![string is double -strict $temp]} {
+        fail "no .temp line in $deck"
+    }
+    return $temp
+}
+
 proc gnuplot {script} {
     if {[catch {exec -ignorestderr gnuplot << $script} message]} {
         fail "gnuplot: $message"
@@ -89,7 +100,7 @@ foreach {name column ylabel limit} {s21 2 {|S21| (dB)} 7 s11 4 {|S11| (dB)} -8} 
 set lines {}
 foreach corner $corners colour $colours {
     set folder [run_folder $run noise $corner]
-    set temp [string map {ss_hot 85 ss_cold -40 ff_cold_high -40 ff_cold -40 tt 27} $corner]
+    set temp [run_temperature [file join $folder run.sp]]
     if {[catch {nf::read_noise [need_file [file join $folder noise.dat]]} points]} {
         fail $points
     }
