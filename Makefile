@@ -6,15 +6,16 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MERGED    := $(patsubst layout/%.tcl,build/merged/%.spice,$(wildcard layout/*.tcl))
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
-.PHONY: all build netlist rtl layout test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean \
+.PHONY: all build netlist rtl layout merged test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean \
         seq seq-reset flow model-params model-compression model-band model-bond model-records
 
 all: build
 
-build: netlist rtl layout
+build: netlist rtl layout merged
 
 netlist: $(NETLISTS)
 
@@ -33,6 +34,17 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# Magic's extraction of each drawn cell (signoff extract, which also matches it
+# to the schematic), with each transistor's parallel fingers merged into one
+# instance; scripts/merge_fingers.tcl says why the merged netlist is the same
+# circuit. The whole-macro configuration simulates these.
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	@$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 rtl: build/rtl/lna_seq.vvp
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Own tests of the measurement scripts nf.tcl, infer.tcl and reading_noise.tcl
+# Own tests of the measurement scripts nf.tcl, infer.tcl and reading_noise.tcl,
+# and of merge_fingers.tcl, which readies the drawn cells' netlists
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -162,6 +163,27 @@ expect_refusal reading_empty reading_noise.tcl [list {*}$steps $cases/reading_em
 expect_refusal reading_missing_steps reading_noise.tcl [list -pairs 1 -steps $work/no_such_steps.txt $cases/reading_white.dat] \
     "*no steps*"
 expect_refusal reading_overlap reading_noise.tcl [list {*}$steps -spacing 10e-6 $cases/reading_white.dat] "*overlap*"
+
+# finger merging: a hand-written netlist and the netlist expected from it
+set merged_out [file join $work fingers_merged.spice]
+file delete $merged_out
+lassign [run_script merge_fingers.tcl $cases/fingers.spice $merged_out] code output
+set got ""
+if {$code == 0 && [file exists $merged_out]} {
+    set handle [open $merged_out]
+    set got [string trim [regsub {from \S+} [read $handle] {from FINGERS}]]
+    close $handle
+}
+set handle [open $cases/fingers_merged.spice]
+set want [string trim [read $handle]]
+close $handle
+report merge_fingers_known [expr {$code == 0 && $got eq $want}] "exit $code, output: $output, netlist:\n$got"
+expect_refusal merge_fingers_garbled merge_fingers.tcl [list $cases/fingers_garbled.spice $work/garbled_out.spice] \
+    "*cannot read parameter*"
+expect_refusal merge_fingers_multiplied merge_fingers.tcl [list $cases/fingers_multiplied.spice $work/multiplied_out.spice] \
+    "*already has a multiplier*"
+expect_refusal merge_fingers_missing merge_fingers.tcl [list $work/no_such_netlist.spice $work/missing_out.spice] \
+    "*cannot read*"
 
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
