@@ -216,11 +216,44 @@ a quarter of its time and moved the start-up figure at ff_cold_high with a 10 us
 either: in the CI run of commit c3b7abf signoff still started the chip and sp runs first, and the
 last three infer runs again began behind the first wave, at 783 to 859 s. The start-up fault was moved to the chip bench's function row (five runs, -61 to -64 dB of gain
 with the fault, every corner missed) rather than the startup row's twenty, but the faults group of
-that run still took 643 s, about the sum of the three faults' own runs, which suggests that signoff
-reruns the faults one after another. The whole run of
-commit c3b7abf took 2868 s on 8 cores with nothing else running (spec 2169 s), so CI stays about 18
-minutes over the 30 aimed for. What is left to try is a shorter infer transient: eleven runs of
-about 850 s on eight cores always take two waves.
+that run still took 643 s. The whole run of commit c3b7abf took 2868 s on 8 cores with nothing else
+running (spec 2169 s), 18 minutes over the 30 aimed for.
+
+**The cause was the extracted netlist.** Magic writes each finger of a device as a transistor of
+its own, so M1, the clamp, M2, M3 and the detector followers and dummies came to 148 BSIM4
+instances in the three drawn cells, against 26 devices in their schematics, and the infer deck
+evaluated 292 transistors (90 of them in the kit buffers) at each of its 1.1 million Newton
+iterations. Its typical run on commit 2eb32a7, rerun in plain ngspice with signoff's init file and
+``rusage``, took 631 s, 455 s of it in matrix load; 395 271 time points, 28 % of them rejected,
+and a steady 4.8 ps step while a 4 GHz tone is on. ``scripts/merge_fingers.tcl`` now merges the
+fingers that sit on the same four nets with the same model and sizes (drain and source taken in
+name order) into one instance with m = N and mult = N, and the configuration simulates the three
+cells from these netlists (each cell's ``extracted`` key, built by ``make build`` from
+``signoff extract``). The 148 instances become 26. The merged circuit is the same: with no
+resistance extracted the fingers share their nets, and one finger with m = 30 and mult = 30 gave
+the drain current and the 4 GHz admittance of 30 separate fingers to ten digits, where one nf = 30
+device did not (its admittance's real part 9 % off) and was not used. Only mismatch is drawn
+differently: a group takes one draw, which the kit's models scale by 1/sqrt(l w mult), where each
+finger took its own, the same spread for the device. On the same typical decks the merged netlist gave the same infer readings
+to 0.1 uV and gain error (0.0000 dB) with matrix load down to 280 s, the same chip gain
+(16.265 dB) in 100 s rather than 167 s, and the same detector settling (45.985 and 41.795 ns) in
+259 s rather than 413 s.
+
+Tried on the typical infer deck and dropped, each for moving the figure (wall times taken beside
+other runs): reltol 1e-4 (283 s, but gain_error_db 0.25 dB), trtol 20 (449 s, 0.088 dB), device
+bypass (matrix load 19 % lower, but the LNA-off step moved by 31 uV and gain_error_db by 0.029 dB),
+and Gear integration (31 % longer on a 1.3 us run). A 50 ps step limit in the detector deck on the merged netlist saved 17 % (216 s) and
+moved settle_ref_ns by 0.01 ns; it was not taken, as the merge alone was enough. A run of the
+faults group alone on commit 2eb32a7 started the three faults together, each with two workers, so
+the group lasts about as long as its longest fault (the start-up fault's five chip runs, 386 s).
+
+``.ci/run`` on a fresh clone of commit 32ba3e6 with an empty HOME took 1209 s on 8 cores: the
+dobra_lna spec group 955 s (infer runs of 376 to 410 s), its faults 215 s, every configuration
+SIGNOFF PASS. Against the run of commit c3b7abf the figures moved by numerical noise only: the
+largest are gain_inferred at ff_cold (1.2777 to 1.2752 dB), K at ss_hot (10.875 to 10.856; the sp
+deck runs at the default reltol of 1e-3, where another iteration path may stop elsewhere), settling (0.03 ns) and start-up
+(1.0111 to 1.0103 us); the mismatch row's worst sample went from 0.0203 to 0.0283 dB with its
+new draws.
 
 Crossings
 ---------

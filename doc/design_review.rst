@@ -84,7 +84,8 @@ test or recorded run that covers each one, and says where that coverage is still
        acceptance row and fail without them. Estimated loads stay on the wires between cells and to
        the inductors.
      - The configuration names the GDS of lna_stage1, lna_stage2 and det_pair, so every acceptance
-       row simulates their extracted netlists, and a missing or broken layout fails the run. Wire
+       row simulates their extracted netlists (Magic's, with parallel fingers merged by
+       ``scripts/merge_fingers.tcl``), and a missing or broken layout fails the run. Wire
        loads stay only between cells and to the inductors, from the floorplan in
        ``doc/floorplan.rst``.
    * - A bias repair that copies M1's drain voltage leaves the replica's mirror device or an
