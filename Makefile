@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl
 # circuit. The whole-macro configuration simulates these.
 merged: $(MERGED)
 
-build/merged/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.tcl
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.tcl
 	@mkdir -p build/merged
 	@$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@

@@ -38,7 +38,8 @@ foreach line [split $text "\n"] {
     }
 }
 
-set swaps {ad as pd ps nrd nrs sa sb}
+# each drain-side parameter and its source-side partner
+set partner {ad as as ad pd ps ps pd nrd nrs nrs nrd sa sb sb sa}
 
 # A group is written where its first finger stood.
 set out {}
@@ -71,14 +72,14 @@ foreach line $lines {
     }
     if {[string compare $d $s] > 0} {
         lassign [list $s $d] d s
-        foreach {one other} $swaps {
-            set a [expr {[dict exists $params $one] ? [dict get $params $one] : ""}]
-            set c [expr {[dict exists $params $other] ? [dict get $params $other] : ""}]
-            dict unset params $one
-            dict unset params $other
-            if {$c ne ""} { dict set params $one $c }
-            if {$a ne ""} { dict set params $other $a }
+        set swapped [dict create]
+        dict for {key value} $params {
+            if {[dict exists $partner $key]} {
+                set key [dict get $partner $key]
+            }
+            dict set swapped $key $value
         }
+        set params $swapped
     }
     set sorted [lsort -stride 2 -index 0 $params]
     # fingers are merged only within one subcircuit
