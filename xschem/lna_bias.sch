@@ -165,11 +165,7 @@ C {lab_pin.sym} 2200 470 0 1 {name=l90 lab=sc}
 C {lab_pin.sym} 2200 530 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2180 500 0 0 {name=l92 lab=vss}
 T {7.3 kohm, about 0.45 V across M2} 2220 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2420 0 0 0 {name=RPD L=98 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l94 lab=vdda}
-C {lab_pin.sym} 2420 30 0 1 {name=l95 lab=vbd}
-C {lab_pin.sym} 2400 0 0 0 {name=l93 lab=vss}
-T {91 kohm, about 10 uA. vbd and vbn are fed from resistors, not from vp,
+T {RPD, about 10 uA. vbd and vbn are fed from resistors, not from vp,
 because the reference's flicker noise set the detector reading noise.} 2440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 300 0 0 {name=RD L=10.1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 1 {name=l97 lab=vbd}
@@ -186,11 +182,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CD W=22 L=22 model=cap_mim_
 C {lab_pin.sym} 2600 270 0 1 {name=l104 lab=vbd}
 C {lab_pin.sym} 2600 330 0 1 {name=l105 lab=vss}
 T {1 pF} 2620 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2820 0 0 0 {name=RPN L=141 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l107 lab=vdda}
-C {lab_pin.sym} 2820 30 0 1 {name=l108 lab=vbn}
-C {lab_pin.sym} 2800 0 0 0 {name=l106 lab=vss}
-T {131 kohm, about 10 uA} 2840 40 0 0 0.2 0.2 {}
+T {RPN, about 10 uA} 2840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MN L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l110 lab=vbn}
 C {lab_pin.sym} 2820 270 0 1 {name=l111 lab=vbn}
@@ -238,22 +230,14 @@ C {lab_pin.sym} 820 970 0 1 {name=l201 lab=vb1x}
 C {lab_pin.sym} 820 1030 0 1 {name=l202 lab=vb1r}
 C {lab_pin.sym} 820 1000 0 1 {name=l203 lab=vb1x}
 T {own well at its source; about 10 uA} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1000 0 0 {name=RZ L=95 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 1 {name=l204 lab=vb1r}
-C {lab_pin.sym} 1000 1030 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 980 1000 0 0 {name=l206 lab=vss}
-T {90 kohm: MA carries vb1r/RZ, about the reference current} 1020 1040 0 0 0.2 0.2 {}
+T {RZ: MA carries vb1r/RZ, about the reference current} 1020 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MDV L=0.5 W=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=l207 lab=vb1w}
 C {lab_pin.sym} 820 1170 0 1 {name=l208 lab=vdda}
 C {lab_pin.sym} 820 1230 0 1 {name=l209 lab=vb1w}
 C {lab_pin.sym} 820 1200 0 1 {name=l210 lab=vdda}
 T {as MA} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1200 0 0 {name=RV L=39 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 1 {name=l211 lab=vb1w}
-C {lab_pin.sym} 1000 1230 0 1 {name=l212 lab=vb1g}
-C {lab_pin.sym} 980 1200 0 0 {name=l213 lab=vss}
-T {36 kohm at 10 uA: 0.35 V} 1020 1240 0 0 0.2 0.2 {}
+T {RV: 0.35 V at 9 uA} 1020 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNV L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 0 {name=l214 lab=vn}
 C {lab_pin.sym} 1220 1170 0 1 {name=l215 lab=vb1g}
@@ -295,3 +279,85 @@ C {lab_pin.sym} 2020 970 0 1 {name=l240 lab=vdda}
 C {lab_pin.sym} 2020 1030 0 1 {name=l241 lab=vb1x}
 C {lab_pin.sym} 2020 1000 0 1 {name=l242 lab=vdda}
 T {copies VGS(MQ)/RQ into MR1's feed} 2040 1040 0 0 0.2 0.2 {}
+T {long resistors} 780 1380 0 0 0.4 0.4 {}
+T {Each long resistor is drawn as equal series strips, and the schematic repeats the strips, so the extra contact heads are simulated both ways. A strip's heads add about 0.97 um of body each, so the strips are that much shorter in sum than the single resistor they replace.} 780 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1500 0 0 {name=RPD1 L=18.82 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 1 {name=l300 lab=vdda}
+C {lab_pin.sym} 800 1530 0 1 {name=l301 lab=rpd1}
+C {lab_pin.sym} 780 1500 0 0 {name=l302 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1500 0 0 {name=RPD2 L=18.82 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 900 1470 0 1 {name=l303 lab=rpd1}
+C {lab_pin.sym} 900 1530 0 1 {name=l304 lab=rpd2}
+C {lab_pin.sym} 880 1500 0 0 {name=l305 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1500 0 0 {name=RPD3 L=18.82 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1000 1470 0 1 {name=l306 lab=rpd2}
+C {lab_pin.sym} 1000 1530 0 1 {name=l307 lab=rpd3}
+C {lab_pin.sym} 980 1500 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1500 0 0 {name=RPD4 L=18.82 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1100 1470 0 1 {name=l309 lab=rpd3}
+C {lab_pin.sym} 1100 1530 0 1 {name=l310 lab=rpd4}
+C {lab_pin.sym} 1080 1500 0 0 {name=l311 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1500 0 0 {name=RPD5 L=18.82 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 1 {name=l312 lab=rpd4}
+C {lab_pin.sym} 1200 1530 0 1 {name=l313 lab=vbd}
+C {lab_pin.sym} 1180 1500 0 0 {name=l314 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1650 0 0 {name=RPN1 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 800 1620 0 1 {name=l315 lab=vdda}
+C {lab_pin.sym} 800 1680 0 1 {name=l316 lab=rpn1}
+C {lab_pin.sym} 780 1650 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1650 0 0 {name=RPN2 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 900 1620 0 1 {name=l318 lab=rpn1}
+C {lab_pin.sym} 900 1680 0 1 {name=l319 lab=rpn2}
+C {lab_pin.sym} 880 1650 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1650 0 0 {name=RPN3 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1000 1620 0 1 {name=l321 lab=rpn2}
+C {lab_pin.sym} 1000 1680 0 1 {name=l322 lab=rpn3}
+C {lab_pin.sym} 980 1650 0 0 {name=l323 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1650 0 0 {name=RPN4 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1100 1620 0 1 {name=l324 lab=rpn3}
+C {lab_pin.sym} 1100 1680 0 1 {name=l325 lab=rpn4}
+C {lab_pin.sym} 1080 1650 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1650 0 0 {name=RPN5 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1200 1620 0 1 {name=l327 lab=rpn4}
+C {lab_pin.sym} 1200 1680 0 1 {name=l328 lab=rpn5}
+C {lab_pin.sym} 1180 1650 0 0 {name=l329 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1650 0 0 {name=RPN6 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1300 1620 0 1 {name=l330 lab=rpn5}
+C {lab_pin.sym} 1300 1680 0 1 {name=l331 lab=rpn6}
+C {lab_pin.sym} 1280 1650 0 0 {name=l332 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1650 0 0 {name=RPN7 L=19.31 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1400 1620 0 1 {name=l333 lab=rpn6}
+C {lab_pin.sym} 1400 1680 0 1 {name=l334 lab=vbn}
+C {lab_pin.sym} 1380 1650 0 0 {name=l335 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=RZ1 L=18.22 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 1 {name=l336 lab=vb1r}
+C {lab_pin.sym} 800 1830 0 1 {name=l337 lab=rz1}
+C {lab_pin.sym} 780 1800 0 0 {name=l338 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1800 0 0 {name=RZ2 L=18.22 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 900 1770 0 1 {name=l339 lab=rz1}
+C {lab_pin.sym} 900 1830 0 1 {name=l340 lab=rz2}
+C {lab_pin.sym} 880 1800 0 0 {name=l341 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1800 0 0 {name=RZ3 L=18.22 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 1 {name=l342 lab=rz2}
+C {lab_pin.sym} 1000 1830 0 1 {name=l343 lab=rz3}
+C {lab_pin.sym} 980 1800 0 0 {name=l344 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1800 0 0 {name=RZ4 L=18.22 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1100 1770 0 1 {name=l345 lab=rz3}
+C {lab_pin.sym} 1100 1830 0 1 {name=l346 lab=rz4}
+C {lab_pin.sym} 1080 1800 0 0 {name=l347 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1800 0 0 {name=RZ5 L=18.22 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 1 {name=l348 lab=rz4}
+C {lab_pin.sym} 1200 1830 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 1180 1800 0 0 {name=l350 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1950 0 0 {name=RV1 L=19.01 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 800 1920 0 1 {name=l351 lab=vb1w}
+C {lab_pin.sym} 800 1980 0 1 {name=l352 lab=rv1}
+C {lab_pin.sym} 780 1950 0 0 {name=l353 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1950 0 0 {name=RV2 L=19.01 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 900 1920 0 1 {name=l354 lab=rv1}
+C {lab_pin.sym} 900 1980 0 1 {name=l355 lab=vb1g}
+C {lab_pin.sym} 880 1950 0 0 {name=l356 lab=vss}
+T {RPD: 98 kohm, five strips of 18.82 um} 1400 1500 0 0 0.2 0.2 {}
+T {RPN: 141 kohm, seven strips of 19.31 um} 1540 1650 0 0 0.2 0.2 {}
+T {RZ: 95 kohm, five strips of 18.22 um} 1340 1800 0 0 0.2 0.2 {}
+T {RV: 40 kohm, two strips of 19.01 um} 1040 1950 0 0 0.2 0.2 {}
