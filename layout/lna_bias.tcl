@@ -82,10 +82,10 @@ set height 118.6
 
 # pfet rows
 # Row A holds the seven mirrors on vp, row B MPF and MPFX on vc. Each row is
-# one generated device of 74 fingers of 4 um by 1 um: a dummy at each end and
-# 36 units of two fingers around one drain strip. Row B is shifted by one
-# strip, so its drain stubs pass down over row A's sources. The sources of
-# both rows meet on a vdda bar with the well taps between the rows.
+# one generated device of 4 um by 1 um fingers: a dummy at each end and units
+# of two fingers around one drain strip. Row B is shifted by one strip, so its
+# drain stubs pass down over row A's sources. The sources of both rows meet on
+# a vdda bar with the well taps between the rows.
 set xa 4.5
 set ya 43.1
 set xb [expr {$xa + 1.29}]
@@ -101,16 +101,18 @@ set units_b {}
 for {set u 0} {$u < 36} {incr u} {
     lappend units_b [expr {$u in {3 10 16 19 25 32} ? "MPF" : "MPFX"}]
 }
+set last_a [expr {2 * [llength $units_a] + 2}]
+set last_b [expr {2 * [llength $units_b] + 2}]
 
-gen xrowa sky130_fd_pr__pfet_01v8 $xa $ya w 4 l 1 nf 74 guard 0 topc 0
-gen xrowb sky130_fd_pr__pfet_01v8_lvt $xb $yb w 4 l 1 nf 74 guard 0 botc 0
+gen xrowa sky130_fd_pr__pfet_01v8 $xa $ya w 4 l 1 nf $last_a guard 0 topc 0
+gen xrowb sky130_fd_pr__pfet_01v8_lvt $xb $yb w 4 l 1 nf $last_b guard 0 botc 0
 
 # row A: sources up to the vdda bar, drains down to their buses, MPB onto the vp bar
 set bar_low [expr {$ya + 4.9}]
 set bar_high [expr {$ya + 5.5}]
-for {set k 0} {$k <= 74} {incr k} {
+for {set k 0} {$k <= $last_a} {incr k} {
     set x [strip_x $xa $k]
-    if {$k % 2 == 1 || $k == 0 || $k == 74} {
+    if {$k % 2 == 1 || $k == 0 || $k == $last_a} {
         rect metal1 [expr {$x - 0.115}] [expr {$ya + 4.4}] [expr {$x + 0.115}] $bar_low
         continue
     }
@@ -121,16 +123,16 @@ for {set k 0} {$k <= 74} {incr k} {
         stub [dict get $drain_a $unit] $x [expr {$ya + 0.8}]
     }
 }
-rect metal1 [expr {[pad_x $xa 1] - 0.48}] [expr {$ya - 0.2}] [expr {[pad_x $xa 72] + 0.48}] [expr {$ya + 0.295}]
-stub vp [pad_x $xa 36] [expr {$ya + 0.05}]
+rect metal1 [expr {[pad_x $xa 1] - 0.48}] [expr {$ya - 0.2}] [expr {[pad_x $xa [expr {$last_a - 2}]] + 0.48}] [expr {$ya + 0.295}]
+stub vp [pad_x $xa [llength $units_a]] [expr {$ya + 0.05}]
 # dummy gates to their outer strips
 rect metal1 [expr {[strip_x $xa 0] - 0.115}] [expr {$ya + 0.065}] [expr {[pad_x $xa 0] - 0.37}] [expr {$ya + 0.6}]
-rect metal1 [expr {[pad_x $xa 73] + 0.37}] [expr {$ya + 0.065}] [expr {[strip_x $xa 74] + 0.115}] [expr {$ya + 0.6}]
+rect metal1 [expr {[pad_x $xa [expr {$last_a - 1}]] + 0.37}] [expr {$ya + 0.065}] [expr {[strip_x $xa $last_a] + 0.115}] [expr {$ya + 0.6}]
 
 # row B: sources down to the vdda bar, MPFX drains down to vb1x, MPF onto the vc bar
-for {set k 0} {$k <= 74} {incr k} {
+for {set k 0} {$k <= $last_b} {incr k} {
     set x [strip_x $xb $k]
-    if {$k % 2 == 1 || $k == 0 || $k == 74} {
+    if {$k % 2 == 1 || $k == 0 || $k == $last_b} {
         rect metal1 [expr {$x - 0.115}] $bar_high [expr {$x + 0.115}] [expr {$yb + 0.6}]
         continue
     }
@@ -141,16 +143,17 @@ for {set k 0} {$k <= 74} {incr k} {
         stub vb1x $x [expr {$yb + 0.7}]
     }
 }
-rect metal1 [expr {[pad_x $xb 1] - 0.48}] [expr {$yb + 4.515}] [expr {[pad_x $xb 72] + 0.48}] [expr {$yb + 5.0}]
-stub vc [pad_x $xb 36] [expr {$yb + 4.8}]
+rect metal1 [expr {[pad_x $xb 1] - 0.48}] [expr {$yb + 4.515}] [expr {[pad_x $xb [expr {$last_b - 2}]] + 0.48}] [expr {$yb + 5.0}]
+stub vc [pad_x $xb [llength $units_b]] [expr {$yb + 4.8}]
 rect metal1 [expr {[strip_x $xb 0] - 0.115}] [expr {$yb + 4.2}] [expr {[pad_x $xb 0] - 0.37}] [expr {$yb + 4.745}]
-rect metal1 [expr {[pad_x $xb 73] + 0.37}] [expr {$yb + 4.2}] [expr {[strip_x $xb 74] + 0.115}] [expr {$yb + 4.745}]
+rect metal1 [expr {[pad_x $xb [expr {$last_b - 1}]] + 0.37}] [expr {$yb + 4.2}] [expr {[strip_x $xb $last_b] + 0.115}] [expr {$yb + 4.745}]
 
 # shared well, its taps and the vdda bar out to the rail
-rect nwell $xa $ya [expr {$xb + 96.11}] [expr {$yb + 4.815}]
-rect nsd [expr {$xa + 0.5}] [expr {$ya + 5.0}] [expr {$xb + 95.6}] [expr {$ya + 5.4}]
-rect nsc [expr {$xa + 0.6}] [expr {$ya + 5.115}] [expr {$xb + 95.5}] [expr {$ya + 5.285}]
-mcon_bar [expr {$xa + 0.5}] [expr {$ya + 5.0}] [expr {$xb + 95.6}] [expr {$ya + 5.4}]
+set rows_end [expr {max([strip_x $xa $last_a], [strip_x $xb $last_b]) + 0.325}]
+rect nwell $xa $ya [expr {$rows_end + 0.18}] [expr {$yb + 4.815}]
+rect nsd [expr {$xa + 0.5}] [expr {$ya + 5.0}] [expr {$rows_end - 0.33}] [expr {$ya + 5.4}]
+rect nsc [expr {$xa + 0.6}] [expr {$ya + 5.115}] [expr {$rows_end - 0.43}] [expr {$ya + 5.285}]
+mcon_bar [expr {$xa + 0.5}] [expr {$ya + 5.0}] [expr {$rows_end - 0.33}] [expr {$ya + 5.4}]
 rect metal1 $xa $bar_low [expr {$width - 1.0}] $bar_high
 rect metal2 [expr {$width - 2.6}] $bar_low [expr {$width - 1.0}] $bar_high
 rect via1 [expr {$width - 2.5}] [expr {$bar_low + 0.15}] [expr {$width - 1.1}] [expr {$bar_high - 0.15}]
@@ -379,18 +382,20 @@ stub vbc $gate_x [expr {$pad_y + 0.6}]
 jog_stub sc [n_strip $x 0.15 0] [expr {$y_n + 1.08}] -0.65
 resistor xrm 135.5 6.6 vmon vss
 
-# MQ and MF, the temperature-flat feed
+# MQ and MF, the temperature-flat feed; MQ has a dummy finger at each end
 set x 138.0
-nfet xmq $x 5 1 4 nfet_01v8_lvt
+nfet xmq $x 5 1 6 nfet_01v8_lvt
 set pad_y [n_pad_y 5]
-rect metal1 [expr {$x + 0.31}] [expr {$pad_y - 0.115}] [expr {$x + 5.14}] [expr {$pad_y + 0.2}]
-stub vr [n_strip $x 1 2] [expr {$pad_y + 0.1}]
-stub vq [n_strip $x 1 1] [expr {$y_n + 2.6}]
-stub vq [n_strip $x 1 3] [expr {$y_n + 2.6}]
-foreach k {0 2 4} {
+rect metal1 [expr {[n_pad $x 1 1] - 0.48}] [expr {$pad_y - 0.115}] [expr {[n_pad $x 1 4] + 0.48}] [expr {$pad_y + 0.2}]
+stub vr [n_strip $x 1 3] [expr {$pad_y + 0.1}]
+stub vq [n_strip $x 1 2] [expr {$y_n + 2.6}]
+stub vq [n_strip $x 1 4] [expr {$y_n + 2.6}]
+foreach k {0 1 3 5 6} {
     to_rail [n_strip $x 1 $k] [expr {$y_n + 0.5}]
 }
-set x 145.5
+rect metal1 [expr {[n_strip $x 1 0] - 0.115}] [expr {$y_n + 5.0}] [expr {[n_pad $x 1 0] - 0.19}] [expr {$pad_y + 0.115}]
+rect metal1 [expr {[n_pad $x 1 5] + 0.19}] [expr {$y_n + 5.0}] [expr {[n_strip $x 1 6] + 0.115}] [expr {$pad_y + 0.115}]
+set x 148.0
 nfet xmf $x 5 0.5 2 nfet_01v8_lvt
 set pad_y [n_pad_y 5]
 rect metal1 [expr {$x + 0.31}] [expr {$pad_y - 0.115}] [expr {$x + 2.6}] [expr {$pad_y + 0.2}]
@@ -403,9 +408,9 @@ foreach k {0 2} {
 stub vr [expr {$x - 0.6}] 1.575
 
 # MA in its own well on vb1x
-set well_x1 150.5
-set well_x2 158.0
-set x 152.0
+set well_x1 152.5
+set well_x2 160.0
+set x 154.0
 rect nwell $well_x1 1.6 $well_x2 [expr {$y_p + 6.0}]
 rect nsd [expr {$well_x1 + 0.4}] 2.0 [expr {$well_x2 - 0.4}] 2.4
 rect nsc [expr {$well_x1 + 0.5}] 2.115 [expr {$well_x2 - 0.5}] 2.285
@@ -492,7 +497,7 @@ pin vb1 metal4 8.0 [expr {$cb1_top + 0.4}] 10.0 $height
 pin vb2 metal4 108.0 [expr {$cb2_top + 0.4}] 110.0 $height
 rise vbc 130.0
 pin vbd metal4 140.0 [expr {$cd_top + 0.4}] 142.0 $height
-rise vbn 150.0
+rise vbn 151.5
 rise vmon 156.0
 pin vss metal3 0.0 [expr {$height - 3.0}] 3.0 $height
 pin vdda metal3 [expr {$width - 3.0}] [expr {$height - 3.0}] $width $height
