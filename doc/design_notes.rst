@@ -482,3 +482,153 @@ corners and the model's inferred gain against S21 at 1.5, 2 and 2.5 nH. Both tab
 datasheet under Real-number model. The model's noise figure off 4 GHz wanders by a few tenths of a
 dB from one 0.5 GHz step to the next, because the white source at the pin does not follow the
 input network's noise match. The datasheet says so and points to the transistors' curve.
+
+Drawn bias
+----------
+
+lna_bias is drawn by ``layout/lna_bias.tcl`` in 167 by 118.6 um. The seven pfet mirrors on vp
+(MPA, MPB, MP1, MP2, MPC, MPM, MPQ) are one generated row of 74 fingers of 4 by 1 um: a dummy at
+each end and 36 units of two fingers around one drain strip, mirrored about the centre, with MPB
+beside MP1's odd unit. MPF and MPFX form a second row of the same kind (MPF at six units placed
+symmetrically), shifted by one strip so that its drain stubs pass down over the first row's
+sources. Both rows share one well, with the taps and the vdda bar between them. Below them a
+band of metal3 buses carries every net that joins parts, and the device row underneath holds the
+nfets, the resistor strips and the small pfets, each reaching its bus on a metal2 stub. MR1 is one
+5 by 0.15 um finger, generated as M1's fingers are, with its gate contacted at the top as M1's odd
+fingers are. MQ has a dummy finger at each end. The vb1 bypass (six plates) fills the top left,
+vb2's two plates and CD sit to its right, and a substrate ring on vss runs round the cell.
+
+The ports face the RF row on the top edge, except lna_off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - x (um)
+   * - vss
+     - metal3, rail down the left side
+     - top
+     - 0 to 3
+   * - vb1
+     - metal4, CB1's top-plate bar
+     - top
+     - 8 to 10
+   * - vb2
+     - metal4, CB2's top-plate bar
+     - top
+     - 108 to 110
+   * - vbc
+     - metal3
+     - top
+     - 129.25 to 130.75
+   * - vbd
+     - metal4, CD's top-plate bar
+     - top
+     - 140 to 142
+   * - vbn
+     - metal3
+     - top
+     - 150.75 to 152.25
+   * - vmon
+     - metal3
+     - top
+     - 155.25 to 156.75
+   * - vdda
+     - metal3, rail down the right side
+     - top
+     - 164 to 167
+   * - lna_off
+     - metal3
+     - bottom
+     - 68.75 to 70.25
+
+Every wire load left in ``spice/lna_core.spice`` runs between cells, so none was removed when the
+bias was drawn.
+
+**Long resistors as strips.** Each strip of res_high_po_0p35 brings its own heads, which the kit's
+model counts as about 0.97 um of body each. RPN, RPD, RZ and RV are therefore series strips of one
+length each, a little shorter in sum than the single strip they replace, and the schematic repeats
+the strips:
+
+.. code-block:: text
+
+    resistor  was       strips  strip length  resistance at tt, before and after
+    RPN       141 um    7       19.31 um      141.25 / 141.23 kohm
+    RPD       98 um     5       18.82 um      98.47 / 98.44 kohm
+    RZ        95 um     5       18.22 um      95.48 / 95.46 kohm
+    RV        39 um     2       19.01 um      39.77 / 39.75 kohm
+
+The resistances are the voltage across each chain over its current at the operating point of the
+runs below. The bias_op bench at tt on the schematics
+(``signoff sim CONFIG bias_op --corner tt --schematic --samples 0`` with CONFIG the sign-off
+configuration plus the bias_op bench, as ``scripts/crossings.tcl`` writes it), on commit df02baa
+with ``xschem/lna_bias.sch`` of commit 0f13894 (one strip each) and as committed (strips), gave:
+
+.. code-block:: text
+
+                     one strip   strips
+    i_m1_ma          7.8979      7.8974
+    i_m2_ma          4.8447      4.8447
+    i_ref_ua         9.5892      9.5892
+    i_hold_ua        9.2899      9.2925
+    v_hold           0.36094     0.36082
+    vbd_v            0.83378     0.83383
+    vbn_v            0.80387     0.80388
+    headroom_min_mv  180.70      180.58
+
+**Stage currents with the drawn bias.** bias_op names devices inside the cells, which the
+extracted netlists renumber, so it runs on schematics only. The stage_currents bench joins the
+stages and the bias as lna_core does, with a 0 V source between each stage's vss pin and ground.
+M1 and M2 are the only devices with a DC path to those pins, so the sources read their currents
+from any netlist. The L_D branch would miss the sixth of M1's current that R_L carries.
+``signoff sim signoff/dobra_lna.toml stage_currents --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_high``
+on commit df02baa, with every drawn cell extracted, gave in mA (the schematic-bias columns come from
+the same bench with the configuration of commit 0f13894, where lna_bias was still a schematic):
+
+.. code-block:: text
+
+    corner         M1 drawn  against tt  M2 drawn  bias current  M1 schematic bias  M2 schematic bias
+    tt             7.888      0 %        4.841     0.557         8.148              5.011
+    ss_hot         7.201     -8.7 %      4.879     0.522         7.529              5.151
+    ss_cold        6.351    -19.5 %      3.721     0.436         6.691              3.948
+    ff_cold        8.502     +7.8 %      5.254     0.583         8.729              5.274
+    ff_cold_high   5.986    -24.1 %      3.729     0.402         6.098              3.712
+
+The six mismatch samples at tt (``--corner tt --samples 6``, same commit) gave:
+
+.. code-block:: text
+
+    sample   1      2      3      4      5      6      sigma
+    M1 (mA)  7.041  7.806  8.360  8.576  7.804  8.307  0.557
+    M2 (mA)  3.946  4.861  4.537  5.583  5.088  5.238  0.576
+
+M2 spreads by 12 % (one sigma) over the samples because its replica MR2 is a single 1.35 by
+0.15 um finger. The schematic bias gave 0.61 mA over its own six samples, so drawing did not cause
+it, and the rows have held with it; a larger replica pair would cut it.
+
+**Replica source resistance.** With the drawn bias M1 runs 3.2 % lower at tt than with the
+schematic bias (7.89 against 8.15 mA), and M2 3.4 % lower. The kit's nfet adds a source and drain
+resistance of nrs (or nrd) squares of its diffusion sheet. The xschem symbol sets nrs to 0.29/W,
+while the extraction leaves the kit's default of 0.14/w, so the schematic MR1 had twice the
+source resistance of each extracted finger of M1 and put vb1 about 4 mV higher. MR2 and MR3 lost
+the same resistance, hence M2's shift. The same
+schematic with MR1's nrd and nrs at 0.14/W gave 7.93 mA in the lna_bias row's bench (tt), against
+7.91 mA drawn, so drawn MR1 and M1 now match finger for finger.
+
+**Gate via over a source strip.** The first DRC run of the drawn bias gave two metal1 spacing
+errors of 0.085 um, where the via on the gate bars of MNB and MQ sat over the end of the source
+strip below. The via moved up by 0.1 um.
+
+**A helper named port.** A Tcl helper called ``port`` hid Magic's own ``port`` command, so the
+``port make`` inside it called the helper again and the script stopped. The helper is now ``pin``.
+
+**Bias faults drawn as well as entered.** Since lna_bias is simulated from its layout, the two
+bias faults patch both the schematic and the layout script and are rebuilt by ``make build``.
+Each was applied to a copy of the tree of commit a4c0ec9 (``patch -p1``, ``make build``). The
+stage-2 mirror fault gave a worst in-band S21 of 5.94 dB at tt and 2.87 dB at ss_hot
+(``signoff sim signoff/dobra_lna.toml sp --corner tt,ss_hot``), against 14.96 and 13.32 dB without
+it. The start-up fault gave a chip gain of -63.0 dB at tt and -63.8 dB at ss_cold
+(``signoff sim signoff/dobra_lna.toml chip --corner tt,ss_cold``), against 16.11 and 15.31 dB.
+The layout fault of the bias's own configuration puts MPM's drains on vbc, and LVS catches it.

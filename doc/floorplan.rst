@@ -1,9 +1,9 @@
 Floorplan of the macro
 ======================
 
-The three drawn cells sit in one row along the signal path, with the lumped inductors above and
-below them and the bias block, which stays schematic, along the bottom edge. The sketch gives the
-cell sizes from the Magic scripts and the distances between ports that set the wire loads in
+The three cells of the signal path sit in one row, with the lumped inductors above and below
+them and the bias block, drawn with its ports on its top edge, along the bottom edge. The sketch
+gives the cell sizes from the Magic scripts and the distances between ports that set the wire loads in
 ``spice/lna_core.spice``. Everything inside a drawn cell comes from its extracted netlist, so
 only the wires between cells, to the inductors and to the pins are estimated here.
 
@@ -23,7 +23,7 @@ only the wires between cells, to the inductors and to the pins are estimated her
               +----+---+                   | 69 x 76 um  |         +-----------+
                    | vb1 150 um            +------+------+
            +-------+-------------------------------+--------------+
-           | lna_bias (schematic, about 150 x 120 um with its bypass plates)
+           | lna_bias (167 x 118.6 um with its bypass plates)
            +--------------------------------------------------------------+
     TEST_IN pad --60 um-- tnode
 

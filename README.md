@@ -31,14 +31,14 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
 | lna_stage2 | xschem | Magic Tcl, layout/lna_stage2.tcl | C_C, cascode M2/M3 with the gate resistor and bypass, C_O |
 | det_pair | xschem | Magic Tcl, layout/det_pair.tcl | the reference and output envelope detectors, 40 uA each, in one common-centroid array |
 | atest_mux | xschem | not drawn | three transmission gates and the ATEST discharge switch |
-| lna_bias | xschem | not drawn | beta-multiplier reference, start-up, replicas and mirrors, detector bias |
+| lna_bias | xschem | Magic Tcl, layout/lna_bias.tcl | beta-multiplier reference, start-up, replicas and mirrors, detector bias, with the vb1, vb2 and vbd bypass arrays |
 | ind_q8 | SPICE | outside the core | lumped inductor, Q = 8 at 4 GHz |
 | lna_core, dobra_lna | SPICE | | the analog core with inductors and the wire loads between cells, and the macro with the sequencer and pin buffers |
 | lna_seq | SystemVerilog | stock OpenROAD flow, sky130hd (flow/lna_seq) | the test sequencer, repeating each tone pair 12 times |
 | dobra_lna_model | SystemVerilog, model/dobra_lna.sv | | real-number model of gain, noise figure, compression and the test path, with parameters fitted by scripts/model.tcl at each corner |
 | nf.tcl, infer.tcl, reading_noise.tcl | Tcl | | noise figure with the source at 290 K, inferred gain with its validity checks, detector reading noise |
 
-![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png)
+![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png) ![lna_bias](doc/img/lna_bias.png)
 
 The drawn cells are placed as in `doc/floorplan.rst`, which gives the wire loads left between them.
 
@@ -103,7 +103,7 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the xschem cells into build/xschem, draws the three core cells with Magic into build/layout, extracts them (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
+| `make build` | netlists the xschem cells into build/xschem, draws the core cells with Magic into build/layout, extracts them (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make test` | runs the tests of nf.tcl, infer.tcl, reading_noise.tcl and merge_fingers.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
