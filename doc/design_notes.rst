@@ -170,7 +170,7 @@ there. It is a fifth corner of the configuration for the detector settling (see 
 
 **Detector bias noise.** vbd and vbn came from the beta multiplier through pfet mirrors, which
 copied its flicker noise into both detectors. They are now fed from VDDA through poly resistors (RPD
-about 91 kohm, RPN about 131 kohm), with MD made 16 by 8 um. Their supply rejection is weaker, which
+about 98 kohm, RPN about 141 kohm), with MD made 16 by 8 um. Their supply rejection is weaker, which
 matters little because both detectors share them and the test reads differences.
 
 Detectors and ATEST mux
