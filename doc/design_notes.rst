@@ -482,3 +482,19 @@ corners and the model's inferred gain against S21 at 1.5, 2 and 2.5 nH. Both tab
 datasheet under Real-number model. The model's noise figure off 4 GHz wanders by a few tenths of a
 dB from one 0.5 GHz step to the next, because the white source at the pin does not follow the
 input network's noise match. The datasheet says so and points to the transistors' curve.
+
+Whole core drawn
+----------------
+
+**Bias monitor gate past its levels.** The first on-resistance bench of atest_mux swept the bias
+monitor's gate up to 0.7 V and read 329 ohm at ss_cold, over the 300 ohm that the mux is sized for.
+VMON never sits there at ss_cold. Its operating point on the schematic bias was 0.45 V at ss_cold,
+0.47 V at ff_cold, 0.58 V at tt and 0.66 V at ss_hot (a scratch operating-point deck under
+``signoff sim``). The bench now sweeps the bias gate over 0.4 to 0.65 V and the detector gates over
+0.1 to 0.4 V, and ``signoff run signoff/atest_mux.toml`` gives 229 ohm at worst (ss_cold, 0.65 V).
+The gate stays 12 um wide, because VMON leaves the bias block through 7.5 kohm and is read at DC.
+
+**Notches beside device strips.** The first atest_mux script joined the inverters' source and drain
+strips with jogs shorter than the strips, which left 0.04 to 0.12 um gaps of met1 beside them, and
+its via runs ended flush with their met2. The jogs now cover the whole strip and every via run has
+0.1 um of metal past its ends.

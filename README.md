@@ -30,7 +30,7 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
 | lna_stage1 | xschem | Magic Tcl, layout/lna_stage1.tcl | C_S, C_T and the test-node clamp, M1, R_F with C_F, tank capacitor, R_L |
 | lna_stage2 | xschem | Magic Tcl, layout/lna_stage2.tcl | C_C, cascode M2/M3 with the gate resistor and bypass, C_O |
 | det_pair | xschem | Magic Tcl, layout/det_pair.tcl | the reference and output envelope detectors, 40 uA each, in one common-centroid array |
-| atest_mux | xschem | not drawn | three transmission gates and the ATEST discharge switch |
+| atest_mux | xschem | Magic Tcl, layout/atest_mux.tcl | three transmission gates and the ATEST discharge switch, each with its decode inverters |
 | lna_bias | xschem | not drawn | beta-multiplier reference, start-up, replicas and mirrors, detector bias |
 | ind_q8 | SPICE | outside the core | lumped inductor, Q = 8 at 4 GHz |
 | lna_core, dobra_lna | SPICE | | the analog core with inductors and the wire loads between cells, and the macro with the sequencer and pin buffers |
