@@ -482,3 +482,65 @@ corners and the model's inferred gain against S21 at 1.5, 2 and 2.5 nH. Both tab
 datasheet under Real-number model. The model's noise figure off 4 GHz wanders by a few tenths of a
 dB from one 0.5 GHz step to the next, because the white source at the pin does not follow the
 input network's noise match. The datasheet says so and points to the transistors' curve.
+
+Gain tracking of the production test
+------------------------------------
+
+**Feed-through from the test node into the output detector.** With the gain lowered by a load at d2
+the inferred gain read high, by 0.21 dB at an S21 of 12.5 dB and by 1.19 dB at 4.8 dB (tt), and the
+LNA-off step was 7 uV at tt and 26 uV at ss_cold against 3 uV on the schematic. The first det_pair
+ran the met1 spines of ref_gate and out_gate side by side at 1 um pitch, with the two gate tracks
+of the follower row, the two coupling-capacitor exits and the two resistor taps also in adjacent
+pairs. At the floor the tone on ref_gate then reached out_gate with a third of the output
+detector's own signal. The cell is now routed in two groups. The reference nets take the first
+spines and the output nets the last, with a vss spine between them over the whole height. The two
+gates leave the follower row on opposite sides, a vss track lies between every pair of exits, the
+resistors tap the gates at their outer ends, the followers carry vdda on their outer stripes so
+that a gate loop never faces the other detector's source, and the tail devices alternate in
+orientation so that where A meets B two tail nets face each other. The couplings below are the
+``Cw`` entries of build/extracted/det_pair.spice after ``make build``, on commit 0f13894 (before)
+and on the commit that carries this entry (after), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Before
+     - After
+   * - ref_gate, out_gate
+     - 11.890
+     - 0.483
+   * - ref_gate, out_det
+     - 2.622
+     - 0.450
+   * - ref_det, out_det
+     - 13.548
+     - 0.932
+   * - ref_det, out_gate
+     - 0.572
+     - 0.533
+   * - ref_det, out_tail
+     - 1.093
+     - 0.258
+   * - ref_in, out_gate
+     - 0.274
+     - 0.274
+   * - ref_in, out_in
+     - 0.297
+     - 0.297
+   * - ref_gate, out_in
+     - 0.182
+     - 0.177
+   * - ref_tail, out_det
+     - 6.355
+     - 0.367
+   * - ref_tail, out_tail
+     - 12.128
+     - 1.684
+
+Every coupling from ref_in, ref_gate and ref_det into an output-detector net is now under 1 fF.
+ref_tail and out_tail face each other where the tail units meet, which we chose because both sit
+one switch above VSS and carry no tone. A met4 screen between the two hold capacitors was tried and
+changed no figure, so it was left out. ``signoff run signoff/det_pair.toml -j 2`` ends SIGNOFF PASS
+(step ratio 0.029 to 0.034 dB over its three corners), and the planted source-strap slip was moved
+to the new track table.

@@ -48,7 +48,10 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 }
 
 # Spines are met1 columns right of the array, one per net that joins parts.
-set spine_nets {vss vdda ref_det out_det ref_gate out_gate ref_tail out_tail vbd}
+# The reference detector's nets come first and the output detector's last, with
+# the vss spine between them over their whole height, so no reference wire
+# faces an output wire (the gates once coupled by 11.9 fF).
+set spine_nets {vdda ref_tail ref_det ref_gate vss out_gate out_det out_tail vbd}
 set spine_x0 62.0
 set index 0
 foreach net $spine_nets {
@@ -74,8 +77,9 @@ proc to_spine {net x_from y layer} {
 set row_f 26.0
 set f_pitch 4.0
 set f_units {D A B B A D}
-set f_track_y [dict create vdda -1.8 ref_det -0.6 out_det 0.6 vss 1.8]
-set f_gate_y [dict create ref_gate 3.6 out_gate 4.5 vss 5.4]
+set f_track_y [dict create ref_det -1.8 vdda -0.6 vss 0.6 out_det 1.8]
+# the two gates leave on opposite sides of the row
+set f_gate_y [dict create ref_gate -3.6 out_gate 3.6 vss 4.5]
 set index 0
 foreach unit $f_units {
     set x [expr {4.0 + $f_pitch * $index - 1.105}]
@@ -87,14 +91,15 @@ foreach unit $f_units {
         D {set source vss; set drain vss; set gate vss}
     }
 
-    # source on the outer stripes, drain on the inner two, a dummy's all on one bar
+    # Drain on the outer stripes, source on the inner two, a dummy's all on one
+    # bar. The outer vdda stripes then face the next unit's gate loop.
     if {$unit eq "D"} {
         set y [expr {$cy + [dict get $f_track_y vss]}]
         rect met1 [expr {$cx - 1.16}] [expr {$y - 0.2}] [expr {$cx + 1.16}] [expr {$y + 0.2}]
     }
     foreach k {0 1 2 3 4} {
         set sx [expr {$cx - 0.96 + 0.48 * $k}]
-        set net [expr {$k % 2 == 0 ? $source : $drain}]
+        set net [expr {$k % 2 == 0 ? $drain : $source}]
         via1 $sx [expr {$cy + [dict get $f_track_y $net]}]
     }
 
@@ -103,7 +108,7 @@ foreach unit $f_units {
     rect met1 [expr {$cx - 0.385}] [expr {$cy + 2.66}] [expr {$side + 0.125}] [expr {$cy + 2.89}]
     rect met1 [expr {$cx - 0.865}] [expr {$cy - 2.89}] [expr {$side + 0.125}] [expr {$cy - 2.66}]
     set gate_y [expr {$cy + [dict get $f_gate_y $gate]}]
-    vwire met1 $side [expr {$cy - 2.89}] [expr {$gate_y + 0.2}] 0.25
+    vwire met1 $side [expr {min($cy - 2.89, $gate_y - 0.2)}] [expr {max($cy + 2.89, $gate_y + 0.2)}] 0.25
     via1 $side $gate_y
     incr index
 }
@@ -120,7 +125,8 @@ dict for {net offset} $f_gate_y {
 set row_t 15.0
 set t_pitch 3.4
 set t_units {D A B B A A B B A D}
-set t_tracks {vbn vss ref_det out_det ref_tail out_tail}
+# output nets low, reference nets high next to ref_gate, vss between
+set t_tracks {vbn out_tail out_det vss ref_tail ref_det}
 set t_track_base [expr {$row_t + 2.2}]
 proc t_track {net} {
     global t_tracks t_track_base
@@ -136,7 +142,9 @@ foreach unit $t_units {
         B {set source out_tail; set drain out_det; set gate vbn}
         D {set source vss; set drain vss; set gate vss}
     }
-    foreach {offset net} [list -1.145 $source 1.145 $drain] {
+    # odd units mirrored, so that where A meets B two tails face each other
+    set flip [expr {$index % 2 ? -1 : 1}]
+    foreach {offset net} [list [expr {-1.145 * $flip}] $source [expr {1.145 * $flip}] $drain] {
         set sx [expr {$cx + $offset}]
         via1 $sx $cy
         vwire met2 $sx $cy [expr {[t_track $net] + 0.2}] 0.4
@@ -159,7 +167,7 @@ foreach net $t_tracks {
 
 # enable switches and the det_on decode
 set row_s 3.0
-set s_tracks {ref_tail out_tail det_enable det_off det_on vss vdda}
+set s_tracks {ref_tail vss out_tail det_enable det_on det_off vdda}
 set s_track_base [expr {$row_s + 2.9}]
 proc s_track {net} {
     global s_tracks s_track_base
@@ -271,7 +279,7 @@ set index 0
 foreach {name net} {xc3 ref_det xc4 out_det} {
     set x [expr {2.0 + 26.0 * $index}]
     lassign [place $name sky130_fd_pr__cap_mim_m3_1 $x $hold_y w $hold_side l $hold_side] cx cy
-    lassign [mim_exit $cx $cy $hold_side $hold_side [expr {1.8 + 0.9 * $index}] $net] ex ey
+    lassign [mim_exit $cx $cy $hold_side $hold_side [expr {1.8 + 1.8 * $index}] $net] ex ey
     to_spine $net $ex $ey met2
     lassign [mim_bottom $cx $cy $hold_side $hold_side] bx by
     vwire met2 $bx 33.0 $by 0.5
@@ -279,35 +287,46 @@ foreach {name net} {xc3 ref_det xc4 out_det} {
 }
 to_spine vss 20.0 33.0 met2
 
+# shield between the two hold exits
+to_spine vss 28.0 [expr {$ey - 0.9}] met2
+
+
 set couple_y 62.0
 set couple_side 9.8
 set index 0
 foreach {name net input} {xc1 ref_gate ref_in xc2 out_gate out_in} {
     set x [expr {2.0 + 14.0 * $index}]
     lassign [place $name sky130_fd_pr__cap_mim_m3_1 $x $couple_y w $couple_side l $couple_side] cx cy
-    lassign [mim_exit $cx $cy $couple_side $couple_side [expr {1.8 + 0.9 * $index}] $net] ex ey
+    lassign [mim_exit $cx $cy $couple_side $couple_side [expr {1.8 + 1.8 * $index}] $net] ex ey
     to_spine $net $ex $ey met2
     lassign [mim_bottom $cx $cy $couple_side $couple_side] bx by
     lappend input_pads $input $bx $by
     incr index
 }
 
-set index 0
-foreach {name net} {xr1 ref_gate xr2 out_gate} {
-    set x [expr {31.0 + 3.0 * $index}]
+# shield between the two gate exits
+to_spine vss 16.0 [expr {$ey - 0.9}] met2
+
+# Gate resistors: ref_gate taps the top of xr1 and out_gate the bottom of xr2,
+# so the two vbd taps lie between the gate tracks.
+foreach {name x low high} {xr1 31.0 vbd ref_gate xr2 34.0 out_gate vbd} {
     lassign [place $name sky130_fd_pr__res_high_po_0p35 $x $couple_y l 5.4 guard 0] cx cy
-    set low_y [expr {$cy - 4.3 + 1.0 * $index}]
-    set high_y [expr {$cy + 3.3 + 1.0 * $index}]
+    set outer [expr {$name eq "xr1" ? 0.0 : 1.0}]
+    set low_y [expr {$cy - 3.3 - $outer}]
+    set high_y [expr {$cy + 4.3 - $outer}]
     via1 $cx $low_y
-    to_spine $net $cx $low_y met2
+    to_spine $low $cx $low_y met2
     via1 $cx $high_y
-    to_spine vbd $cx $high_y met2
-    incr index
+    to_spine $high $cx $high_y met2
 }
 
-# spines
+# spines, the port nets' a little longer for their labels; vss spans them all
+set port_nets {vss vdda ref_det out_det vbd}
+set spine_low(vss) [tcl::mathfunc::min {*}[lmap net $spine_nets {set spine_low($net)}]]
+set spine_high(vss) [tcl::mathfunc::max {*}[lmap net $spine_nets {set spine_high($net)}]]
 foreach net $spine_nets {
-    vwire met1 $spine($net) [expr {$spine_low($net) - 0.2}] [expr {$spine_high($net) + 0.9}] 0.4
+    set extra [expr {$net in $port_nets ? 0.9 : 0.2}]
+    vwire met1 $spine($net) [expr {$spine_low($net) - 0.2}] [expr {$spine_high($net) + $extra}] 0.4
 }
 
 # ports, on metal in the top cell
@@ -317,9 +336,10 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
-foreach net {vss vdda ref_det out_det vbd} {
+foreach net {vdda ref_det out_det vbd} {
     port_label $net met1 $spine($net) [expr {$spine_high($net) + 0.6}]
 }
+port_label vss met1 $spine(vss) 33.6
 port_label vbn met3 [expr {$spine_x0 - 2.2}] [t_track vbn]
 port_label det_on met3 [expr {$spine_x0 - 2.2}] [s_track det_on]
 foreach {net x y} $input_pads {
