@@ -15,7 +15,7 @@ SIGNOFF   := signoff
 
 all: build
 
-build: netlist rtl layout merged
+build: netlist rtl layout merged build/layout/lna_top.lef
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# the top cell reads its children's GDS, so they come first
+build/layout/lna_top.gds: $(CELLS:%=build/layout/%.gds)
+
+# the top cell's schematic: the leaf netlists and the upper level in one file,
+# since LVS takes subcircuits only from the cell's own files
+build/spice/lna_top.spice: $(NETLISTS) spice/lna_top.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+# LEF abstract of the top cell, pins and obstructions from its GDS
+build/layout/lna_top.lef: build/layout/lna_top.gds scripts/lef.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/lef.tcl > lna_top_lef.log 2>&1 < /dev/null
+	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/lna_top_lef.log)"; exit 1; }
+
 # Magic's extraction of each drawn cell (signoff extract, which also matches it
 # to the schematic), with each transistor's parallel fingers merged into one
 # instance; scripts/merge_fingers.tcl says why the merged netlist is the same
@@ -45,6 +59,11 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scr
 	@mkdir -p build/merged
 	@$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
+build/merged/lna_top.spice: build/layout/lna_top.gds build/spice/lna_top.spice signoff/lna_top.toml scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	@$(SIGNOFF) extract signoff/lna_top.toml lna_top > build/merged/lna_top.log 2>&1 || { cat build/merged/lna_top.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/lna_top.spice $@
 
 rtl: build/rtl/lna_seq.vvp
 

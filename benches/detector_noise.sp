@@ -77,12 +77,12 @@ set gain_plot = $curplot
 
 * tone steps of both hold nodes, read directly because the mux passes DC
 option reltol=1e-5
-save v(xcore.ref_det) v(xcore.out_det)
+save v(xcore.xtop.ref_det) v(xcore.xtop.out_det)
 tran 10p 400n 0 10p
-meas tran ref_off avg v(xcore.ref_det) from=150n to=200n
-meas tran ref_on avg v(xcore.ref_det) from=350n to=400n
-meas tran out_off avg v(xcore.out_det) from=150n to=200n
-meas tran out_on avg v(xcore.out_det) from=350n to=400n
+meas tran ref_off avg v(xcore.xtop.ref_det) from=150n to=200n
+meas tran ref_on avg v(xcore.xtop.ref_det) from=350n to=400n
+meas tran out_off avg v(xcore.xtop.out_det) from=150n to=200n
+meas tran out_on avg v(xcore.xtop.out_det) from=350n to=400n
 let ref_step = ref_on - ref_off
 let out_step = out_on - out_off
 let s21_db = {$gain_plot}.s21_db

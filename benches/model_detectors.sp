@@ -42,7 +42,7 @@ option numdgt=10
 
 op
 set supply = $&v(vddd)
-let vmon = v(xcore.vmon)
+let vmon = v(xcore.xtop.vmon)
 echo "vmon = $&vmon"
 
 ac lin 1 4G 4G
@@ -68,10 +68,10 @@ echo "clamp_gain = $&clamp_gain"
 alter vtnode_free dc=$supply
 
 option reltol=1e-5
-save xcore.ref_det xcore.out_det
+save xcore.xtop.ref_det xcore.xtop.out_det
 tran 10p 300n 0 10p
-linearize xcore.ref_det xcore.out_det
+linearize xcore.xtop.ref_det xcore.xtop.out_det
 set wr_singlescale
-wrdata detectors.dat xcore.ref_det xcore.out_det
+wrdata detectors.dat xcore.xtop.ref_det xcore.xtop.out_det
 .endc
 .end

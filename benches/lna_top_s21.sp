@@ -1,0 +1,27 @@
+lna_top S21 at 4 GHz with its inductors, the bond wire and the pad
+.param vdd=1.8 lbond=2n
+
+.include $ROOT/spice/ind_q8.spice
+.include $ROOT/spice/lna_core.spice
+
+vdda vdda 0 {vdd}
+
+* port 1 behind the bond wire and pad, port 2 at the mixer input
+v1 src 0 dc 0 ac 1 portnum 1 z0 50
+lbond src rf_in {lbond}
+cpad rf_in 0 300f
+cmixer rf_out 0 150f
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+* tester pin loads, normal mode
+catest atest 0 5p
+cpad_test tnode 0 300f
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+
+.control
+set num_threads=1
+sp lin 1 4G 4G
+let s21_db = db(S_2_1)
+echo "s21_4g_db = $&s21_db"
+.endc
+.end
