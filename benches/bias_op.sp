@@ -46,8 +46,8 @@ echo "vds_m1 = $&vds_m1"
 echo "vds_replica = $&vds_replica"
 echo "vgs_m1 = $&vgs_m1"
 echo "vgs_replica = $&vgs_replica"
-let vbd_v = v(xcore.vbd)
-let vbn_v = v(xcore.vbn)
+let vbd_v = v(xcore.xtop.vbd)
+let vbn_v = v(xcore.xtop.vbn)
 echo "vbd_v = $&vbd_v"
 echo "vbn_v = $&vbn_v"
 

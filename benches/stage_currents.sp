@@ -1,23 +1,18 @@
-dobra-lna stage currents at the operating point, read in each stage's vss return
+dobra-lna stage currents at the operating point, from the inductor branches of the whole core
 .param vdd=1.8 vddd=1.8 lbond=2n
 
 .include $ROOT/spice/ind_q8.spice
+.include $ROOT/spice/lna_core.spice
 
 vdda vdda 0 {vdd}
 
-* The stages and the bias joined as in lna_core, with a 0 V source between each
-* stage's vss pin and ground. M1 and M2 are the only devices with a DC path to
-* those pins, so the sources read their currents even from extracted netlists,
-* which rename the devices. The L_D branch would miss the sixth of M1's current
-* that R_L carries.
-xs1 rf_in tnode g1 d1 0 vdda s1_vss lna_stage1
-vs1 s1_vss 0 0
-xlg g1 vb1 ind_q8 l=5n
-xld d1 vdda ind_q8 l=10n
-xs2 d1 vb2 vbc d2 rf_out vdda s2_vss lna_stage2
-vs2 s2_vss 0 0
-xl2 d2 vdda ind_q8 l=2.5n
-xbias vb1 vb2 vbc vbd vbn vmon 0 vdda 0 lna_bias
+* The core is one extraction with a single vss, so the stage currents are read
+* from the tanks. L_2 carries all of M2's current. R_L sits across L_D and
+* carries a sixth of M1's, so its current is the voltage across L_D over a kit
+* resistor of R_L's size (res_high_po_5p73, 1.5 um), measured here at the corner.
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xrl_copy rl_copy 0 0 sky130_fd_pr__res_high_po_5p73 l=1.5
+irl_copy 0 rl_copy 1m
 
 * terminated RF ports and test node, normal mode
 rsrc rf_pkg 0 50
@@ -28,12 +23,16 @@ rtest tnode 0 50
 .control
 set num_threads=1
 op
-let i_m1_ma = i(vs1) * 1e3
-let i_m2_ma = i(vs2) * 1e3
-let i_bias_ua = (-i(vdda) - i(vs1) - i(vs2)) * 1e6
-let vb1_v = v(vb1)
-let vb2_v = v(vb2)
-let vbc_v = v(vbc)
+let r_l = v(rl_copy) / 1m
+let i_ld = -l.xcore.xld.l1#branch
+let i_l2 = -l.xcore.xl2.l1#branch
+let i_rl = (v(vdda) - v(xcore.d1)) / r_l
+let i_m1_ma = (i_ld + i_rl) * 1e3
+let i_m2_ma = i_l2 * 1e3
+let i_bias_ua = (-i(vdda) - i_ld - i_l2 - i_rl) * 1e6
+let vb1_v = v(xcore.vb1)
+let vb2_v = v(xcore.xtop.vb2)
+let vbc_v = v(xcore.xtop.vbc)
 echo "i_m1_ma = $&i_m1_ma"
 echo "i_m2_ma = $&i_m2_ma"
 echo "i_bias_ua = $&i_bias_ua"

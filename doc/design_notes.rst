@@ -695,6 +695,23 @@ to the new track table.
 Whole core drawn
 ----------------
 
+The single benches below ran on the flat extraction of the whole core (``signoff sim
+signoff/dobra_lna.toml BENCH --corner CORNER``, commit 8cd1fe5). The netlist of each run holds
+lna_top as the project extracted it (with the kit's buffers in the chip and detector benches) and
+no leaf netlist, so no block of the core was simulated from its schematic. None of these is a whole sign-off run.
+
+.. code-block:: text
+
+    bench     corner   figures
+    sp        tt       S21 min 14.95 dB, S11 -12.14 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
+                       K min 23.0, S12 max -62.8 dB
+    sp        ss_hot   S21 min 13.15 dB, S11 -9.93 dB (2 nH), -8.76 dB worst of 1.5 and 2.5 nH,
+                       K min 27.1, S12 max -63.1 dB
+    noise     tt       NF max 3.55 dB (at 3.1 GHz)
+    chip      tt       gain 16.04 dB
+    detector  tt       settling 39.9 ns (output), 45.3 ns (reference)
+    model     tt       s21_error_db 0.0066 dB
+
 **Bias monitor gate past its levels.** The first on-resistance bench of atest_mux swept the bias
 monitor's gate up to 0.7 V and read 329 ohm at ss_cold, over the 300 ohm that the mux is sized for.
 VMON never sits there at ss_cold. Its operating point on the schematic bias was 0.45 V at ss_cold,
@@ -707,3 +724,36 @@ The gate stays 12 um wide, because VMON leaves the bias block through 7.5 kohm a
 strips with jogs shorter than the strips, which left 0.04 to 0.12 um gaps of met1 beside them, and
 its via runs ended flush with their met2. The jogs now cover the whole strip and every via run has
 0.1 um of metal past its ends.
+
+**Children read as empty.** The first top-cell script saved each child's layout to a scratch
+folder with ``save lna_top_ports/CELL.mag`` to read its labels. Magic took the path as the cell's
+new name, so the later ``getcell`` found no cell of the old name and placed empty boxes. The
+script now sets the child's file path with ``cellname filepath`` and saves under its own name.
+
+**ref_det shorted to vss.** The first route left det_pair's ref_det label eastward on metal2 at
+the label's height, where det_pair's own vss shield track runs 0.2 um above, and LVS found ref_det
+and out_det merged into vss (one hold capacitor fewer, both mux inputs on vss). ref_det now follows
+its spine down to the free band between the vss and ref_det labels before it crosses the other
+spines.
+
+**tnode beside g1 in the channel.** With a 1 um vss strip on metal4 between tnode's channel run
+(metal3) and g1's run (metal5), 6.5 um apart, the wiring still added 0.5 fF between tnode and g1
+(extraction of the top cell less that of the five cells). Magic places 0.3 fF of it on the channel
+run. A 5.5 um metal4 strip now covers tnode's run and the tie row beside it, a vss plate covers the
+one crossing in the left margin, and the added coupling is 0.19 fF.
+
+**Bias lines side by side.** vbd, vbn and vmon first ran round det_pair at 1.5 um pitch, which
+added 12 fF between vbd and vbn and 12 fF between vbn and vmon. At 3 um pitch the additions are
+6.5 fF each.
+
+**Stage currents in one extraction.** The stage_currents bench read M1 and M2 in each stage's own
+vss pin, which the top cell joins into one net, and it instantiated the leaf cells, which the
+sign-off configuration no longer lists. It now reads the core: L_2 carries M2's current, and M1's
+is L_D's current plus R_L's, the voltage across L_D over a kit resistor of R_L's size measured in
+the same run. ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` on the extraction
+of commit 8cd1fe5 gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
+extracted one by one.
+
+**Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``
+in its spice includes while the bench included it too. ngspice ignored the second subcircuit but
+then failed on the parameter line inside it, so the configuration leaves the include to the deck.

@@ -77,8 +77,6 @@ proc place {cell use x y {orient 0}} {
     select top cell
     lassign [box values] cl cb cr ct
     load lna_top
-    global placed_cell
-    set placed_cell($use) $cell
     set placed($use) [list $cell $orient [expr {$left / 200.0}] [expr {$bottom / 200.0}] \
                           [expr {$cl / 200.0}] [expr {$cb / 200.0}] [expr {$cr / 200.0}] [expr {$ct / 200.0}]]
 }
@@ -482,9 +480,6 @@ select top cell
 puts "lna_top bbox [box values]"
 foreach use {xbias xs1 xs2 xdet xmux} {
     puts "$use [edges $use]"
-    foreach name [dict keys $ports($placed_cell($use))] {
-        puts "  $name [port_box $use $name]"
-    }
 }
 gds write lna_top
 quit -noprompt

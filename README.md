@@ -32,15 +32,18 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
 | det_pair | xschem | Magic Tcl, layout/det_pair.tcl | the reference and output envelope detectors, 40 uA each, in one common-centroid array |
 | atest_mux | xschem | Magic Tcl, layout/atest_mux.tcl | three transmission gates and the ATEST discharge switch, each with its decode inverters |
 | lna_bias | xschem | Magic Tcl, layout/lna_bias.tcl | beta-multiplier reference, start-up, replicas and mirrors, detector bias, with the vb1, vb2 and vbd bypass arrays |
+| lna_top | SPICE, spice/lna_top.spice | Magic Tcl, layout/lna_top.tcl | the core's top cell with the five cells above, the wires between them, the VDDA and VSS rails, substrate ties and the inductors' pins (LEF abstract in build/layout/lna_top.lef) |
 | ind_q8 | SPICE | outside the core | lumped inductor, Q = 8 at 4 GHz |
-| lna_core, dobra_lna | SPICE | | the analog core with inductors and the wire loads between cells, and the macro with the sequencer and pin buffers |
+| lna_core, dobra_lna | SPICE | | the top cell with its three inductors, and the macro with the sequencer and pin buffers |
 | lna_seq | SystemVerilog | stock OpenROAD flow, sky130hd (flow/lna_seq) | the test sequencer, repeating each tone pair 12 times |
 | dobra_lna_model | SystemVerilog, model/dobra_lna.sv | | real-number model of gain, noise figure, compression and the test path, with parameters fitted by scripts/model.tcl at each corner |
 | nf.tcl, infer.tcl, reading_noise.tcl | Tcl | | noise figure with the source at 290 K, inferred gain with its validity checks, detector reading noise |
 
-![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png) ![lna_bias](doc/img/lna_bias.png)
+![lna_stage1](doc/img/lna_stage1.png) ![lna_stage2](doc/img/lna_stage2.png) ![det_pair](doc/img/det_pair.png) ![lna_bias](doc/img/lna_bias.png) ![atest_mux](doc/img/atest_mux.png)
 
-The drawn cells are placed as in `doc/floorplan.rst`, which gives the wire loads left between them.
+![lna_top](doc/img/lna_top.png)
+
+The top cell places the five cells and wires them as `doc/floorplan.rst` describes, with the rail estimate. Every transistor row simulates its one flat extraction.
 
 ## Ports
 
@@ -103,7 +106,7 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the xschem cells into build/xschem, draws the core cells with Magic into build/layout, extracts them (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
+| `make build` | netlists the xschem cells into build/xschem, draws the core cells and then the core's top cell with Magic into build/layout, writes the top cell's LEF abstract, extracts them (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make test` | runs the tests of nf.tcl, infer.tcl, reading_noise.tcl and merge_fingers.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
