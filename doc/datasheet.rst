@@ -37,8 +37,11 @@ Block diagram
      lna_seq   test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
 
 The three inductors (L_G 5 nH, L_D 10 nH, L_2 2.5 nH, Q of 8 at 4 GHz) sit outside the drawn core.
-lna_stage1, lna_stage2 and det_pair are drawn. lna_bias and atest_mux are schematics.
+All five cells are drawn and placed in one top cell, lna_top, 301.9 by 243.9 um, whose pins
+carry the inductors' ends, the RF ports, the test pins, the controls and the VDDA and VSS rails
+(see Floorplan of the core).
 
+.. image:: img/lna_top.png
 .. image:: img/lna_stage1.png
 .. image:: img/lna_stage2.png
 .. image:: img/det_pair.png

@@ -43,7 +43,7 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
 
 ![lna_top](doc/img/lna_top.png)
 
-The top cell places the five cells and wires them as `doc/floorplan.rst` describes, with the rail estimate. Every transistor row simulates its one flat extraction.
+The top cell places and wires the five cells as Floorplan of the core describes, with the rail estimate there. Every transistor row simulates its one flat extraction.
 
 ## Ports
 
