@@ -40,14 +40,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# runs of a given width, centred on their line
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
 # Via stack from metal lo up to metal hi, a w by h pad on every level.
 # Each contact area is the pad less the larger of its two enclosures.
 proc stack {x y lo hi {w 2.0} {h {}}} {
@@ -149,7 +141,7 @@ lassign [edges xbias] - - bias_right bias_top
 set channel 21.0
 set stage1_bottom [expr {$bias_top + $channel}]
 place lna_stage1 xs1 $margin_left $stage1_bottom
-lassign [edges xs1] stage1_left - stage1_right stage1_top
+lassign [edges xs1] - - stage1_right stage1_top
 
 # d1 runs straight from stage 1's top into stage 2's left port, so stage 2 sits on that line
 set d1_y [expr {$stage1_top + 2.0}]
@@ -158,8 +150,7 @@ place lna_stage2 xs2 $stage2_left [expr {$d1_y - [lindex [port_offset lna_stage2
 lassign [edges xs2] - stage2_bottom stage2_right stage2_top
 
 # det_pair under stage 2 with its output detector input just right of stage 2's rf_out
-lassign [port_offset det_pair out_in] out_in_x out_in_y
-lassign [port_offset det_pair ref_det] - ref_det_y
+lassign [port_offset det_pair out_in] out_in_x
 set det_left [expr {$stage2_right + 3.0 - $out_in_x}]
 place det_pair xdet $det_left [expr {$stage2_bottom - 8.0 - [lindex [cell_size det_pair] 1]}]
 lassign [edges xdet] det_left det_bottom det_right det_top
@@ -167,7 +158,7 @@ lassign [edges xdet] det_left det_bottom det_right det_top
 # atest_mux turned a quarter anticlockwise, its inputs on the left facing det_pair
 lassign [port_offset atest_mux ref_det] mux_ref_x
 place atest_mux xmux [expr {$det_right + 10.0}] [expr {[port_y xdet ref_det] - $mux_ref_x}] 270
-lassign [edges xmux] mux_left mux_bottom mux_right mux_top
+lassign [edges xmux] - - mux_right mux_top
 
 # Manhattan run through the given corners, each leg as wide as the run;
 # legs overlap by half a width at inner corners and stop at the end points
@@ -186,12 +177,6 @@ proc run {layer width args} {
             rect $layer [expr {$x1 - $half}] [expr {$y1 - $head}] [expr {$x1 + $half}] [expr {$y2 + $tail}]
         }
     }
-}
-
-# a port's box grown by the given margin on its own metal, so a run can end on it
-proc port_pad {use name {grow 0.0}} {
-    lassign [port_box $use $name] layer x1 y1 x2 y2
-    rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
 }
 
 # internal nets get a label, so that the extraction names them as the schematic does
@@ -282,7 +267,7 @@ run metal5 1.6 $out_x $y $out_x $height
 pin rf_out metal5 [expr {$out_x - 0.8}] [expr {$height - 1.0}] [expr {$out_x + 0.8}] $height
 run metal2 0.3 $x $out_y $out_x $out_y
 stack $out_x $out_y 2 3 0.6
-stack $out_x $out_y 3 4 0.6 
+stack $out_x $out_y 3 4 0.6
 stack $out_x $out_y 4 5 1.6
 
 # tnode: down the left margin, along the channel and into the reference detector's input from the west
@@ -423,7 +408,6 @@ stack $strap_right_x $y 2 5 1.6 2.0
 
 # the bias block's vss corner down the left margin
 set x [expr {$margin_left - 4.0}]
-lassign [port_box xbias vss] - - - - vss_top
 run metal3 2.0 [port_x xbias vss] [port_y xbias vss] $x [port_y xbias vss] $x 2.0
 stack $x 2.0 3 5 2.4 2.4
 
@@ -447,7 +431,7 @@ set y [expr {$mux_top + 5.0}]
 run metal3 0.8 $x [port_y xmux atest] $x $y $width $y
 pin atest metal3 [expr {$width - 1.0}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
 
-# substrate ties: a row under the channel shield and one along the bottom rail
+# substrate ties: a row in the channel and one along the bottom rail
 proc tap_row {x1 x2 y} {
     rect psubdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]

@@ -48,7 +48,7 @@ xbo_s0 state0_l vss vss vddd vddd state0 sky130_fd_sc_hd__buf_2
 xbo_s1 state1_l vss vss vddd vddd state1 sky130_fd_sc_hd__buf_2
 xbo_s2 state2_l vss vss vddd vddd state2 sky130_fd_sc_hd__buf_2
 
-* estimated wire loads on the control nets
+* estimated wiring from the buffers to the core's control pins
 cw_lna_off lna_off vss 10f
 cw_det_on det_on vss 10f
 cw_sel_bias sel_bias vss 10f
