@@ -244,7 +244,10 @@ stack $x1 $d1_y 4 5 3.0
 run metal5 2.0 $x1 $d1_y $x2 $d1_y
 stack $x2 $d1_y 3 5 2.0
 run metal3 2.0 $x2 $d1_y [port_x xs2 d1] $d1_y
-run metal4 3.0 $x1 $d1_y $x1 $height
+set under_rail [expr {$rail_bottom - 2.6}]
+run metal5 2.0 $x1 $d1_y $x1 $under_rail
+stack $x1 $under_rail 4 5 2.0 1.6
+run metal4 3.0 $x1 $under_rail $x1 $height
 pin d1 metal4 [expr {$x1 - 1.5}] [expr {$height - 1.0}] [expr {$x1 + 1.5}] $height
 
 # RF: d2 up to the L_2 pin under the vdda rail
