@@ -696,15 +696,16 @@ Whole core drawn
 ----------------
 
 The single benches below ran on the flat extraction of the whole core (``signoff sim
-signoff/dobra_lna.toml BENCH --corner CORNER``, commit 8cd1fe5). The netlist of each run holds
+signoff/dobra_lna.toml BENCH --corner CORNER``, commit df463ec). The netlist of each run holds
 lna_top as the project extracted it (with the kit's buffers in the chip and detector benches) and
-no leaf netlist, so no block of the core was simulated from its schematic. None of these is a whole sign-off run.
+no leaf netlist, so no block of the core was simulated from its schematic. None of these is a
+whole sign-off run.
 
 .. code-block:: text
 
     bench     corner   figures
-    sp        tt       S21 min 14.95 dB, S11 -12.14 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
-                       K min 23.0, S12 max -62.8 dB
+    sp        tt       S21 min 14.95 dB, S11 -12.13 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
+                       K min 23.1, S12 max -62.8 dB
     sp        ss_hot   S21 min 13.15 dB, S11 -9.93 dB (2 nH), -8.76 dB worst of 1.5 and 2.5 nH,
                        K min 27.1, S12 max -63.1 dB
     noise     tt       NF max 3.55 dB (at 3.1 GHz)
@@ -751,7 +752,7 @@ vss pin, which the top cell joins into one net, and it instantiated the leaf cel
 sign-off configuration no longer lists. It now reads the core: L_2 carries M2's current, and M1's
 is L_D's current plus R_L's, the voltage across L_D over a kit resistor of R_L's size measured in
 the same run. ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` on the extraction
-of commit 8cd1fe5 gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
+of commit df463ec gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
 extracted one by one.
 
 **Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``

@@ -139,7 +139,7 @@ under det_pair to its right side, 3 um apart.
 
 The table gives what the wiring adds to each net: the capacitance of the top cell's extraction
 less that of the five cells extracted alone, summed over every other net. Both come from
-``signoff extract`` on each cell's configuration, on commit 8cd1fe5. The vss figure includes the straps over the bias block's bypass arrays.
+``signoff extract`` on each cell's configuration, on commit df463ec. The vss figure includes the straps over the bias block's bypass arrays.
 
 .. list-table:: Wiring capacitance from the extraction
    :header-rows: 1
@@ -154,7 +154,7 @@ less that of the five cells extracted alone, summed over every other net. Both c
      - 13.8 fF
      - 4 fF
    * - d1
-     - 11.3 fF
+     - 11.6 fF
      - 9 fF
    * - d2
      - 4.0 fF
@@ -199,7 +199,7 @@ ports, and a 3 um metal5 strap rises from the bias block's vdda corner over stag
 The estimate below uses the kit's typical sheet resistances (metal5 0.0285 ohm/sq, metal2 0.125
 ohm/sq) and via resistances (via1 4.5, via2 and via3 3.4, via4 0.38 ohm a cut), with the currents
 from ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` (M1 7.89 mA, M2 4.84 mA,
-bias 0.56 mA, R_L 1.3 mA) on the layout of commit 8cd1fe5. VSS assumes that the chip's ground meets the VSS pin under both
+bias 0.56 mA, R_L 1.3 mA) on the layout of commit df463ec. VSS assumes that the chip's ground meets the VSS pin under both
 straps. The bottom rail is only 4 um deep, and a ground taken at one end of it would add about
 1 ohm.
 
