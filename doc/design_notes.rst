@@ -544,3 +544,9 @@ one switch above VSS and carry no tone. A met4 screen between the two hold capac
 changed no figure, so it was left out. ``signoff run signoff/det_pair.toml -j 2`` ends SIGNOFF PASS
 (step ratio 0.029 to 0.034 dB over its three corners), and the planted source-strap slip was moved
 to the new track table.
+
+**Calibration point moved with the repair.** On commit 1aa02df the typical infer bench read a
+reference step of 1.6224 mV and an output step of 0.6418 mV (1.6475 and 0.6686 mV before), and an
+LNA-off step of 4.1 uV (7 uV before). The feed-through had added about 4 % to the output step at
+full gain, so with the old K_cal the inferred gain now read 0.115 dB low at tt. ``make calibrate``
+on that commit gave K_cal = 20.3399 dB (20.2251 dB before).
