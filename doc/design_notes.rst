@@ -764,3 +764,9 @@ extracted one by one.
 **Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``
 in its spice includes while the bench included it too. ngspice ignored the second subcircuit but
 then failed on the parameter line inside it, so the configuration leaves the include to the deck.
+
+**Calibration point of the whole core.** With K_cal from the cells extracted one by one
+(20.3399 dB), the infer bench on the whole core's extraction read a gain error of 0.041 dB at tt
+(``signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0``, commit 58fcc55: reference
+step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
+gave K_cal = 20.2991 dB. The other corners were not run again.
