@@ -394,7 +394,8 @@ about 1.49 ms at 50 MHz.
 
 K_cal is taken at tt on the extracted core (``make calibrate``, scripts/infer_cal.tcl), and was
 taken again after the det_pair repair (see the design notes, "Gain tracking of the production test")
-and once more on the extraction of the whole core's top cell (see "Whole core drawn").
+and once more on the extraction of the whole core's top cell (see the design notes, "Whole core
+drawn").
 ``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
 ``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
 out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 1 to 4 mV, an output step
