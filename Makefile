@@ -11,7 +11,8 @@ BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
 .PHONY: all build netlist rtl layout merged test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean \
-        seq seq-reset flow model-params model-compression model-band model-bond model-records
+        seq seq-reset flow model-params model-compression model-band model-bond model-records \
+        infer-track tone-level
 
 all: build
 
@@ -88,6 +89,19 @@ crossings: build
 infer-bond: build
 	$(SIGNOFF) sim signoff/dobra_lna.toml infer_bond --corner tt,ss_cold,ff_cold --at lbond=1.5e-9,2.5e-9 --samples 0
 	$(SIGNOFF) sim signoff/dobra_lna.toml infer --corner ss_cold --at lbond=2.5e-9 --samples 0
+
+# inferred gain against S21 with the mixer load swept from about 5 to 17 dB of S21
+# signoff sim fails where infer.tcl refuses a run under the floor, and the
+# table still lists that run with its ratio, so its status is ignored here.
+infer-track: build
+	-$(SIGNOFF) sim signoff/dobra_lna.toml infer_track --corner tt,ss_cold --at s21_target=5,8,11,14,17 \
+	    --samples 0 -j 2 --out build/infer_track
+	tclsh scripts/infer_track.tcl build/infer_track/spec/infer_track
+
+# detector steps against the tone level at every corner, for infer.tcl's reference window
+tone-level: build
+	$(SIGNOFF) sim signoff/dobra_lna.toml tone_level --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_high \
+	    --samples 0 -j 2 --out build/tone_level
 
 # pictures of the drawn cells for the documents
 PYTHON_EXE ?= python3
