@@ -11,11 +11,12 @@ BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
 .PHONY: all build netlist rtl layout merged test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean \
-        seq seq-reset flow model-params model-compression model-band model-bond model-records
+        seq seq-reset flow model-params model-compression model-band model-bond model-records \
+        infer-track tone-level
 
 all: build
 
-build: netlist rtl layout merged
+build: netlist rtl layout merged build/layout/lna_top.lef
 
 netlist: $(NETLISTS)
 
@@ -35,6 +36,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# the top cell reads its children's GDS, so they come first
+build/layout/lna_top.gds: $(CELLS:%=build/layout/%.gds)
+
+# the top cell's schematic: the leaf netlists and the upper level in one file,
+# since LVS takes subcircuits only from the cell's own files
+build/spice/lna_top.spice: $(NETLISTS) spice/lna_top.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+# LEF abstract of the top cell, pins and obstructions from its GDS
+build/layout/lna_top.lef: build/layout/lna_top.gds scripts/lef.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/lef.tcl > lna_top_lef.log 2>&1 < /dev/null
+	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/lna_top_lef.log)"; exit 1; }
+
 # Magic's extraction of each drawn cell (signoff extract, which also matches it
 # to the schematic), with each transistor's parallel fingers merged into one
 # instance; scripts/merge_fingers.tcl says why the merged netlist is the same
@@ -45,6 +60,11 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scr
 	@mkdir -p build/merged
 	@$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
+build/merged/lna_top.spice: build/layout/lna_top.gds build/spice/lna_top.spice signoff/lna_top.toml scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	@$(SIGNOFF) extract signoff/lna_top.toml lna_top > build/merged/lna_top.log 2>&1 || { cat build/merged/lna_top.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/lna_top.spice $@
 
 rtl: build/rtl/lna_seq.vvp
 
@@ -88,6 +108,19 @@ crossings: build
 infer-bond: build
 	$(SIGNOFF) sim signoff/dobra_lna.toml infer_bond --corner tt,ss_cold,ff_cold --at lbond=1.5e-9,2.5e-9 --samples 0
 	$(SIGNOFF) sim signoff/dobra_lna.toml infer --corner ss_cold --at lbond=2.5e-9 --samples 0
+
+# inferred gain against S21 with the mixer load swept from about 5 to 17 dB of S21
+# signoff sim fails where infer.tcl refuses a run under the floor, and the
+# table still lists that run with its ratio, so its status is ignored here.
+infer-track: build
+	-$(SIGNOFF) sim signoff/dobra_lna.toml infer_track --corner tt,ss_cold --at s21_target=5,8,11,14,17 \
+	    --samples 0 -j 2 --out build/infer_track
+	tclsh scripts/infer_track.tcl build/infer_track/spec/infer_track
+
+# detector steps against the tone level at every corner, for infer.tcl's reference window
+tone-level: build
+	$(SIGNOFF) sim signoff/dobra_lna.toml tone_level --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_high \
+	    --samples 0 -j 2 --out build/tone_level
 
 # pictures of the drawn cells for the documents
 PYTHON_EXE ?= python3

@@ -37,8 +37,11 @@ Block diagram
      lna_seq   test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
 
 The three inductors (L_G 5 nH, L_D 10 nH, L_2 2.5 nH, Q of 8 at 4 GHz) sit outside the drawn core.
-lna_stage1, lna_stage2 and det_pair are drawn. lna_bias and atest_mux are schematics.
+All five cells are drawn and placed in one top cell, lna_top, 301.9 by 243.9 um, whose pins
+carry the inductors' ends, the RF ports, the test pins, the controls and the VDDA and VSS rails
+(see Floorplan of the core).
 
+.. image:: img/lna_top.png
 .. image:: img/lna_stage1.png
 .. image:: img/lna_stage2.png
 .. image:: img/det_pair.png
@@ -387,9 +390,12 @@ about 1.49 ms at 50 MHz.
 
 .. code-block:: text
 
-    G_inf = 10 log10(dV_out / dV_ref) + K_cal,    K_cal = 20.2251 dB
+    G_inf = 10 log10(dV_out / dV_ref) + K_cal,    K_cal = 20.2991 dB
 
-K_cal was taken once at tt on the extracted core (``make calibrate``, scripts/infer_cal.tcl).
+K_cal is taken at tt on the extracted core (``make calibrate``, scripts/infer_cal.tcl), and was
+taken again after the det_pair repair (see the design notes, "Gain tracking of the production test")
+and once more on the extraction of the whole core's top cell (see the design notes, "Whole core
+drawn").
 ``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
 ``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
 out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 1 to 4 mV, an output step

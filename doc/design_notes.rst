@@ -500,6 +500,24 @@ vb2's two plates and CD sit to its right, and a substrate ring on vss runs round
 
 The ports face the RF row on the top edge, except lna_off:
 
+Gain tracking of the production test
+------------------------------------
+
+**Feed-through from the test node into the output detector.** With the gain lowered by a load at d2
+the inferred gain read high, by 0.21 dB at an S21 of 12.5 dB and by 1.19 dB at 4.8 dB (tt), and the
+LNA-off step was 7 uV at tt and 26 uV at ss_cold against 3 uV on the schematic. The first det_pair
+ran the met1 spines of ref_gate and out_gate side by side at 1 um pitch, with the two gate tracks
+of the follower row, the two coupling-capacitor exits and the two resistor taps also in adjacent
+pairs. At the floor the tone on ref_gate then reached out_gate with a third of the output
+detector's own signal. The cell is now routed in two groups. The reference nets take the first
+spines and the output nets the last, with a vss spine between them over the whole height. The two
+gates leave the follower row on opposite sides, a vss track lies between every pair of exits, the
+resistors tap the gates at their outer ends, the followers carry vdda on their outer stripes so
+that a gate loop never faces the other detector's source, and the tail devices alternate in
+orientation so that where A meets B two tail nets face each other. The couplings below are the
+``Cw`` entries of build/extracted/det_pair.spice after ``make build``, on commit 0f13894 (before)
+and on the commit that carries this entry (after), in fF:
+
 .. list-table::
    :header-rows: 1
 
@@ -632,3 +650,123 @@ stage-2 mirror fault gave a worst in-band S21 of 5.94 dB at tt and 2.87 dB at ss
 it. The start-up fault gave a chip gain of -63.0 dB at tt and -63.8 dB at ss_cold
 (``signoff sim signoff/dobra_lna.toml chip --corner tt,ss_cold``), against 16.11 and 15.31 dB.
 The layout fault of the bias's own configuration puts MPM's drains on vbc, and LVS catches it.
+
+   * - Nets
+     - Before
+     - After
+   * - ref_gate, out_gate
+     - 11.890
+     - 0.483
+   * - ref_gate, out_det
+     - 2.622
+     - 0.450
+   * - ref_det, out_det
+     - 13.548
+     - 0.932
+   * - ref_det, out_gate
+     - 0.572
+     - 0.533
+   * - ref_det, out_tail
+     - 1.093
+     - 0.258
+   * - ref_in, out_gate
+     - 0.274
+     - 0.274
+   * - ref_in, out_in
+     - 0.297
+     - 0.297
+   * - ref_gate, out_in
+     - 0.182
+     - 0.177
+   * - ref_tail, out_det
+     - 6.355
+     - 0.367
+   * - ref_tail, out_tail
+     - 12.128
+     - 1.684
+
+Every coupling from ref_in, ref_gate and ref_det into an output-detector net is now under 1 fF.
+ref_tail and out_tail face each other where the tail units meet, which we chose because both sit
+one switch above VSS and carry no tone. A met4 screen between the two hold capacitors was tried and
+changed no figure, so it was left out. ``signoff run signoff/det_pair.toml -j 2`` ends SIGNOFF PASS
+(step ratio 0.029 to 0.034 dB over its three corners), and the planted source-strap slip was moved
+to the new track table.
+
+**Calibration point moved with the repair.** On commit 1aa02df the typical infer bench read a
+reference step of 1.6224 mV and an output step of 0.6418 mV (1.6475 and 0.6686 mV before), and an
+LNA-off step of 4.1 uV (7 uV before). The feed-through had added about 4 % to the output step at
+full gain, so with the old K_cal the inferred gain now read 0.115 dB low at tt. ``make calibrate``
+on that commit gave K_cal = 20.3399 dB (20.2251 dB before).
+
+Whole core drawn
+----------------
+
+The single benches below ran on the flat extraction of the whole core (``signoff sim
+signoff/dobra_lna.toml BENCH --corner CORNER``, commit df463ec). The netlist of each run holds
+lna_top as the project extracted it (with the kit's buffers in the chip and detector benches) and
+no leaf netlist, so no block of the core was simulated from its schematic. None of these is a
+whole sign-off run.
+
+.. code-block:: text
+
+    bench     corner   figures
+    sp        tt       S21 min 14.95 dB, S11 -12.13 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
+                       K min 23.1, S12 max -62.8 dB
+    sp        ss_hot   S21 min 13.15 dB, S11 -9.93 dB (2 nH), -8.76 dB worst of 1.5 and 2.5 nH,
+                       K min 27.1, S12 max -63.1 dB
+    noise     tt       NF max 3.55 dB (at 3.1 GHz)
+    chip      tt       gain 16.04 dB
+    detector  tt       settling 39.9 ns (output), 45.3 ns (reference)
+    model     tt       s21_error_db 0.0066 dB
+
+**Bias monitor gate past its levels.** The first on-resistance bench of atest_mux swept the bias
+monitor's gate up to 0.7 V and read 329 ohm at ss_cold, over the 300 ohm that the mux is sized for.
+VMON never sits there at ss_cold. Its operating point on the schematic bias was 0.45 V at ss_cold,
+0.47 V at ff_cold, 0.58 V at tt and 0.66 V at ss_hot (a scratch operating-point deck under
+``signoff sim``). The bench now sweeps the bias gate over 0.4 to 0.65 V and the detector gates over
+0.1 to 0.4 V, and ``signoff run signoff/atest_mux.toml`` gives 229 ohm at worst (ss_cold, 0.65 V).
+The gate stays 12 um wide, because VMON leaves the bias block through 7.5 kohm and is read at DC.
+
+**Notches beside device strips.** The first atest_mux script joined the inverters' source and drain
+strips with jogs shorter than the strips, which left 0.04 to 0.12 um gaps of met1 beside them, and
+its via runs ended flush with their met2. The jogs now cover the whole strip and every via run has
+0.1 um of metal past its ends.
+
+**Children read as empty.** The first top-cell script saved each child's layout to a scratch
+folder with ``save lna_top_ports/CELL.mag`` to read its labels. Magic took the path as the cell's
+new name, so the later ``getcell`` found no cell of the old name and placed empty boxes. The
+script now sets the child's file path with ``cellname filepath`` and saves under its own name.
+
+**ref_det shorted to vss.** The first route left det_pair's ref_det label eastward on metal2 at
+the label's height, where det_pair's own vss shield track runs 0.2 um above, and LVS found ref_det
+and out_det merged into vss (one hold capacitor fewer, both mux inputs on vss). ref_det now follows
+its spine down to the free band between the vss and ref_det labels before it crosses the other
+spines.
+
+**tnode beside g1 in the channel.** With a 1 um vss strip on metal4 between tnode's channel run
+(metal3) and g1's run (metal5), 6.5 um apart, the wiring still added 0.5 fF between tnode and g1
+(extraction of the top cell less that of the five cells). Magic places 0.3 fF of it on the channel
+run. A 5.5 um metal4 strip now covers tnode's run and the tie row beside it, a vss plate covers the
+one crossing in the left margin, and the added coupling is 0.19 fF.
+
+**Bias lines side by side.** vbd, vbn and vmon first ran round det_pair at 1.5 um pitch, which
+added 12 fF between vbd and vbn and 12 fF between vbn and vmon. At 3 um pitch the additions are
+6.5 fF each.
+
+**Stage currents in one extraction.** The stage_currents bench read M1 and M2 in each stage's own
+vss pin, which the top cell joins into one net, and it instantiated the leaf cells, which the
+sign-off configuration no longer lists. It now reads the core: L_2 carries M2's current, and M1's
+is L_D's current plus R_L's, the voltage across L_D over a kit resistor of R_L's size measured in
+the same run. ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` on the extraction
+of commit df463ec gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
+extracted one by one.
+
+**Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``
+in its spice includes while the bench included it too. ngspice ignored the second subcircuit but
+then failed on the parameter line inside it, so the configuration leaves the include to the deck.
+
+**Calibration point of the whole core.** With K_cal from the cells extracted one by one
+(20.3399 dB), the infer bench on the whole core's extraction read a gain error of 0.041 dB at tt
+(``signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0``, commit 58fcc55: reference
+step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
+gave K_cal = 20.2991 dB. The other corners were not run again.
