@@ -74,7 +74,7 @@ VDDA, VDDD                          1.71 to 1.89 V, in any order
 Temperature                         -40 to 85 C
 Source                              50 ohm through a 1.5 to 2.5 nH bond wire and a 300 fF pad
 Load                                50 ohm in parallel with 150 fF (mixer input)
-Test tone                           -25 dBm at 4 GHz from 50 ohm into TEST_IN
+Test tone                           -25 dBm (-28.4 to -20 dBm) at 4 GHz from 50 ohm into TEST_IN
 Tester clock                        at most 50 MHz
 ATEST load                          at most 5 pF
 ==================================  ==========================================================
@@ -393,9 +393,20 @@ K_cal is taken at tt on the extracted core (``make calibrate``, scripts/infer_ca
 taken again after the det_pair repair (see the design notes, "Gain tracking of the production test").
 ``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
 ``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
-out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 1 to 4 mV, an output step
-that does not clear the LNA-off step by 50 uV, an odd count or a missing pair, so a missing, late or
-stuck tone fails the part instead of passing it.
+out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 0.6 to 7.5 mV, an output
+step that does not clear the LNA-off step by 50 uV, an odd count or a missing pair, so a missing,
+late or stuck tone fails the part instead of passing it.
+
+**Tone level.** The tone may lie anywhere in the range given under Operating conditions, which is
+3.4 dB under and 5.0 dB over -25 dBm. Over that range the ratio of the two steps moves by at most
+0.1 dB at every corner, so the inferred gain does not depend on the tone's exact level and K_cal
+holds. At -25 dBm the reference steps by 1.33 mV (ss_hot) to 2.35 mV (ff_cold_high), and the range
+is where the slowest and the fastest corner stay inside infer.tcl's window. The lower end is set by
+the reading noise of the reference step and the upper end by the detectors leaving square law. A
+weaker tone costs reach at the floor. A die at 7 dB clears the 50 uV floor rule only with a
+reference step of about 1.1 mV or more, so at ss_hot a tone more than 0.9 dB under -25 dBm makes
+such a die read as no gain (a fail, never a pass), and the reading noise at the floor grows in
+proportion as the tone falls.
 
 **Bond wire.** G_inf/S21 = jwC_T(50 ohm + jwL_bond)/2, so the tester reads S21 through the bond
 wire that the board presents. K_cal is taken with 2 nH. For another wire, add

@@ -550,3 +550,73 @@ reference step of 1.6224 mV and an output step of 0.6418 mV (1.6475 and 0.6686 m
 LNA-off step of 4.1 uV (7 uV before). The feed-through had added about 4 % to the output step at
 full gain, so with the old K_cal the inferred gain now read 0.115 dB low at tt. ``make calibrate``
 on that commit gave K_cal = 20.3399 dB (20.2251 dB before).
+
+**A bench that lowers the gain.** The infer bench measures only healthy dies (13.6 to 18.4 dB of
+S21), so the infer_track bench runs the same test with the gain brought down to about 8 dB by the
+mixer load at RF_OUT, which is the bench's own resistor and never part of the product. The deck
+first finds the load with two AC runs in normal mode (50 and 25 ohm): the output is then a Norton
+source into the load's conductance, and a third AC run at the conductance that gives the target S21
+lands on it to 0.001 dB. The transient then drives the core's controls through the kit's buffers
+with the sequencer's timing (BIAS_MON, then REF, OUT and OFF, each a 40 ns discharge and two halves
+of 400 ns), and S21 comes from a -40 dBm probe tone in normal mode as in the infer bench. Because
+no co-simulation runs, the AC runs and the transient can share one deck. At tt with the load left
+at 50 ohm the bench gave a gain error of 0.012 dB against 0.000 dB from the infer bench, with the
+reference step 0.15 % and the output step 0.5 % off the infer bench's.
+
+``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on commit 6ae4c90, with the
+calibration of commit 32f3ba9:
+
+.. code-block:: text
+
+    corner        load    S21     G_inf   error   ref step   out step   LNA-off step   CPU
+    tt            13.1    7.971   8.084   +0.113  1.6156 mV  96.1 uV    2.2 uV         4.8 min
+    ss_hot        16.9    7.989   9.120   +1.131  1.3322 mV  100.6 uV   0.6 uV         4.1 min
+    ss_cold       14.8    7.976   9.291   +1.315  1.9417 mV  152.5 uV   6.4 uV         4.4 min
+    ff_cold        9.3    7.967   7.056   -0.911  2.0683 mV  97.1 uV    5.1 uV         4.3 min
+    ff_cold_high  11.9    7.969   9.267   +1.298  2.3303 mV  182.0 uV   6.6 uV         4.0 min
+
+The load is in ohm and S21, G_inf and the error in dB. The row gain_inferred_floor (at most 2 dB)
+is met at every corner. Most of each error is C_T's own term at the capacitor corners (about
++1.14 dB with cap high and -1.21 dB with cap low, see "Inferred gain and the bond wire"), which the
+row allows for. The LNA-off step is 2 to 7 % of the output step at this gain. Before the repair it
+was 7 uV at tt and 26 uV at ss_cold with the gain at its full value.
+
+**The first bench ran at a 10 ps step throughout.** Given ``tran 10p`` with no step limit, ngspice
+caps the step at the print step, so the tone-off halves took as many points as the tone-on halves
+(about 100 a nanosecond). A 100 ps limit, as in the infer bench, took the typical run from 317 to
+290 s and left every reading within 0.1 uV. The tone-on halves keep the 4 GHz tone at about 5 ps a
+point and set the run time.
+
+**Reference window from the detectors' square law.** infer.tcl refused a reference step outside 1 to
+4 mV, while the corners give 1.33 to 2.35 mV at -25 dBm, so a tester whose tone was 1.4 dB low was
+refused at ss_hot and one 2.3 dB high at ff_cold_high. The tone_level bench steps the tone from
+-37 to -13 dBm with both detectors on and the LNA at full gain, which gives the output detector its
+largest signal, and reads the two hold nodes. Through ATEST the same steps read within 0.2 uV.
+``signoff sim signoff/dobra_lna.toml tone_level --corner C`` (what ``make tone-level`` runs) on
+commit 2171c65 gave:
+
+.. code-block:: text
+
+    corner        ref step at -25 dBm   ratio spread, -37 to -22 dBm   ratio 0.1 dB off its -25 dBm value
+    tt            1.626 mV              0.028 dB                       -17.3 dBm, ref step 9.1 mV
+    ss_hot        1.338 mV              0.008 dB                       -14.7 dBm, ref step 13.7 mV
+    ss_cold       1.954 mV              0.049 dB                       -18.8 dBm, ref step 7.9 mV
+    ff_cold       2.095 mV              0.051 dB                       -18.2 dBm, ref step 9.5 mV
+    ff_cold_high  2.353 mV              0.036 dB                       -16.4 dBm, ref step 15.5 mV
+
+Above the square-law range the reference detector compresses first and the gain reads high. The
+window now ends at 7.5 mV, under the 7.9 mV of ss_cold. Below, the ratio holds to the last level
+run, so the lower end is set by noise: with 12 pairs the reference step carries about 4.7 uV of
+reading noise at worst (detector_noise bench), which is 0.1 dB of gain at 3 sigma for a 0.6 mV step.
+A missing, late or stuck tone leaves a few microvolts and is still refused. With the window at 0.6
+to 7.5 mV the tone may lie 3.4 dB under and 5.0 dB over -25 dBm. Dies near the 7 dB floor need more
+than that, because the floor rule asks their output step to clear the LNA-off step by 50 uV, which
+a die at 7 dB does only for a reference step of about 1.1 mV. K_cal was not taken again for this,
+since the calibration point did not move.
+
+**The first tone sweep ran at reltol 1e-3.** ``reset`` after ``alterparam`` takes the options back
+to the deck's, so the levels after the first ran with SPARSE and the default tolerance. The ratio
+came out 0.65 dB off the infer bench's and seemed to rise by 0.23 dB towards -37 dBm. The options
+are now given again after each reset. The tone-off level is read in the run 150 to 200 ns after the
+start and not in its first nanoseconds, where the hold nodes still move by a few microvolts from the
+operating point.

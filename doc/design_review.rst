@@ -4,7 +4,9 @@ Design review
 The findings below came from three readings of the plan against the specification, each shown
 with a worked case and no simulation: one before any circuit was drawn, one after the first
 landing of the schematics, and one of the step that drew the core. The last column names the row,
-test or recorded run that covers each one, and says where that coverage is still to come.
+test or recorded run that covers each one, and says where that coverage is still to come. The last
+two rows come from a later reading of the core with every row met, which also ran the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +73,10 @@ test or recorded run that covers each one, and says where that coverage is still
    * - With no tone both steps are noise, and their ratio plus K_cal reads 7 dB or more on about
        half of the dies.
      - medium
-     - infer.tcl refuses a reference step outside 1 to 4 mV and an output step that does not clear
-       the LNA-off step by 50 uV. The window is lower than the plan's 5 to 13 mV because the
-       followers run in moderate inversion with their bodies on VSS, so the reference steps by 1.4
-       to 2.4 mV for the -25 dBm tone on the extracted core.
+     - infer.tcl refuses a reference step outside its window and an output step that does not
+       clear the LNA-off step by 50 uV. The window is lower than the plan's 5 to 13 mV because the
+       followers run in moderate inversion with their bodies on VSS, so the reference steps by 1.3
+       to 2.4 mV for the -25 dBm tone on the extracted core (window reset in the third round).
      - The tests of infer.tcl with a missing tone, a tone one state late and a tone stuck on.
    * - The acceptance rows run in a configuration of kind models, which does not extract, so a
        drawn core whose finger straps add 30 % to C_gd (Z_core 115 to 93 ohm) would still pass on
@@ -117,3 +119,20 @@ test or recorded run that covers each one, and says where that coverage is still
        leaves.
      - LVS of both stages in their own configurations, and the extracted C_S of 5222 fF against
        5233 fF for one 51 um plate.
+   * - With the gain lowered by a load at d2 the inferred gain reads high, by 1.19 dB at an S21 of
+       4.8 dB (tt) and 2.32 dB at 8.6 dB with C_T's corner term (ss_cold), because det_pair couples
+       the test node into the output detector (11.9 fF between the two gate nets).
+     - serious
+     - det_pair routed in two groups with vss between them, the gates leaving the follower row on
+       opposite sides. Every coupling from ref_in, ref_gate and ref_det into an output-detector net
+       is under 1 fF. K_cal taken again at tt.
+     - The own row gain_inferred_floor (infer_track bench, S21 set to about 8 dB by the mixer load
+       in the bench) at every corner, ``make infer-track`` from about 5 to 17 dB at tt and ss_cold,
+       and the LNA-off step printed by the infer bench.
+   * - infer.tcl refuses a reference step outside 1 to 4 mV, while the corners span 1.33 to 2.35 mV
+       at -25 dBm, so a tone 1.4 dB low is refused at ss_hot.
+     - medium
+     - Window 0.6 to 7.5 mV, from the tone_level bench at the five corners (square law to 7.9 mV)
+       and the reading noise. The datasheet states the tone's tolerance.
+     - infer.tcl's tests at both ends of the window and just outside it, and the missing, late and
+       stuck tone tests.

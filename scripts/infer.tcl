@@ -4,9 +4,12 @@
 package require Tcl 8.6
 
 namespace eval infer {
-    # reference step for the -25 dBm tone, volts (2.0 to 2.9 mV over the corners)
-    variable ref_step_min 1.0e-3
-    variable ref_step_max 4.0e-3
+    # Reference step window, volts (1.33 to 2.35 mV over the corners at -25 dBm).
+    # Up to 7.9 mV (ss_cold) the ratio of the two steps stays within 0.1 dB of
+    # its value at -25 dBm at every corner. Under 0.6 mV the reference step's
+    # own reading noise (4.7 uV with 12 pairs) moves the gain by 0.1 dB at 3 sigma.
+    variable ref_step_min 0.6e-3
+    variable ref_step_max 7.5e-3
     # the output step must clear the LNA-off step by this much, volts
     variable floor_margin 50.0e-6
     variable readings {ref_off ref_on out_off out_on lnaoff_off lnaoff_on}
@@ -117,7 +120,8 @@ proc infer::gain {values k_cal} {
     foreach step [concat [list $ref_step] $steps(ref)] {
         if {$step < $ref_step_min || $step > $ref_step_max} {
             set which [expr {$index == 0 ? "reference step" : "reference step of pair $index"}]
-            error [format "no tone: %s %.4f mV is outside %.1f to %.1f mV" $which \
+            set verdict [expr {$step > $ref_step_max ? "tone too strong" : "no tone"}]
+            error [format "%s: %s %.4f mV is outside %.1f to %.1f mV" $verdict $which \
                        [expr {$step * 1e3}] [expr {$ref_step_min * 1e3}] [expr {$ref_step_max * 1e3}]]
         }
         incr index

@@ -123,6 +123,12 @@ expect_refusal infer_missing_reading infer.tcl [list -kcal 20 $cases/infer_missi
 expect_refusal infer_garbled infer.tcl [list -kcal 20 $cases/infer_garbled.txt] "*no number*"
 expect_refusal infer_missing_file infer.tcl [list -kcal 20 $work/no_such_readings.txt] "*no readings*"
 
+# reference window 0.6 to 7.5 mV: 10 log10(0.1 / 0.61) + 20 and 10 log10(3.0 / 7.4) + 20 inside it
+expect_value infer_ref_low_edge infer.tcl [list -kcal 20 $cases/infer_ref_low_edge.txt] gain_inferred_db 12.1467 0.001
+expect_value infer_ref_high_edge infer.tcl [list -kcal 20 $cases/infer_ref_high_edge.txt] gain_inferred_db 16.0789 0.001
+expect_refusal infer_ref_too_low infer.tcl [list -kcal 20 $cases/infer_ref_too_low.txt] "*no tone*0.5900 mV*"
+expect_refusal infer_ref_too_high infer.tcl [list -kcal 20 $cases/infer_ref_too_high.txt] "*tone too strong*7.6000 mV*"
+
 # repeated pairs: steps 2.0/2.2/2.4 mV and 0.9/0.6/0.9 mV average to the single-pair case
 expect_value infer_pairs_gain infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] gain_inferred_db 15.6067 0.001
 expect_value infer_pairs_ref_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] ref_step_mv 2.2 1e-6

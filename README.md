@@ -62,7 +62,7 @@ In normal mode every internal control sits at 0 V, so a missing VDDD, an open TE
 
     G_inf = 10 log10(dV_out / dV_ref) + K_cal
 
-with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 1 to 4 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
+with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 0.6 to 7.5 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
 
 ## Results
 
@@ -111,6 +111,8 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 | `make sweep` | the M1 width sweep against the Q of L_G |
 | `make reltol` | reruns the typical infer deck at reltol 1e-6 and prints the change in gain_error_db (`REUSE=-reuse` takes the last tt run) |
 | `make crossings` | runs sp, noise, detector and chip at the crossings of the supply, temperature, process and passive ranges, and the bias operating point (V_DS less vdsat of every bias device) at the corners and crossings |
+| `make infer-track` | the production test with the mixer load swept for about 5 to 17 dB of S21 at tt and ss_cold (the infer_track bench), and the inferred gain against S21 of each run |
+| `make tone-level` | both detector steps against the tester's tone level from -37 to -13 dBm at the five corners (the tone_level bench), which set infer.tcl's reference window |
 | `make infer-bond` | the bond-wire term of the inferred gain at 1.5 and 2.5 nH against its closed form, then one infer run at 2.5 nH and ss_cold |
 | `make layout-png` | draws doc/img/CELL.png from each cell's GDS with KLayout |
 | `make seq` | the sequencer's testbench around the model in Icarus, as the seq bench runs it |
