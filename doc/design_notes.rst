@@ -620,3 +620,38 @@ came out 0.65 dB off the infer bench's and seemed to rise by 0.23 dB towards -37
 are now given again after each reset. The tone-off level is read in the run 150 to 200 ns after the
 start and not in its first nanoseconds, where the hold nodes still move by a few microvolts from the
 operating point.
+
+**LNA-off step taken off the output step.** At tt and at ss_cold the output step at low gain was
+too large by about as much as the LNA-off step (2.2 and 6.5 uV), so the tone that reaches the output
+detector past the LNA adds to it in power rather than in amplitude. infer.tcl now takes the gain
+from dV_out - dV_off. Both formulas were compared on the same readings, each with its own K_cal from
+the typical infer bench (20.3399 dB for the plain ratio, 20.3677 dB with the LNA-off step taken
+off). The runs are those of ``make infer-track`` on commit 3c6253b, the 8 dB runs of the row and
+``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at s21_target=14,17``, in dB:
+
+.. code-block:: text
+
+    corner        S21      plain    LNA-off step taken off
+    tt            16.999   -0.014   +0.001
+    tt            13.985   +0.002   +0.004
+    tt            10.977   +0.047   +0.024
+    tt             7.971   +0.113   +0.040
+    tt             4.968   +0.245   +0.076
+    ss_cold       16.997   +1.099   +1.102
+    ss_cold       13.987   +1.140   +1.119
+    ss_cold       10.981   +1.202   +1.134
+    ss_cold        7.976   +1.315   +1.157
+    ss_cold        4.974   +1.518   +1.178
+    ff_cold       16.990   -1.196   -1.199
+    ff_cold       13.979   -1.143   -1.176
+    ff_cold        7.967   -0.911   -1.118
+    ss_hot         7.989   +1.131   +1.133
+    ff_cold_high   7.969   +1.298   +1.165
+
+The drift from 17 to 5 dB fell from 0.26 to 0.08 dB at tt and from 0.42 to 0.08 dB at ss_cold, and
+from 17 to 8 dB at ff_cold from 0.29 to 0.08 dB. What is left is mostly C_T's corner term, which
+does not depend on the gain. At ff_cold the error at 8 dB grows in size, from 0.91 to 1.12 dB,
+because the drift had partly offset C_T's negative term there. The largest error at 8 dB over the
+five corners fell from 1.32 to 1.17 dB. Note that the specification describes the inferred gain as
+the plain ratio of the two steps plus K_cal, and the LNA-off step is a third reading that the
+sequencer already takes for the floor rule.
