@@ -626,8 +626,9 @@ too large by about as much as the LNA-off step (2.2 and 6.5 uV), so the tone tha
 detector past the LNA adds to it in power rather than in amplitude. infer.tcl now takes the gain
 from dV_out - dV_off. Both formulas were compared on the same readings, each with its own K_cal from
 the typical infer bench (20.3399 dB for the plain ratio, 20.3677 dB with the LNA-off step taken
-off). The runs are those of ``make infer-track`` on commit 3c6253b, the 8 dB runs of the row and
-``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at s21_target=14,17``, in dB:
+off). The readings are those of ``make infer-track`` on commit 2171c65, the 8 dB runs of the row and
+``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at s21_target=14,17`` on the same
+commit, in dB:
 
 .. code-block:: text
 
