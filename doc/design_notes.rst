@@ -656,3 +656,25 @@ because the drift had partly offset C_T's negative term there. The largest error
 five corners fell from 1.32 to 1.17 dB. Note that the specification describes the inferred gain as
 the plain ratio of the two steps plus K_cal, and the LNA-off step is a third reading that the
 sequencer already takes for the floor rule.
+
+**Tracking from 5 to 17 dB.** ``make infer-track`` on commit 533e229 (20 minutes on two cores)
+sweeps the mixer load at tt and ss_cold and gives, with the committed K_cal:
+
+.. code-block:: text
+
+    corner   target  load_ohm  S21     G_inf   error   ref step   out step   LNA-off step  infer.tcl
+    tt        5.0     8.92     4.968   5.044   +0.076  1.6150 mV  49.6 uV    2.2 uV        refused: no gain
+    tt        8.0    13.14     7.971   8.011   +0.040  1.6156 mV  96.1 uV    2.2 uV
+    tt       11.0    19.89    10.977  11.000   +0.024  1.6165 mV  189.2 uV   2.2 uV
+    tt       14.0    31.87    13.985  13.989   +0.004  1.6179 mV  374.7 uV   2.2 uV
+    tt       17.0    58.77    16.999  17.000   +0.001  1.6205 mV  748.4 uV   2.2 uV
+    ss_cold   5.0    10.07     4.974   6.152   +1.178  1.9404 mV  80.0 uV    6.5 uV
+    ss_cold   8.0    14.78     7.976   9.132   +1.157  1.9417 mV  152.5 uV   6.4 uV
+    ss_cold  11.0    22.27    10.981  12.115   +1.134  1.9440 mV  297.2 uV   6.5 uV
+    ss_cold  14.0    35.41    13.987  15.106   +1.119  1.9482 mV  586.6 uV   6.6 uV
+    ss_cold  17.0    64.25    16.997  18.099   +1.102  1.9569 mV  1167.3 uV  6.6 uV
+
+S21, G_inf and the error are in dB. Over 12 dB of S21 the error moves by 0.075 dB at tt and 0.076 dB
+at ss_cold, where C_T's corner term sets its level. At 5 dB and tt the output step no longer clears
+the LNA-off step by 50 uV, so infer.tcl refuses the die as no gain, which fails it as a die under
+the floor must be failed. The table still gives its gain by infer.tcl's formula.

@@ -20,7 +20,7 @@ only the wires between cells, to the inductors and to the pins are estimated her
              g1 40 |        | tnode               | rf_out 60 um
               +----+---+    |              +------+------+  30 um  +-----------+
               |  L_G   |    +--- 150 um ---| det_pair    |---------| atest_mux |--80 um-- ATEST
-              +----+---+                   | 69 x 76 um  |         +-----------+
+              +----+---+                   | 69 x 77 um  |         +-----------+
                    | vb1 150 um            +------+------+
            +-------+-------------------------------+--------------+
            | lna_bias (schematic, about 150 x 120 um with its bypass plates)
