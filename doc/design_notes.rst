@@ -770,3 +770,131 @@ then failed on the parameter line inside it, so the configuration leaves the inc
 (``signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0``, commit 58fcc55: reference
 step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
 gave K_cal = 20.2991 dB. The other corners were not run again.
+
+**A bench that lowers the gain.** The infer bench measures only healthy dies (13.6 to 18.4 dB of
+S21), so the infer_track bench runs the same test with the gain brought down to about 8 dB by the
+mixer load at RF_OUT, which is the bench's own resistor and never part of the product. The deck
+first finds the load with two AC runs in normal mode (50 and 25 ohm): the output is then a Norton
+source into the load's conductance, and a third AC run at the conductance that gives the target S21
+lands on it to 0.001 dB. The transient then drives the core's controls through the kit's buffers
+with the sequencer's timing (BIAS_MON, then REF, OUT and OFF, each a 40 ns discharge and two halves
+of 400 ns), and S21 comes from a -40 dBm probe tone in normal mode as in the infer bench. Because
+no co-simulation runs, the AC runs and the transient can share one deck. At tt with the load left
+at 50 ohm the bench gave a gain error of 0.012 dB against 0.000 dB from the infer bench, with the
+reference step 0.15 % and the output step 0.5 % off the infer bench's.
+
+``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on commit 6ae4c90, with the
+calibration of commit 32f3ba9:
+
+.. code-block:: text
+
+    corner        load    S21     G_inf   error   ref step   out step   LNA-off step   CPU
+    tt            13.1    7.971   8.084   +0.113  1.6156 mV  96.1 uV    2.2 uV         4.8 min
+    ss_hot        16.9    7.989   9.120   +1.131  1.3322 mV  100.6 uV   0.6 uV         4.1 min
+    ss_cold       14.8    7.976   9.291   +1.315  1.9417 mV  152.5 uV   6.4 uV         4.4 min
+    ff_cold        9.3    7.967   7.056   -0.911  2.0683 mV  97.1 uV    5.1 uV         4.3 min
+    ff_cold_high  11.9    7.969   9.267   +1.298  2.3303 mV  182.0 uV   6.6 uV         4.0 min
+
+The load is in ohm and S21, G_inf and the error in dB. The row gain_inferred_floor (at most 2 dB)
+is met at every corner. Most of each error is C_T's own term at the capacitor corners (about
++1.14 dB with cap high and -1.21 dB with cap low, see "Inferred gain and the bond wire"), which the
+row allows for. The LNA-off step is 2 to 7 % of the output step at this gain. Before the repair it
+was 7 uV at tt and 26 uV at ss_cold with the gain at its full value.
+
+**The first bench ran at a 10 ps step throughout.** Given ``tran 10p`` with no step limit, ngspice
+caps the step at the print step, so the tone-off halves took as many points as the tone-on halves
+(about 100 a nanosecond). A 100 ps limit, as in the infer bench, took the typical run from 317 to
+290 s and left every reading within 0.1 uV. The tone-on halves keep the 4 GHz tone at about 5 ps a
+point and set the run time.
+
+**Reference window from the detectors' square law.** infer.tcl refused a reference step outside 1 to
+4 mV, while the corners give 1.33 to 2.35 mV at -25 dBm, so a tester whose tone was 1.4 dB low was
+refused at ss_hot and one 2.3 dB high at ff_cold_high. The tone_level bench steps the tone from
+-37 to -13 dBm with both detectors on and the LNA at full gain, which gives the output detector its
+largest signal, and reads the two hold nodes. Through ATEST the same steps read within 0.2 uV.
+``signoff sim signoff/dobra_lna.toml tone_level --corner C`` (what ``make tone-level`` runs) on
+commit 2171c65 gave:
+
+.. code-block:: text
+
+    corner        ref step at -25 dBm   ratio spread, -37 to -22 dBm   ratio 0.1 dB off its -25 dBm value
+    tt            1.626 mV              0.028 dB                       -17.3 dBm, ref step 9.1 mV
+    ss_hot        1.338 mV              0.008 dB                       -14.7 dBm, ref step 13.7 mV
+    ss_cold       1.954 mV              0.049 dB                       -18.8 dBm, ref step 7.9 mV
+    ff_cold       2.095 mV              0.051 dB                       -18.2 dBm, ref step 9.5 mV
+    ff_cold_high  2.353 mV              0.036 dB                       -16.4 dBm, ref step 15.5 mV
+
+Above the square-law range the reference detector compresses first and the gain reads high. The
+window now ends at 7.5 mV, under the 7.9 mV of ss_cold. Below, the ratio holds to the last level
+run, so the lower end is set by noise: with 12 pairs the reference step carries about 4.7 uV of
+reading noise at worst (detector_noise bench), which is 0.1 dB of gain at 3 sigma for a 0.6 mV step.
+A missing, late or stuck tone leaves a few microvolts and is still refused. With the window at 0.6
+to 7.5 mV the tone may lie 3.4 dB under and 5.0 dB over -25 dBm. Dies near the 7 dB floor need more
+than that, because the floor rule asks their output step to clear the LNA-off step by 50 uV, which
+a die at 7 dB does only for a reference step of about 1.1 mV. K_cal was not taken again for this,
+since the calibration point did not move.
+
+**The first tone sweep ran at reltol 1e-3.** ``reset`` after ``alterparam`` takes the options back
+to the deck's, so the levels after the first ran with SPARSE and the default tolerance. The ratio
+came out 0.65 dB off the infer bench's and seemed to rise by 0.23 dB towards -37 dBm. The options
+are now given again after each reset. The tone-off level is read in the run 150 to 200 ns after the
+start and not in its first nanoseconds, where the hold nodes still move by a few microvolts from the
+operating point.
+
+**LNA-off step taken off the output step.** At tt and at ss_cold the output step at low gain was
+too large by about as much as the LNA-off step (2.2 and 6.5 uV), so the tone that reaches the output
+detector past the LNA adds to it in power rather than in amplitude. infer.tcl now takes the gain
+from dV_out - dV_off. Both formulas were compared on the same readings, each with its own K_cal from
+the typical infer bench (20.3399 dB for the plain ratio, 20.3677 dB with the LNA-off step taken
+off). The readings are those of ``make infer-track`` on commit 2171c65, the 8 dB runs of the row and
+``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at s21_target=14,17`` on the same
+commit, in dB:
+
+.. code-block:: text
+
+    corner        S21      plain    LNA-off step taken off
+    tt            16.999   -0.014   +0.001
+    tt            13.985   +0.002   +0.004
+    tt            10.977   +0.047   +0.024
+    tt             7.971   +0.113   +0.040
+    tt             4.968   +0.245   +0.076
+    ss_cold       16.997   +1.099   +1.102
+    ss_cold       13.987   +1.140   +1.119
+    ss_cold       10.981   +1.202   +1.134
+    ss_cold        7.976   +1.315   +1.157
+    ss_cold        4.974   +1.518   +1.178
+    ff_cold       16.990   -1.196   -1.199
+    ff_cold       13.979   -1.143   -1.176
+    ff_cold        7.967   -0.911   -1.118
+    ss_hot         7.989   +1.131   +1.133
+    ff_cold_high   7.969   +1.298   +1.165
+
+The drift from 17 to 5 dB fell from 0.26 to 0.08 dB at tt and from 0.42 to 0.08 dB at ss_cold, and
+from 17 to 8 dB at ff_cold from 0.29 to 0.08 dB. What is left is mostly C_T's corner term, which
+does not depend on the gain. At ff_cold the error at 8 dB grows in size, from 0.91 to 1.12 dB,
+because the drift had partly offset C_T's negative term there. The largest error at 8 dB over the
+five corners fell from 1.32 to 1.17 dB. Note that the specification describes the inferred gain as
+the plain ratio of the two steps plus K_cal, and the LNA-off step is a third reading that the
+sequencer already takes for the floor rule.
+
+**Tracking from 5 to 17 dB.** ``make infer-track`` on commit 533e229 (20 minutes on two cores)
+sweeps the mixer load at tt and ss_cold and gives, with the committed K_cal:
+
+.. code-block:: text
+
+    corner   target  load_ohm  S21     G_inf   error   ref step   out step   LNA-off step  infer.tcl
+    tt        5.0     8.92     4.968   5.044   +0.076  1.6150 mV  49.6 uV    2.2 uV        refused: no gain
+    tt        8.0    13.14     7.971   8.011   +0.040  1.6156 mV  96.1 uV    2.2 uV
+    tt       11.0    19.89    10.977  11.000   +0.024  1.6165 mV  189.2 uV   2.2 uV
+    tt       14.0    31.87    13.985  13.989   +0.004  1.6179 mV  374.7 uV   2.2 uV
+    tt       17.0    58.77    16.999  17.000   +0.001  1.6205 mV  748.4 uV   2.2 uV
+    ss_cold   5.0    10.07     4.974   6.152   +1.178  1.9404 mV  80.0 uV    6.5 uV
+    ss_cold   8.0    14.78     7.976   9.132   +1.157  1.9417 mV  152.5 uV   6.4 uV
+    ss_cold  11.0    22.27    10.981  12.115   +1.134  1.9440 mV  297.2 uV   6.5 uV
+    ss_cold  14.0    35.41    13.987  15.106   +1.119  1.9482 mV  586.6 uV   6.6 uV
+    ss_cold  17.0    64.25    16.997  18.099   +1.102  1.9569 mV  1167.3 uV  6.6 uV
+
+S21, G_inf and the error are in dB. Over 12 dB of S21 the error moves by 0.075 dB at tt and 0.076 dB
+at ss_cold, where C_T's corner term sets its level. At 5 dB and tt the output step no longer clears
+the LNA-off step by 50 uV, so infer.tcl refuses the die as no gain, which fails it as a die under
+the floor must be failed. The table still gives its gain by infer.tcl's formula.
