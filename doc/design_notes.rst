@@ -678,3 +678,9 @@ S21, G_inf and the error are in dB. Over 12 dB of S21 the error moves by 0.075 d
 at ss_cold, where C_T's corner term sets its level. At 5 dB and tt the output step no longer clears
 the LNA-off step by 50 uV, so infer.tcl refuses the die as no gain, which fails it as a die under
 the floor must be failed. The table still gives its gain by infer.tcl's formula.
+
+**The row with the final formula.** ``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on
+commit efd4f38, which takes the LNA-off step off, gave gain_error_db = 0.040 (tt), 1.133 (ss_hot),
+1.157 (ss_cold), 1.118 (ff_cold, reading low) and 1.165 dB (ff_cold_high), with S21 between 7.967
+and 7.989 dB and the readings of the table above. Each run took 250 to 280 s of one core, about
+22 minutes for the five corners, against about 6.5 minutes for each run of the infer bench.
