@@ -92,7 +92,7 @@ check: build test
 	done; exit $$status
 
 calibrate: build
-	tclsh scripts/calibrate.tcl
+	tclsh scripts/calibrate.tcl $(REUSE)
 
 sweep:
 	tclsh scripts/m1_sweep.tcl

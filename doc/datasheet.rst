@@ -390,16 +390,10 @@ about 1.49 ms at 50 MHz.
 
 .. code-block:: text
 
-    G_inf = 10 log10((dV_out - dV_off) / dV_ref) + K_cal,    K_cal = 20.3677 dB
+    G_inf = 10 log10(dV_out / dV_ref) + K_cal,    K_cal = 20.2991 dB
 
-with dV_off the output detector's step with the LNA off. The part of the tone that reaches the
-output detector past the LNA adds to its step in power, and the LNA-off step shows that part, so it
-is taken off before the ratio. Near the floor this keeps the inferred gain from reading high.
-
-K_cal is taken at tt on the extracted core (``make calibrate``, scripts/infer_cal.tcl), and was
-taken again after the det_pair repair (see the design notes, "Gain tracking of the production test")
-and once more on the extraction of the whole core's top cell (see the design notes, "Whole core
-drawn").
+K_cal is taken at tt on the extraction of the whole core (``make calibrate``, scripts/infer_cal.tcl,
+see the design notes, "Whole core drawn").
 ``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
 ``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
 out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 0.6 to 7.5 mV, an output

@@ -841,14 +841,13 @@ are now given again after each reset. The tone-off level is read in the run 150 
 start and not in its first nanoseconds, where the hold nodes still move by a few microvolts from the
 operating point.
 
-**LNA-off step taken off the output step.** At tt and at ss_cold the output step at low gain was
-too large by about as much as the LNA-off step (2.2 and 6.5 uV), so the tone that reaches the output
-detector past the LNA adds to it in power rather than in amplitude. infer.tcl now takes the gain
-from dV_out - dV_off. Both formulas were compared on the same readings, each with its own K_cal from
-the typical infer bench (20.3399 dB for the plain ratio, 20.3677 dB with the LNA-off step taken
-off). The readings are those of ``make infer-track`` on commit 2171c65, the 8 dB runs of the row and
-``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at s21_target=14,17`` on the same
-commit, in dB:
+**LNA-off step taken off the output step, measured and not taken.** At tt and at ss_cold the
+output step at low gain was too large by about as much as the LNA-off step (2.2 and 6.5 uV), so a
+gain taken from dV_out - dV_off was tried. Both formulas were compared on the same readings, each
+with its own K_cal from the typical infer bench (20.3399 dB for the plain ratio, 20.3677 dB with the
+LNA-off step taken off). The readings are those of ``make infer-track`` on commit 2171c65, the 8 dB
+runs of the row and ``signoff sim signoff/dobra_lna.toml infer_track --corner ff_cold --at
+s21_target=14,17`` on the same commit, in dB:
 
 .. code-block:: text
 
@@ -873,12 +872,16 @@ The drift from 17 to 5 dB fell from 0.26 to 0.08 dB at tt and from 0.42 to 0.08 
 from 17 to 8 dB at ff_cold from 0.29 to 0.08 dB. What is left is mostly C_T's corner term, which
 does not depend on the gain. At ff_cold the error at 8 dB grows in size, from 0.91 to 1.12 dB,
 because the drift had partly offset C_T's negative term there. The largest error at 8 dB over the
-five corners fell from 1.32 to 1.17 dB. Note that the specification describes the inferred gain as
-the plain ratio of the two steps plus K_cal, and the LNA-off step is a third reading that the
-sequencer already takes for the floor rule.
+five corners fell from 1.32 to 1.17 dB. infer.tcl keeps the plain ratio all the same, because the
+specification defines the inferred gain as ten times the log of the output step over the reference
+step plus K_cal, and the locked rows judge that figure. With the repaired det_pair the plain ratio
+already holds the row at every corner with 0.7 dB to spare. The LNA-off step stays a reading of its
+own, used by the floor rule and printed by infer.tcl (off_step_mv), and a tester may log it.
 
 **Tracking from 5 to 17 dB.** ``make infer-track`` on commit 533e229 (20 minutes on two cores)
-sweeps the mixer load at tt and ss_cold and gives, with the committed K_cal:
+sweeps the mixer load at tt and ss_cold. The G_inf and error columns below were computed with the
+LNA-off step taken off and K_cal = 20.3677 dB; the plain ratio's errors for the same readings are
+in the table above.
 
 .. code-block:: text
 
@@ -894,13 +897,11 @@ sweeps the mixer load at tt and ss_cold and gives, with the committed K_cal:
     ss_cold  14.0    35.41    13.987  15.106   +1.119  1.9482 mV  586.6 uV   6.6 uV
     ss_cold  17.0    64.25    16.997  18.099   +1.102  1.9569 mV  1167.3 uV  6.6 uV
 
-S21, G_inf and the error are in dB. Over 12 dB of S21 the error moves by 0.075 dB at tt and 0.076 dB
-at ss_cold, where C_T's corner term sets its level. At 5 dB and tt the output step no longer clears
+S21, G_inf and the error are in dB. Over 12 dB of S21 this error moves by 0.075 dB at tt and 0.076 dB
+at ss_cold, and the plain ratio's by 0.26 and 0.42 dB. C_T's corner term sets the level at ss_cold. At 5 dB and tt the output step no longer clears
 the LNA-off step by 50 uV, so infer.tcl refuses the die as no gain, which fails it as a die under
 the floor must be failed. The table still gives its gain by infer.tcl's formula.
 
-**The row with the final formula.** ``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on
-commit efd4f38, which takes the LNA-off step off, gave gain_error_db = 0.040 (tt), 1.133 (ss_hot),
-1.157 (ss_cold), 1.118 (ff_cold, reading low) and 1.165 dB (ff_cold_high), with S21 between 7.967
-and 7.989 dB and the readings of the table above. Each run took 250 to 280 s of one core, about
-22 minutes for the five corners, against about 6.5 minutes for each run of the infer bench.
+**CPU time of the row.** ``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on commit
+efd4f38 took 250 to 280 s of one core a corner, about 22 minutes for the five corners, against about
+6.5 minutes for each run of the infer bench.

@@ -7,8 +7,8 @@ source [file join $root scripts infer.tcl]
 source [file join $root scripts infer_run.tcl]
 
 # The post script refuses without a calibration, so signoff may fail here;
-# the readings are what we need.
-set message [infer::typical_run 0]
+# the readings are what we need. -reuse takes the tt run that signoff left.
+set message [infer::typical_run [expr {"-reuse" in $argv}]]
 if {$message ne ""} {puts "signoff sim: $message"}
 set readings [file join $infer::typical_dir readings.txt]
 if {[catch {

@@ -78,11 +78,8 @@ proc infer::mean {numbers} {
     return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
 }
 
-# G_inf = 10 log10((dV_out - dV_off) / dV_ref) + K_cal, with each step the mean
-# of its pairs' tone-on minus tone-off. The tone that reaches the output
-# detector past the LNA adds to its step in power, nearly as the LNA-off step
-# shows it, so taking that step off keeps the gain from reading high near the
-# floor.
+# G_inf = 10 log10(dV_out / dV_ref) + K_cal, with each step the mean of its
+# pairs' tone-on minus tone-off.
 proc infer::gain {values k_cal} {
     variable readings
     variable ref_step_min
@@ -134,7 +131,7 @@ proc infer::gain {values k_cal} {
                    [expr {$out_step * 1e3}] [expr {$off_step * 1e3}]]
     }
     return [dict create \
-                gain_db [expr {10.0 * log10(($out_step - $off_step) / $ref_step) + $k_cal}] \
+                gain_db [expr {10.0 * log10($out_step / $ref_step) + $k_cal}] \
                 ref_step $ref_step out_step $out_step off_step $off_step pairs $pairs]
 }
 

@@ -26,8 +26,7 @@ if {[llength $folders] == 0} {
 }
 
 # Each run's readings go through infer.tcl. A run that it refuses (a die under
-# the floor reads "no gain") still gets its gain by infer.tcl's formula, so the
-# curve goes on below the floor.
+# the floor reads "no gain") still gets its ratio, so the curve goes on below it.
 source [file join $root scripts infer.tcl]
 source [file join $root scripts infer_cal.tcl]
 set rows {}
@@ -40,7 +39,7 @@ foreach folder $folders {
         set ref_step [expr {[infer::mean [dict get $values ref_on]] - [infer::mean [dict get $values ref_off]]}]
         set out_step [expr {[infer::mean [dict get $values out_on]] - [infer::mean [dict get $values out_off]]}]
         set off_step [expr {[infer::mean [dict get $values lnaoff_on]] - [infer::mean [dict get $values lnaoff_off]]}]
-        set gain [expr {10.0 * log10(($out_step - $off_step) / $ref_step) + $infer::k_cal}]
+        set gain [expr {10.0 * log10($out_step / $ref_step) + $infer::k_cal}]
         set s21 [dict get $values s21_db]
     } message]} {
         puts stderr "infer_track.tcl: [file tail $folder]: $message"

@@ -107,13 +107,12 @@ expect_refusal nf_empty nf.tcl [list -temp 27 $cases/noise_empty.dat] "*no noise
 expect_refusal nf_short_band nf.tcl [list -temp 16.85 $cases/band_short.dat] "*do not span*"
 expect_refusal nf_no_temperature nf.tcl [list $cases/band_rising.dat] "*temperature*"
 
-# inferred gain: 10 log10((0.8 - 0.01) / 2.2) + 20 = 15.5520 dB, error against 16 dB
-expect_value infer_known_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_inferred_db 15.5520 0.001
-expect_value infer_known_error infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_error_db 0.4480 0.001
-
-# LNA-off step taken off the output step: 10 log10((0.5 - 0.1) / 2.0) + 20; without it 13.98 dB,
-# with it added 14.77 dB
-expect_value infer_off_step infer.tcl [list -kcal 20 $cases/infer_off_step.txt] gain_inferred_db 13.0103 0.001
+# inferred gain: 10 log10(0.8 / 2.2) + 20 = 15.6067 dB, error against 16 dB
+expect_value infer_known_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_inferred_db 15.6067 0.001
+expect_value infer_known_error infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_error_db 0.3933 0.001
+# the LNA-off step (0.1 mV here) stays out of the ratio: 10 log10(0.5 / 2.0) + 20
+expect_value infer_off_step_apart infer.tcl [list -kcal 20 $cases/infer_off_step.txt] gain_inferred_db 13.9794 0.001
+expect_value infer_off_step_read infer.tcl [list -kcal 20 $cases/infer_off_step.txt] off_step_mv 0.1 1e-6
 expect_value infer_committed_calibration infer.tcl [list $cases/infer_known.txt] ref_step_mv 2.2 1e-6
 
 # refusals
@@ -127,14 +126,14 @@ expect_refusal infer_missing_reading infer.tcl [list -kcal 20 $cases/infer_missi
 expect_refusal infer_garbled infer.tcl [list -kcal 20 $cases/infer_garbled.txt] "*no number*"
 expect_refusal infer_missing_file infer.tcl [list -kcal 20 $work/no_such_readings.txt] "*no readings*"
 
-# reference window 0.6 to 7.5 mV: 10 log10(0.099 / 0.61) + 20 and 10 log10(2.999 / 7.4) + 20 inside it
-expect_value infer_ref_low_edge infer.tcl [list -kcal 20 $cases/infer_ref_low_edge.txt] gain_inferred_db 12.1031 0.001
-expect_value infer_ref_high_edge infer.tcl [list -kcal 20 $cases/infer_ref_high_edge.txt] gain_inferred_db 16.0774 0.001
+# reference window 0.6 to 7.5 mV: 10 log10(0.1 / 0.61) + 20 and 10 log10(3.0 / 7.4) + 20 inside it
+expect_value infer_ref_low_edge infer.tcl [list -kcal 20 $cases/infer_ref_low_edge.txt] gain_inferred_db 12.1467 0.001
+expect_value infer_ref_high_edge infer.tcl [list -kcal 20 $cases/infer_ref_high_edge.txt] gain_inferred_db 16.0789 0.001
 expect_refusal infer_ref_too_low infer.tcl [list -kcal 20 $cases/infer_ref_too_low.txt] "*no tone*0.5900 mV*"
 expect_refusal infer_ref_too_high infer.tcl [list -kcal 20 $cases/infer_ref_too_high.txt] "*tone too strong*7.6000 mV*"
 
-# repeated pairs: steps 2.0/2.2/2.4 mV, 0.9/0.6/0.9 mV and 5/15/10 uV average to the single-pair case
-expect_value infer_pairs_gain infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] gain_inferred_db 15.5520 0.001
+# repeated pairs: steps 2.0/2.2/2.4 mV and 0.9/0.6/0.9 mV average to the single-pair case
+expect_value infer_pairs_gain infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] gain_inferred_db 15.6067 0.001
 expect_value infer_pairs_ref_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] ref_step_mv 2.2 1e-6
 expect_value infer_pairs_out_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] out_step_mv 0.8 1e-6
 expect_value infer_pairs_count infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] pairs 3 0

@@ -63,9 +63,9 @@ The top cell places and wires the five cells as Floorplan of the core describes,
 
 In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up without reset leaves the amplifier on. A test pass steps through the bias monitor and the tone-off and tone-on halves of the reference detector, the output detector and the output detector with the LNA off. Each of the three detector states repeats its tone-off and tone-on pair 12 times, so that the tester can average away the followers' flicker noise. Each reading settles for 16 clocks and then raises READY for 4. READY falls on the edge that starts the next state, so the tester samples ATEST inside the READY window and clear of its falling edge (the benches average from 10 ns after the rise to 20 ns before the fall). The inferred gain is
 
-    G_inf = 10 log10((dV_out - dV_off) / dV_ref) + K_cal
+    G_inf = 10 log10(dV_out / dV_ref) + K_cal
 
-with each dV the tone-on minus tone-off reading averaged over the 12 pairs, dV_off that of the output detector with the LNA off, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 0.6 to 7.5 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
+with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 0.6 to 7.5 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
 
 ## Results
 
