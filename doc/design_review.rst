@@ -1,12 +1,12 @@
 Design review
 =============
 
-The findings below came from three readings of the plan against the specification, each shown
-with a worked case and no simulation: one before any circuit was drawn, one after the first
-landing of the schematics, and one of the step that drew the core. The last column names the row,
-test or recorded run that covers each one, and says where that coverage is still to come. The last
-two rows come from a later reading of the core with every row met, which also ran the extracted
-core.
+The findings below came from four readings of the plan against the specification: one before any
+circuit was drawn, one after the first landing of the schematics, one of the step that drew the
+core, and one of the steps beyond the specification (the whole core drawn, and a low-gain mode).
+Each was shown with a worked case, without simulation, except the production test's drift with
+gain, which came from runs on the extracted core. The last column names the row, test or recorded
+run that covers each one, and says where that coverage is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +136,18 @@ core.
        and the reading noise. The datasheet states the tone's tolerance.
      - infer.tcl's tests at both ends of the window and just outside it, and the missing, late and
        stuck tone tests.
+   * - A gain step after M2 (steering half of M3's current into VDDA) lowers the gain but leaves
+       IIP3 near -5.4 dBm against the -2 dBm planned for the low-gain mode, because the largest
+       relative swing is at M2's gate, not at d2.
+     - serious
+     - A measured distortion budget (third-order products at d1, g2 and d2) first, then the step
+       ahead of the stage that dominates.
+     - Not covered yet. It belongs to the low-gain mode, which is not built; its distortion budget
+       and its low-gain IIP3 row will cover it.
+   * - A gate and its bypass switched from VSS onto vbc dip vbc by 0.26 V for 0.4 pF at ss_cold and
+       put M2 in triode on every gain change.
+     - medium
+     - A main bypass ten or more times the switched capacitance, or a replica feed for the switched
+       gates, transmission gates sized for ss_cold and no undamped gate bypass.
+     - Not covered yet. It belongs to the low-gain mode, which is not built; its gain-settling bench
+       at ss_cold with M2's V_DS less vdsat, and the step and K rows in both modes, will cover it.

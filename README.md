@@ -110,7 +110,7 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make test` | runs the tests of nf.tcl, infer.tcl, reading_noise.tcl and merge_fingers.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
-| `make calibrate` | derives K_cal for infer.tcl from the infer bench at tt and writes scripts/infer_cal.tcl |
+| `make calibrate` | derives K_cal for infer.tcl from the infer bench at tt and writes scripts/infer_cal.tcl (`REUSE=-reuse` takes the last tt run) |
 | `make sweep` | the M1 width sweep against the Q of L_G |
 | `make reltol` | reruns the typical infer deck at reltol 1e-6 and prints the change in gain_error_db (`REUSE=-reuse` takes the last tt run) |
 | `make crossings` | runs sp, noise, detector and chip at the crossings of the supply, temperature, process and passive ranges, and the bias operating point (V_DS less vdsat of every bias device) at the corners and crossings |
