@@ -167,7 +167,6 @@ there. It is a fifth corner of the configuration for the detector settling (see 
     xbias.xmpf               439           409           666           492           674           236           440           439           484
     xbias.xmpfx              203           250           126           139           140           253           216           189           124
 
-
 **Detector bias noise.** vbd and vbn came from the beta multiplier through pfet mirrors, which
 copied its flicker noise into both detectors. They are now fed from VDDA through poly resistors (RPD
 about 98 kohm, RPN about 141 kohm), with MD made 16 by 8 um. Their supply rejection is weaker, which
@@ -500,24 +499,6 @@ vb2's two plates and CD sit to its right, and a substrate ring on vss runs round
 
 The ports face the RF row on the top edge, except lna_off:
 
-Gain tracking of the production test
-------------------------------------
-
-**Feed-through from the test node into the output detector.** With the gain lowered by a load at d2
-the inferred gain read high, by 0.21 dB at an S21 of 12.5 dB and by 1.19 dB at 4.8 dB (tt), and the
-LNA-off step was 7 uV at tt and 26 uV at ss_cold against 3 uV on the schematic. The first det_pair
-ran the met1 spines of ref_gate and out_gate side by side at 1 um pitch, with the two gate tracks
-of the follower row, the two coupling-capacitor exits and the two resistor taps also in adjacent
-pairs. At the floor the tone on ref_gate then reached out_gate with a third of the output
-detector's own signal. The cell is now routed in two groups. The reference nets take the first
-spines and the output nets the last, with a vss spine between them over the whole height. The two
-gates leave the follower row on opposite sides, a vss track lies between every pair of exits, the
-resistors tap the gates at their outer ends, the followers carry vdda on their outer stripes so
-that a gate loop never faces the other detector's source, and the tail devices alternate in
-orientation so that where A meets B two tail nets face each other. The couplings below are the
-``Cw`` entries of build/extracted/det_pair.spice after ``make build``, on commit 0f13894 (before)
-and on the commit that carries this entry (after), in fF:
-
 .. list-table::
    :header-rows: 1
 
@@ -651,6 +632,27 @@ it. The start-up fault gave a chip gain of -63.0 dB at tt and -63.8 dB at ss_col
 (``signoff sim signoff/dobra_lna.toml chip --corner tt,ss_cold``), against 16.11 and 15.31 dB.
 The layout fault of the bias's own configuration puts MPM's drains on vbc, and LVS catches it.
 
+Gain tracking of the production test
+------------------------------------
+
+**Feed-through from the test node into the output detector.** With the gain lowered by a load at d2
+the inferred gain read high, by 0.21 dB at an S21 of 12.5 dB and by 1.19 dB at 4.8 dB (tt), and the
+LNA-off step was 7 uV at tt and 26 uV at ss_cold against 3 uV on the schematic. The first det_pair
+ran the met1 spines of ref_gate and out_gate side by side at 1 um pitch, with the two gate tracks
+of the follower row, the two coupling-capacitor exits and the two resistor taps also in adjacent
+pairs. At the floor the tone on ref_gate then reached out_gate with a third of the output
+detector's own signal. The cell is now routed in two groups. The reference nets take the first
+spines and the output nets the last, with a vss spine between them over the whole height. The two
+gates leave the follower row on opposite sides, a vss track lies between every pair of exits, the
+resistors tap the gates at their outer ends, the followers carry vdda on their outer stripes so
+that a gate loop never faces the other detector's source, and the tail devices alternate in
+orientation so that where A meets B two tail nets face each other. The couplings below are the
+``Cw`` entries of build/extracted/det_pair.spice after ``make build``, on commit 0f13894 (before)
+and on the commit that carries this entry (after), in fF:
+
+.. list-table::
+   :header-rows: 1
+
    * - Nets
      - Before
      - After
@@ -697,79 +699,6 @@ reference step of 1.6224 mV and an output step of 0.6418 mV (1.6475 and 0.6686 m
 LNA-off step of 4.1 uV (7 uV before). The feed-through had added about 4 % to the output step at
 full gain, so with the old K_cal the inferred gain now read 0.115 dB low at tt. ``make calibrate``
 on that commit gave K_cal = 20.3399 dB (20.2251 dB before).
-
-Whole core drawn
-----------------
-
-The single benches below ran on the flat extraction of the whole core (``signoff sim
-signoff/dobra_lna.toml BENCH --corner CORNER``, commit df463ec). The netlist of each run holds
-lna_top as the project extracted it (with the kit's buffers in the chip and detector benches) and
-no leaf netlist, so no block of the core was simulated from its schematic. None of these is a
-whole sign-off run.
-
-.. code-block:: text
-
-    bench     corner   figures
-    sp        tt       S21 min 14.95 dB, S11 -12.13 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
-                       K min 23.1, S12 max -62.8 dB
-    sp        ss_hot   S21 min 13.15 dB, S11 -9.93 dB (2 nH), -8.76 dB worst of 1.5 and 2.5 nH,
-                       K min 27.1, S12 max -63.1 dB
-    noise     tt       NF max 3.55 dB (at 3.1 GHz)
-    chip      tt       gain 16.04 dB
-    detector  tt       settling 39.9 ns (output), 45.3 ns (reference)
-    model     tt       s21_error_db 0.0066 dB
-
-**Bias monitor gate past its levels.** The first on-resistance bench of atest_mux swept the bias
-monitor's gate up to 0.7 V and read 329 ohm at ss_cold, over the 300 ohm that the mux is sized for.
-VMON never sits there at ss_cold. Its operating point on the schematic bias was 0.45 V at ss_cold,
-0.47 V at ff_cold, 0.58 V at tt and 0.66 V at ss_hot (a scratch operating-point deck under
-``signoff sim``). The bench now sweeps the bias gate over 0.4 to 0.65 V and the detector gates over
-0.1 to 0.4 V, and ``signoff run signoff/atest_mux.toml`` gives 229 ohm at worst (ss_cold, 0.65 V).
-The gate stays 12 um wide, because VMON leaves the bias block through 7.5 kohm and is read at DC.
-
-**Notches beside device strips.** The first atest_mux script joined the inverters' source and drain
-strips with jogs shorter than the strips, which left 0.04 to 0.12 um gaps of met1 beside them, and
-its via runs ended flush with their met2. The jogs now cover the whole strip and every via run has
-0.1 um of metal past its ends.
-
-**Children read as empty.** The first top-cell script saved each child's layout to a scratch
-folder with ``save lna_top_ports/CELL.mag`` to read its labels. Magic took the path as the cell's
-new name, so the later ``getcell`` found no cell of the old name and placed empty boxes. The
-script now sets the child's file path with ``cellname filepath`` and saves under its own name.
-
-**ref_det shorted to vss.** The first route left det_pair's ref_det label eastward on metal2 at
-the label's height, where det_pair's own vss shield track runs 0.2 um above, and LVS found ref_det
-and out_det merged into vss (one hold capacitor fewer, both mux inputs on vss). ref_det now follows
-its spine down to the free band between the vss and ref_det labels before it crosses the other
-spines.
-
-**tnode beside g1 in the channel.** With a 1 um vss strip on metal4 between tnode's channel run
-(metal3) and g1's run (metal5), 6.5 um apart, the wiring still added 0.5 fF between tnode and g1
-(extraction of the top cell less that of the five cells). Magic places 0.3 fF of it on the channel
-run. A 5.5 um metal4 strip now covers tnode's run and the tie row beside it, a vss plate covers the
-one crossing in the left margin, and the added coupling is 0.19 fF.
-
-**Bias lines side by side.** vbd, vbn and vmon first ran round det_pair at 1.5 um pitch, which
-added 12 fF between vbd and vbn and 12 fF between vbn and vmon. At 3 um pitch the additions are
-6.5 fF each.
-
-**Stage currents in one extraction.** The stage_currents bench read M1 and M2 in each stage's own
-vss pin, which the top cell joins into one net, and it instantiated the leaf cells, which the
-sign-off configuration no longer lists. It now reads the core: L_2 carries M2's current, and M1's
-is L_D's current plus R_L's, the voltage across L_D over a kit resistor of R_L's size measured in
-the same run. ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` on the extraction
-of commit df463ec gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
-extracted one by one.
-
-**Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``
-in its spice includes while the bench included it too. ngspice ignored the second subcircuit but
-then failed on the parameter line inside it, so the configuration leaves the include to the deck.
-
-**Calibration point of the whole core.** With K_cal from the cells extracted one by one
-(20.3399 dB), the infer bench on the whole core's extraction read a gain error of 0.041 dB at tt
-(``signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0``, commit 58fcc55: reference
-step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
-gave K_cal = 20.2991 dB. The other corners were not run again.
 
 **A bench that lowers the gain.** The infer bench measures only healthy dies (13.6 to 18.4 dB of
 S21), so the infer_track bench runs the same test with the gain brought down to about 8 dB by the
@@ -897,11 +826,85 @@ in the table above.
     ss_cold  14.0    35.41    13.987  15.106   +1.119  1.9482 mV  586.6 uV   6.6 uV
     ss_cold  17.0    64.25    16.997  18.099   +1.102  1.9569 mV  1167.3 uV  6.6 uV
 
-S21, G_inf and the error are in dB. Over 12 dB of S21 this error moves by 0.075 dB at tt and 0.076 dB
-at ss_cold, and the plain ratio's by 0.26 and 0.42 dB. C_T's corner term sets the level at ss_cold. At 5 dB and tt the output step no longer clears
-the LNA-off step by 50 uV, so infer.tcl refuses the die as no gain, which fails it as a die under
-the floor must be failed. The table still gives its gain by infer.tcl's formula.
+S21, G_inf and the error are in dB. Over 12 dB of S21 this error moves by 0.075 dB at tt and 0.076
+dB at ss_cold, and the plain ratio's by 0.26 and 0.42 dB. C_T's corner term sets the level at
+ss_cold. At 5 dB and tt the output step no longer clears the LNA-off step by 50 uV, so infer.tcl
+refuses the die as no gain, which fails it as a die under the floor must be failed. The table still
+gives its gain.
 
 **CPU time of the row.** ``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on commit
 efd4f38 took 250 to 280 s of one core a corner, about 22 minutes for the five corners, against about
 6.5 minutes for each run of the infer bench.
+
+Whole core drawn
+----------------
+
+The single benches below ran on the flat extraction of the whole core (``signoff sim
+signoff/dobra_lna.toml BENCH --corner CORNER``, commit df463ec). The netlist of each run holds
+lna_top as the project extracted it (with the kit's buffers in the chip and detector benches) and
+no leaf netlist, so no block of the core was simulated from its schematic. None of these is a
+whole sign-off run.
+
+.. code-block:: text
+
+    bench     corner   figures
+    sp        tt       S21 min 14.95 dB, S11 -12.13 dB (2 nH), -9.86 dB worst of 1.5 and 2.5 nH,
+                       K min 23.1, S12 max -62.8 dB
+    sp        ss_hot   S21 min 13.15 dB, S11 -9.93 dB (2 nH), -8.76 dB worst of 1.5 and 2.5 nH,
+                       K min 27.1, S12 max -63.1 dB
+    noise     tt       NF max 3.55 dB (at 3.1 GHz)
+    chip      tt       gain 16.04 dB
+    detector  tt       settling 39.9 ns (output), 45.3 ns (reference)
+    model     tt       s21_error_db 0.0066 dB
+
+**Bias monitor gate past its levels.** The first on-resistance bench of atest_mux swept the bias
+monitor's gate up to 0.7 V and read 329 ohm at ss_cold, over the 300 ohm that the mux is sized for.
+VMON never sits there at ss_cold. Its operating point on the schematic bias was 0.45 V at ss_cold,
+0.47 V at ff_cold, 0.58 V at tt and 0.66 V at ss_hot (a scratch operating-point deck under
+``signoff sim``). The bench now sweeps the bias gate over 0.4 to 0.65 V and the detector gates over
+0.1 to 0.4 V, and ``signoff run signoff/atest_mux.toml`` gives 229 ohm at worst (ss_cold, 0.65 V).
+The gate stays 12 um wide, because VMON leaves the bias block through 7.5 kohm and is read at DC.
+
+**Notches beside device strips.** The first atest_mux script joined the inverters' source and drain
+strips with jogs shorter than the strips, which left 0.04 to 0.12 um gaps of met1 beside them, and
+its via runs ended flush with their met2. The jogs now cover the whole strip and every via run has
+0.1 um of metal past its ends.
+
+**Children read as empty.** The first top-cell script saved each child's layout to a scratch
+folder with ``save lna_top_ports/CELL.mag`` to read its labels. Magic took the path as the cell's
+new name, so the later ``getcell`` found no cell of the old name and placed empty boxes. The
+script now sets the child's file path with ``cellname filepath`` and saves under its own name.
+
+**ref_det shorted to vss.** The first route left det_pair's ref_det label eastward on metal2 at
+the label's height, where det_pair's own vss shield track runs 0.2 um above, and LVS found ref_det
+and out_det merged into vss (one hold capacitor fewer, both mux inputs on vss). ref_det now follows
+its spine down to the free band between the vss and ref_det labels before it crosses the other
+spines.
+
+**tnode beside g1 in the channel.** With a 1 um vss strip on metal4 between tnode's channel run
+(metal3) and g1's run (metal5), 6.5 um apart, the wiring still added 0.5 fF between tnode and g1
+(extraction of the top cell less that of the five cells). Magic places 0.3 fF of it on the channel
+run. A 5.5 um metal4 strip now covers tnode's run and the tie row beside it, a vss plate covers the
+one crossing in the left margin, and the added coupling is 0.19 fF.
+
+**Bias lines side by side.** vbd, vbn and vmon first ran round det_pair at 1.5 um pitch, which
+added 12 fF between vbd and vbn and 12 fF between vbn and vmon. At 3 um pitch the additions are
+6.5 fF each.
+
+**Stage currents in one extraction.** The stage_currents bench read M1 and M2 in each stage's own
+vss pin, which the top cell joins into one net, and it instantiated the leaf cells, which the
+sign-off configuration no longer lists. It now reads the core: L_2 carries M2's current, and M1's
+is L_D's current plus R_L's, the voltage across L_D over a kit resistor of R_L's size measured in
+the same run. ``signoff sim signoff/dobra_lna.toml stage_currents --corner tt`` on the extraction
+of commit df463ec gave 7.888 mA and 4.841 mA, as the per-stage vss returns had given on the cells
+extracted one by one.
+
+**Inductor model included twice.** ``signoff/lna_top.toml`` first listed ``spice/ind_q8.spice``
+in its spice includes while the bench included it too. ngspice ignored the second subcircuit but
+then failed on the parameter line inside it, so the configuration leaves the include to the deck.
+
+**Calibration point of the whole core.** With K_cal from the cells extracted one by one
+(20.3399 dB), the infer bench on the whole core's extraction read a gain error of 0.041 dB at tt
+(``signoff sim signoff/dobra_lna.toml infer --corner tt --samples 0``, commit 58fcc55: reference
+step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
+gave K_cal = 20.2991 dB. The other corners were not run again.
