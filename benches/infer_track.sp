@@ -33,8 +33,10 @@ cload rf_out 0 150f
 
 * Test states as the sequencer steps them at 50 MHz: BIAS_MON from 100 ns,
 * then REF, OUT and OFF, each a 40 ns discharge, a tone-off half of 400 ns
-* and a tone-on half of 400 ns. The tester switches its tone 35 ns after
-* each half begins, as in the infer bench.
+* and a tone-on half of 400 ns. The tester here turns its tone on as late as
+* the test allows (170 ns into a tone-on half, SETTLE less 150 ns) and off
+* 35 ns into the next half. Every reading then comes at the latest tone, and
+* the run carries a third less of the 4 GHz tone, which sets its length.
 vlna_off lna_off_drive 0 pwl(0 0 2180n 0 2181n {vddd})
 vdet_on det_on_drive 0 pwl(0 0 100n 0 101n {vddd})
 vtnode_free tnode_free_drive 0 pwl(0 0 100n 0 101n {vddd})
@@ -43,8 +45,8 @@ vsel_ref sel_ref_drive 0 pwl(0 0 540n 0 541n {vddd} 1340n {vddd} 1341n 0)
 vsel_out sel_out_drive 0 pwl(0 0 1380n 0 1381n {vddd} 2180n {vddd} 2181n 0 2220n 0 2221n {vddd})
 vatest_dis atest_dis_drive 0 pwl(0 0 500n 0 501n {vddd} 540n {vddd} 541n 0
 + 1340n 0 1341n {vddd} 1380n {vddd} 1381n 0 2180n 0 2181n {vddd} 2220n {vddd} 2221n 0)
-vtone tone_envelope 0 pwl(0 0 975n 0 975.1n 1 1375n 1 1375.1n 0 1815n 0 1815.1n 1
-+ 2215n 1 2215.1n 0 2655n 0 2655.1n 1)
+vtone tone_envelope 0 pwl(0 0 1110n 0 1110.1n 1 1375n 1 1375.1n 0 1950n 0 1950.1n 1
++ 2215n 1 2215.1n 0 2790n 0 2790.1n 1)
 btone tester_emf 0 v = {tone_emf} * v(tone_envelope) * sin(2*pi*ftone*time)
 rtone tester_emf test_in 50
 ctest test_in 0 300f
