@@ -839,7 +839,7 @@ to 425 s each in CI, and signoff starts them last, after every row of the specif
 ran on their own at the end of the spec group (see "The whole core in sign-off"). The bench's tester
 now turns its tone on 170 ns into each tone-on half, the latest that the test allows, and off 35 ns
 into the next half, which takes a third of the 4 GHz tone out of the run. ``signoff sim
-signoff/dobra_lna.toml infer_track --corner tt,ss_cold`` on commit cd47daa with that change took
+signoff/dobra_lna.toml infer_track --corner tt,ss_cold`` with the bench of commit e0b9a79 took
 252 s for the two runs side by side, and moved gain_error_db from 0.1222 to 0.1266 dB (tt) and from
 1.2626 to 1.2680 dB (ss_cold) against the CI run of commit 18127ad.
 
