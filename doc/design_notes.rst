@@ -916,23 +916,23 @@ then failed on the parameter line inside it, so the configuration leaves the inc
 step 1.5639 mV, output step 0.5938 mV, LNA-off step 3.9 uV). ``make calibrate`` on the same commit
 gave K_cal = 20.2991 dB. The other corners were not run again.
 
-**The whole core in sign-off.** The CI run of commit 18127ad on a fresh clone (``.ci/run``, 1682 s
-on 8 cores) simulated every row on the flat extraction of lna_top and ended SIGNOFF PASS in all
-seven configurations. The production test in that run, from the infer and infer_track benches'
-printouts:
+**The whole core in sign-off.** The CI runs of commits 18127ad (1682 s) and 26d3595 (1619 s on a
+slower day) on fresh clones simulated every row on the flat extraction of lna_top and ended SIGNOFF
+PASS in all seven configurations. The production test in the run of 26d3595, from the infer and
+infer_track benches' printouts:
 
 .. code-block:: text
 
     corner        infer error   LNA-off step   infer_track S21   error   LNA-off step   load
-    tt            0.000 dB      3.9 uV         7.971 dB          0.122   1.9 uV         13.5 ohm
-    ss_hot        1.136         2.8            7.981             1.123   0.3            17.7
-    ss_cold       1.251         27.9           7.974             1.263   6.1            15.6
-    ff_cold       1.162         9.6            7.966             0.881   4.8            9.4
-    ff_cold_high  1.157         19.2           7.969             1.316   6.5            12.0
+    tt            0.000 dB      3.9 uV         7.971 dB          0.127   1.9 uV         13.5 ohm
+    ss_hot        1.136         2.8            7.981             1.135   0.6            17.7
+    ss_cold       1.251         27.9           7.974             1.268   6.2            15.6
+    ff_cold       1.162         9.6            7.966             0.866   4.8            9.4
+    ff_cold_high  1.157         19.2           7.969             1.320   6.6            12.0
 
 The infer bench's LNA-off step at ss_cold stayed near the 26 uV seen before the det_pair repair,
-while the tracking bench reads 6.1 uV at the same corner. Copies of both decks that also measured
-RF_OUT in the tone-on half of the LNA-off state (a scratch run at ss_cold on the same commit, not
+while the tracking bench reads 6.2 uV at the same corner. Copies of both decks that also measured
+RF_OUT in the tone-on half of the LNA-off state (a scratch run at ss_cold on commit 18127ad, not
 part of the project) gave 43.9 uV peak to peak into the infer bench's 50 ohm and 18.8 uV into the
 tracking bench's 15.6 ohm, with the same 13 mV at RF_IN. So most of that step is the switched-off
 amplifier's own output at RF_OUT, which the lower load of the tracking bench cuts, and not coupling
