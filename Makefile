@@ -6,7 +6,7 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-MERGED    := $(patsubst layout/%.tcl,build/merged/%.spice,$(wildcard layout/*.tcl))
+MERGED    := build/merged/lna_top.spice
 BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
@@ -50,16 +50,12 @@ build/layout/lna_top.lef: build/layout/lna_top.gds scripts/lef.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/lef.tcl > lna_top_lef.log 2>&1 < /dev/null
 	@[ -s $@ ] || { echo "magic wrote no $@ (see build/layout/lna_top_lef.log)"; exit 1; }
 
-# Magic's extraction of each drawn cell (signoff extract, which also matches it
-# to the schematic), with each transistor's parallel fingers merged into one
-# instance; scripts/merge_fingers.tcl says why the merged netlist is the same
-# circuit. The whole-macro configuration simulates these.
+# Magic's extraction of the core's top cell (signoff extract, which also
+# matches it to the schematic), with each transistor's parallel fingers merged
+# into one instance; scripts/merge_fingers.tcl says why the merged netlist is
+# the same circuit. The whole-macro configuration simulates it. The leaf cells
+# are extracted by their own configurations.
 merged: $(MERGED)
-
-build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.tcl
-	@mkdir -p build/merged
-	@$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
-	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 build/merged/lna_top.spice: build/layout/lna_top.gds build/spice/lna_top.spice signoff/lna_top.toml scripts/merge_fingers.tcl
 	@mkdir -p build/merged

@@ -304,14 +304,20 @@ resistor xrq 62.5 14 vr vss
 short_nfet xmi1n 64.5 1 en lna_off
 short_nfet xmi2n 67.0 1 off en
 
+# n-well from x1 to x2 over the short pfets, its tap bar along the bottom
+proc tapped_well {x1 x2} {
+    global y_p
+    rect nwell $x1 1.6 $x2 [expr {$y_p + 6.0}]
+    rect nsd [expr {$x1 + 0.4}] 2.0 [expr {$x2 - 0.4}] 2.4
+    rect nsc [expr {$x1 + 0.5}] 2.115 [expr {$x2 - 0.5}] 2.285
+    mcon_bar [expr {$x1 + 0.4}] 2.0 [expr {$x2 - 0.4}] 2.4
+    rect metal1 [expr {$x1 + 0.4}] 1.95 [expr {$x2 - 0.4}] 2.45
+}
+
 # pfets on vdda in one well, tap along its bottom
 set well_x1 70.0
 set well_x2 92.5
-rect nwell $well_x1 1.6 $well_x2 [expr {$y_p + 6.0}]
-rect nsd [expr {$well_x1 + 0.4}] 2.0 [expr {$well_x2 - 0.4}] 2.4
-rect nsc [expr {$well_x1 + 0.5}] 2.115 [expr {$well_x2 - 0.5}] 2.285
-mcon_bar [expr {$well_x1 + 0.4}] 2.0 [expr {$well_x2 - 0.4}] 2.4
-rect metal1 [expr {$well_x1 + 0.4}] 1.95 [expr {$well_x2 - 0.4}] 2.45
+tapped_well $well_x1 $well_x2
 stub vdda [expr {$well_x1 + 0.7}] 2.2
 short_pfet xmi1p 71.5 2 en lna_off
 short_pfet xmi2p 74.0 2 off en
@@ -411,11 +417,7 @@ stub vr [expr {$x - 0.6}] 1.575
 set well_x1 152.5
 set well_x2 160.0
 set x 154.0
-rect nwell $well_x1 1.6 $well_x2 [expr {$y_p + 6.0}]
-rect nsd [expr {$well_x1 + 0.4}] 2.0 [expr {$well_x2 - 0.4}] 2.4
-rect nsc [expr {$well_x1 + 0.5}] 2.115 [expr {$well_x2 - 0.5}] 2.285
-mcon_bar [expr {$well_x1 + 0.4}] 2.0 [expr {$well_x2 - 0.4}] 2.4
-rect metal1 [expr {$well_x1 + 0.4}] 1.95 [expr {$well_x2 - 0.4}] 2.45
+tapped_well $well_x1 $well_x2
 gen xma sky130_fd_pr__pfet_01v8 $x $y_p w 4 l 0.5 nf 4 guard 0 botc 0
 set pad_y [p_pad_y 4]
 rect metal1 [expr {$x + 0.49}] [expr {$pad_y - 0.115}] [expr {$x + 4.2}] [expr {$pad_y + 0.25}]

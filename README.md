@@ -108,7 +108,7 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the xschem cells into build/xschem, draws the core cells and then the core's top cell with Magic into build/layout, writes the top cell's LEF abstract, extracts them (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
+| `make build` | netlists the xschem cells into build/xschem, draws the core cells and then the core's top cell with Magic into build/layout, writes the top cell's LEF abstract, extracts the top cell (`signoff extract`) and merges each transistor's parallel fingers into build/merged (scripts/merge_fingers.tcl), and compiles the sequencer for d_cosim |
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make test` | runs the tests of nf.tcl, infer.tcl, reading_noise.tcl and merge_fingers.tcl |
 | `make check` | build, tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
