@@ -15,7 +15,7 @@ cload rf_out 0 150f
 catest atest 0 5.5p
 ctest tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ Detector reading noise on ATEST, with the tone steps it is judged against
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-xcore rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda 0 lna_core
+xcore rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free 0 vdda 0 lna_core
 
 * load board: terminated RF input, mixer load, tester pin
 vrf rf_emf 0 dc 0 ac 1

@@ -28,7 +28,7 @@ xbuf_det_on det_on_drive 0 0 vddd vddd det_on sky130_fd_sc_hd__buf_2
 xbuf_tnode_free tnode_free_drive 0 0 vddd vddd tnode_free sky130_fd_sc_hd__buf_2
 xbuf_sel_out sel_out_drive 0 0 vddd vddd sel_out sky130_fd_sc_hd__buf_2
 
-xcore rf_in rf_out tnode atest 0 det_on 0 0 sel_out 0 tnode_free vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 det_on 0 0 sel_out 0 tnode_free 0 vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ dobra-lna production gain test with the gain loaded down: S21 at 4 GHz, then the
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-xcore rf_in rf_out test_in atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda 0 lna_core
+xcore rf_in rf_out test_in atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free 0 vdda 0 lna_core
 
 * RF input terminated in 50 ohm through the package; a -40 dBm probe tone
 * from 20 to 80 ns measures S21 in normal mode, and vac drives the AC runs

@@ -16,7 +16,7 @@ v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 * tester pin loads, normal mode
 catest atest 0 5p
 cpad_test tnode 0 300f
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1

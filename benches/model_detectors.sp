@@ -9,7 +9,7 @@ Model bench: test path at 4 GHz, detector levels, steps and settling
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-xcore rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda 0 lna_core
+xcore rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free 0 vdda 0 lna_core
 
 * load board: terminated RF input, mixer load, tester pin
 rsource rf_source 0 50

@@ -25,7 +25,7 @@ rmixer rf_out 0 50 noisy=0
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ rload rf_out 0 50
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 dobra-lna noise figure, 50 ohm source through the bond wire
-.param vdd=1.8 lbond=2n
+.param vdd=1.8 vddd=1.8 lbond=2n gain_lo=0
 
 .include $ROOT/spice/ind_q8.spice
 .include $ROOT/spice/lna_core.spice
@@ -23,8 +23,10 @@ rmixer rf_out 0 50 noisy=0
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-* normal mode: every control low
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+* normal mode, every test control low; gain_lo = 1 selects low gain
+vgain_lo gain_lo_bit 0 {gain_lo}
+egain_lo gain_lo gain_lo_bit 0 0 {vddd}
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 * from the tanks. L_2 carries all of M2's current. R_L sits across L_D and
 * carries a sixth of M1's, so its current is the voltage across L_D over a kit
 * resistor of R_L's size (res_high_po_5p73, 1.5 um), measured here at the corner.
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 xrl_copy rl_copy 0 0 sky130_fd_pr__res_high_po_5p73 l=1.5
 irl_copy 0 rl_copy 1m
 

@@ -1,5 +1,5 @@
 dobra-lna two-tone intermodulation at 4 GHz
-.param vdd=1.8 lbond=2n
+.param vdd=1.8 vddd=1.8 lbond=2n gain_lo=0
 .param tone_dbm=-30
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
 
@@ -20,8 +20,10 @@ rload rf_out 0 50
 catest atest 0 5.5p
 ctest test_in 0 300f
 
-* normal mode: every control at 0 V
-xcore rf_in rf_out test_in atest 0 0 0 0 0 0 0 vdda 0 lna_core
+* normal mode, every test control at 0 V; gain_lo = 1 selects low gain
+vgain_lo gain_lo_bit 0 {gain_lo}
+egain_lo gain_lo gain_lo_bit 0 0 {vddd}
+xcore rf_in rf_out test_in atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
 set num_threads=1

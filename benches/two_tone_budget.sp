@@ -24,7 +24,7 @@ rload rf_out 0 {rload}
 catest atest 0 5.5p
 ctest test_in 0 300f
 
-xcore rf_in rf_out test_in atest 0 0 0 0 0 0 0 vdda 0 lna_core
+xcore rf_in rf_out test_in atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 .subckt dobra_lna rf_in rf_out test_in atest clk rst_n test_en tone_req ready state0 state1 state2 vdda vddd vss
 
 * analog core
-xcore rf_in rf_out test_in atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda vss lna_core
+xcore rf_in rf_out test_in atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free 0 vdda vss lna_core
 
 * weak pull-downs, about 100 kohm
 xpd_clk clk vss vss sky130_fd_pr__res_high_po_0p35 l=100

@@ -3,9 +3,9 @@
 * below are the pins' own wiring beyond the core's edge to the inductors, about
 * 40 um to L_G and L_2 and 60 um to L_D at 0.1 fF/um. The package (pad and
 * bond wire) and the tester and mixer loads are in the benches.
-.subckt lna_core rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda vss
+.subckt lna_core rf_in rf_out tnode atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free gain_lo vdda vss
 
-xtop rf_in rf_out tnode atest g1 vb1 d1 d2 lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free vdda vss lna_top
+xtop rf_in rf_out tnode atest g1 vb1 d1 d2 lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free gain_lo vdda vss lna_top
 
 * inductors
 xlg g1 vb1 ind_q8 l=5n

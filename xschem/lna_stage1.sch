@@ -53,12 +53,10 @@ C {lab_pin.sym} 520 30 0 0 {name=l15 lab=d1}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=vss}
 T {G_L 158 ohm across L_D; it takes about a sixth
 of M1's DC current from the inductor's 31 ohm.
-With gds it sets G_L/C_L = G_F/C_gd} 540 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=CL model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 680 -30 0 0 {name=l17 lab=d1}
-C {lab_pin.sym} 680 30 0 0 {name=l18 lab=vss}
-T {C_L 400 fF; with L_D 10 nH
-d1 resonates near 2.2 GHz} 700 40 0 0 0.18 0.18 {}
+With gds it sets G_L/C_L = G_F/C_gd,\nC_L being all of d1's capacitance} 540 40 0 0 0.18 0.18 {}
+T {no tank cap here: d1's capacitance is
+held in both gain modes by C_D and the
+gain divider in lna_stage2} 680 -20 0 0 0.18 0.18 {}
 
 T {test node clamp} 0 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mclamp L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
