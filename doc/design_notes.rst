@@ -937,3 +937,70 @@ part of the project) gave 43.9 uV peak to peak into the infer bench's 50 ohm and
 tracking bench's 15.6 ohm, with the same 13 mV at RF_IN. So most of that step is the switched-off
 amplifier's own output at RF_OUT, which the lower load of the tracking bench cuts, and not coupling
 inside det_pair. With the LNA on, that path is part of S21 itself and adds no error.
+
+Low-gain mode: distortion budget
+--------------------------------
+
+The gain step has to go ahead of the stage that makes most of the third-order products, so we
+measured that first. benches/two_tone_budget.sp drives the two-tone bench's tones (3.99 and
+4.01 GHz, -30 dBm each from 50 ohm) into the extracted whole core and reads both tones and both
+products at d1, g2, the cascode node and d2 (``signoff sim signoff/dobra_lna.toml two_tone_budget
+--corner tt``, commit a5fb54c, layout of 8ee47e9). From the complex amplitudes, the products that a
+node only carries from the node before it are those of the earlier node times the fundamental's
+gain between the two, and the rest are the stage's own.
+
+.. code-block:: text
+
+    node      tone      product   IIP3 seen at the node
+    d1        50.35 mV  28.3 uV   +2.50 dBm
+    g2        45.02     25.7      +2.42
+    cascode   32.37     64.0      -2.96
+    d2        90.70     397.8     -6.43
+    rf_out    63.09     277.0     -6.43
+
+    own products, input-referred: stage 1 (rf_in to d1) +2.50 dBm, C_C (d1 to g2) +16.0 dBm,
+    stage 2 (g2 to d2) -5.83 dBm; stage 1's products reach d2 within 10 degrees of stage 2's own
+
+At -36 dBm every IIP3 above came out within 0.1 dB, so these are third-order products. Stage 2
+dominates. To tell M2's gate from the d2 side we changed only the mixer's resistance (25 and
+100 ohm), which moves d2's swing from 80.5 to 105.2 mV (2.3 dB) at the same g2 swing. Products made
+by d2's swing would move stage 2's own IIP3 by 2.3 dB, and it moved from -5.80 to -5.76 dBm. So
+the products come from M2's gate swing, and the step is a switched capacitive divider at g2 with a
+complementary capacitor on d1 (architecture, "A low-gain mode"). Stage 1's +2.5 dBm lies above the
+plan's +1.5 dBm line, so -2 dBm in low gain is within reach: a 5.5 dB step lowers stage 2's own
+products by 11 dB against the tones at g2, and adding the two stages in phase gives about -1.5 dBm.
+The low-gain IIP3 row is therefore a plain row at tt and not a stretch row.
+
+**A plain DFT at the inner nodes.** The first run read 60 uV of product at d1 at both -30 and
+-36 dBm. The tones' even-order products shift the bias after the tones start, and that slow drift
+leaks into a rectangular DFT at the DC-coupled nodes (RF_OUT, behind C_O, showed clean third-order
+products). A Hann window over the 100 ns record removed it; the four frequencies sit two 10 MHz bins
+apart, where the window's neighbours have zeros.
+
+Low-gain mode: the divider
+--------------------------
+
+In low gain MSW puts C_SW from g2 to VSS, and g2 falls by C_SW against C_C and M2's gate. That
+shunt also loads d1 through C_C, by C_C^2 / (2 (C_C + C_g2)) more for a 6 dB step (C_g2, about
+0.12 pF, is M2's gate with its wiring). With the old 1 pF C_C that was 0.45 pF, more than the
+whole 0.4 pF C_L of the d1 tank, so C_C went down to 0.65 pF (18 um square), which costs about
+0.6 dB of high gain. C_D (0.3 pF) is switched onto d1 in high gain by MSD and stands for the
+divider's extra load, and C_L is gone from stage 1. d1 then sees about the same capacitance in both
+modes, and S11 moves by under 0.3 dB between them. RHG and RHD hold the switch nodes at VSS when
+their switches are off, so neither C_SW nor C_D changes its DC voltage on a gain change and g2
+sees only the switches' charge. No gate is switched onto vbc or vb2, so design review finding 15
+does not arise here.
+
+Plain ngspice on the schematic (kit models, ``ngbehavior=hsa``), with C_C 0.65 pF:
+
+.. code-block:: text
+
+    C_SW     C_D      step at 4 GHz (five corners)   NF ss_hot high/low   IIP3 tt high/low
+    0.84 pF  0.26 pF  5.40 to 5.76 dB                4.76 / 6.20 dB       -
+    0.72     0.26     5.22 to 5.52                   4.72 / 6.03          -5.0 / 0.0 dBm
+    0.68     0.23     4.81 to 5.08                   4.69 / 5.81          -
+
+The noise figure in low gain is the tension. With g2 taken down, M2's channel noise is 28 % of
+the output noise at ss_hot and 3.1 GHz (M1 24 %, the source 29 %), so NF rises by about 1.3 dB
+for a 5.5 dB step, and a smaller step that keeps NF at ss_hot under 6 dB misses 5 dB at the
+other corners.
