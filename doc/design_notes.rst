@@ -991,14 +991,20 @@ their switches are off, so neither C_SW nor C_D changes its DC voltage on a gain
 sees only the switches' charge. No gate is switched onto vbc or vb2, so design review finding 15
 does not arise here.
 
-Plain ngspice on the schematic (kit models, ``ngbehavior=hsa``), with C_C 0.65 pF:
+Plain ngspice on the schematic (kit models, ``ngbehavior=hsa``), with C_C 18 um square. Sides are
+those of the square MIM plates (2 fF/um^2); the third and fourth rows kept a 4 um C_L and were run
+at tt, ss_hot and ff_cold_high only.
 
 .. code-block:: text
 
-    C_SW     C_D      step at 4 GHz (five corners)   NF ss_hot high/low   IIP3 tt high/low
-    0.84 pF  0.26 pF  5.40 to 5.76 dB                4.76 / 6.20 dB       -
-    0.72     0.26     5.22 to 5.52                   4.72 / 6.03          -5.0 / 0.0 dBm
-    0.68     0.23     4.81 to 5.08                   4.69 / 5.81          -
+    C_SW side   C_D side   step at 4 GHz         NF ss_hot high/low
+    19.8 um     12.0 um    5.40 to 5.76 dB       4.76 / 6.20 dB
+    19.0        11.5       5.22 to 5.52          4.72 / 6.03
+    18.5        10.8       5.22 to 5.50          4.71 / 6.01
+    17.5        10.4       4.81 to 5.08          4.69 / 5.81
+
+With C_SW 20.5 um, C_D 11.5 um and a 4 um C_L, the two-tone bench's deck gave an IIP3 of -5.0 dBm
+in high gain and 0.0 dBm in low gain at tt. The schematic now holds C_SW 19.5 um and C_D 12 um.
 
 The noise figure in low gain is the tension. With g2 taken down, M2's channel noise is 28 % of
 the output noise at ss_hot and 3.1 GHz (M1 24 %, the source 29 %), so NF rises by about 1.3 dB
