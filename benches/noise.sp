@@ -25,7 +25,7 @@ cpad_test tnode 0 300f
 
 * normal mode, every test control low; gain_lo = 1 selects low gain
 vgain_lo gain_lo_bit 0 {gain_lo}
-egain_lo gain_lo gain_lo_bit 0 0 {vddd}
+egain_lo gain_lo 0 gain_lo_bit 0 {vddd}
 xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
