@@ -150,12 +150,14 @@ flow:
 seq:
 	tclsh scripts/seq.tcl
 
-# real-number model: its bench at every corner into build/model, then the records from those parameters
+# real-number model: its bench at every corner into build/model, then the records from those parameters;
+# MODEL_FLAGS=--schematic fits it on the schematic, which needs only the netlists
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_cold_high
+MODEL_FLAGS :=
 
-model-params: build
+model-params: $(if $(findstring --schematic,$(MODEL_FLAGS)),netlist build/spice/lna_top.spice,build)
 	@for corner in $(MODEL_CORNERS); do \
-	    $(SIGNOFF) sim signoff/dobra_lna.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/dobra_lna.toml model --corner $$corner $(MODEL_FLAGS) --out build/model/$$corner || exit 1; \
 	done
 
 model-compression:

@@ -1,7 +1,7 @@
-Model bench: whole core S21 at 4 GHz through the bond wire into the mixer input
+Model bench: whole core S21 at 4 GHz through the bond wire into the mixer input, both gains
 .include @HEADER@
 .include @NETLIST@
-.param lbond=2n
+.param lbond=2n gain_lo=0
 .include @ROOT@/spice/ind_q8.spice
 .include @ROOT@/spice/lna_core.spice
 
@@ -17,12 +17,20 @@ v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
+* gain_lo at VDDD or 0 V, as the macro's buffer drives it
+vgain_lo gain_lo 0 {gain_lo*vddd}
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
 set num_threads=1
 sp lin 1 4G 4G
 let s21_db = db(S_2_1)
 echo "core_s21_db = $&s21_db"
+
+alterparam gain_lo=1
+reset
+sp lin 1 4G 4G
+let s21_lo_db = db(S_2_1)
+echo "core_s21_lo_db = $&s21_lo_db"
 .endc
 .end

@@ -1,7 +1,7 @@
-Model bench: stage responses, input admittance and noise, normal mode
+Model bench: stage responses, input admittance and noise, normal mode in both gains
 .include @HEADER@
 .include @NETLIST@
-.param lbond=2n
+.param lbond=2n gain_lo=0
 .include @ROOT@/spice/ind_q8.spice
 .include @ROOT@/spice/lna_core.spice
 
@@ -25,7 +25,9 @@ rmixer rf_out 0 50 noisy=0
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
+* gain_lo at VDDD or 0 V, as the macro's buffer drives it
+vgain_lo gain_lo 0 {gain_lo*vddd}
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
 set num_threads=1
@@ -48,5 +50,24 @@ wrdata stages.dat h1_re h1_im h2_re h2_im yin_re yin_im
 noise v(rf_out) vsrc lin 3 3.9G 4.1G
 setplot noise1
 wrdata stages_noise.dat inoise_spectrum
+
+* low gain
+alterparam gain_lo=1
+reset
+ac lin 91 1G 10G
+let h1 = v(xcore.d1)/v(rf_in)
+let h2 = v(rf_out)/v(xcore.d1)
+let yin = i(vwire)/v(rf_in)
+let h1_re = real(h1)
+let h1_im = imag(h1)
+let h2_re = real(h2)
+let h2_im = imag(h2)
+let yin_re = real(yin)
+let yin_im = imag(yin)
+wrdata stages_lo.dat h1_re h1_im h2_re h2_im yin_re yin_im
+
+noise v(rf_out) vsrc lin 3 3.9G 4.1G
+setplot noise3
+wrdata stages_lo_noise.dat inoise_spectrum
 .endc
 .end

@@ -1,7 +1,7 @@
-Model bench: short two-tone run at 3.95 and 4.05 GHz
+Model bench: short two-tone run at 3.95 and 4.05 GHz in one gain
 .include @HEADER@
 .include @NETLIST@
-.param lbond=2n
+.param lbond=2n gain_lo=@GAIN_LO@
 .param tone_dbm=-30
 .param tone_emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
 .include @ROOT@/spice/ind_q8.spice
@@ -20,7 +20,9 @@ rload rf_out 0 50
 catest atest 0 5p
 cpad_test tnode 0 300f
 
-xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 0 vdda 0 lna_core
+* gain_lo at VDDD or 0 V, as the macro's buffer drives it
+vgain_lo gain_lo 0 {gain_lo*vddd}
+xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 .control
 set num_threads=1

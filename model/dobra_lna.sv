@@ -3,9 +3,11 @@
 // The RF path is a sampled waveform at a fixed 5 ps step, because the mixer
 // behind it needs the carrier itself: each stage is its fitted poles, zeros and
 // gain, mapped to a discrete-time filter by the bilinear transform, with an
-// input-referred noise source and a clipped third-order term at the output. The
-// test path runs in envelope form on a 1 ns step, because the tester's tone has
-// one known frequency and the detectors only report its amplitude squared.
+// input-referred noise source and a clipped third-order term at the output.
+// Each gain mode has its own fitted chain, both run all the time, and GAIN_LO
+// moves the output from one to the other within a few ns. The test path runs
+// in envelope form on a 1 ns step, because the tester's tone has one known
+// frequency and the detectors only report its amplitude squared.
 
 `timescale 1ns / 1ps
 
@@ -51,6 +53,37 @@ module dobra_lna_core_model #(
     // compression: input-referred IIP3 at 4 GHz, dBm available from 50 ohm
     parameter real iip3_dbm = -6.17588,
 
+    // low gain (GAIN_LO = 1): the same set, fitted with the divider at g2 switched in
+    parameter real lo_s1_k = -0.117813,
+    parameter real lo_s1_z1_re = -0.240385, parameter real lo_s1_z1_im = 0.678985,
+    parameter real lo_s1_z2_re = -0.240385, parameter real lo_s1_z2_im = -0.678985,
+    parameter real lo_s1_z3_re = -142.159, parameter real lo_s1_z3_im = 0.0,
+    parameter real lo_s1_z4_re = -0.424204, parameter real lo_s1_z4_im = 0.0,
+    parameter real lo_s1_p1_re = -1.92651, parameter real lo_s1_p1_im = 1.76226,
+    parameter real lo_s1_p2_re = -1.92651, parameter real lo_s1_p2_im = -1.76226,
+    parameter real lo_s1_p3_re = -0.297794, parameter real lo_s1_p3_im = 1.12753,
+    parameter real lo_s1_p4_re = -0.297794, parameter real lo_s1_p4_im = -1.12753,
+    parameter real lo_s2_k = 0.0872877,
+    parameter real lo_s2_z1_re = -34.184, parameter real lo_s2_z1_im = 0.0,
+    parameter real lo_s2_z2_re = -0.502527, parameter real lo_s2_z2_im = 0.0,
+    parameter real lo_s2_z3_re = 0.0148233, parameter real lo_s2_z3_im = 0.0,
+    parameter real lo_s2_z4_re = 63.148, parameter real lo_s2_z4_im = 0.0,
+    parameter real lo_s2_p1_re = -1.96115, parameter real lo_s2_p1_im = 3.01909,
+    parameter real lo_s2_p2_re = -1.96115, parameter real lo_s2_p2_im = -3.01909,
+    parameter real lo_s2_p3_re = -31.9487, parameter real lo_s2_p3_im = 0.0,
+    parameter real lo_s2_p4_re = -9.29993, parameter real lo_s2_p4_im = 0.0,
+    parameter real lo_yin_y0 = 0.000218434, parameter real lo_yin_y1 = 0.025283, parameter real lo_yin_y2 = 0.0187687,
+    parameter real lo_yin_y3 = 0.010707, parameter real lo_yin_y4 = 0.00224884, parameter real lo_yin_y5 = 0.000387027,
+    parameter real lo_yin_e1 = 0.981433, parameter real lo_yin_e2 = 1.10992, parameter real lo_yin_e3 = 0.458644,
+    parameter real lo_yin_e4 = 0.105178, parameter real lo_yin_e5 = 0.000119757,
+    parameter real lo_nf_db = 4.62787,
+    parameter real lo_iip3_dbm = -1.36019,
+
+    // Time constant of the move between the two chains. It is not fitted: the
+    // transistors settle within about 2 ns, and 0.7 ns gives the model the same
+    // 0.5 dB settling.
+    parameter real gain_tau_ns = 0.7,
+
     // LNA off: rf_out over rf_in at 4 GHz
     parameter real off_gain = 0.0247993,
 
@@ -81,7 +114,8 @@ module dobra_lna_core_model #(
     output real  rf_out,      // RF_OUT into the mixer input (V)
     input  real  test_tone,   // tester tone at TEST_IN: peak amplitude (V) of its 4 GHz carrier into the pin, envelope form
     output real  atest,       // ATEST pin voltage (V)
-    input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free
+    input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free,
+    input  logic gain_lo      // 1 is low gain; left open, the model stays in high gain
 );
 
     localparam real PI = 3.14159265358979;
@@ -89,24 +123,90 @@ module dobra_lna_core_model #(
     localparam real F_TONE = 4e9;
     localparam real K_T0 = 1.380649e-23 * 290.0;
     localparam real R_SOURCE = 50.0;
+    localparam int  HIGH = 0;
+    localparam int  LOW = 1;
 
     // figures from the parameters, for benches
-    real gain_4g_db;
-    real input_4g_db;
-    real stages_4g;
-    real couple_4g;
+    real gain_4g_db, gain_lo_4g_db;
+    real input_4g_db, input_lo_4g_db;
+    real stages_4g, stages_lo_4g;
+    real couple_4g, couple_lo_4g;
 
     // ---------------------------------------------------------------- helpers
     function automatic real cabs(input real re, input real im);
         cabs = $sqrt(re * re + im * im);
     endfunction
 
+    // ---------------------------------------------------------------- fitted sets
+    // indices: mode (HIGH, LOW), stage (0, 1), root (0 to 3)
+    real gain_k [0:1][0:1];
+    real zero_re [0:1][0:1][0:3], zero_im [0:1][0:1][0:3];
+    real pole_re [0:1][0:1][0:3], pole_im [0:1][0:1][0:3];
+    real yin_num [0:1][0:5], yin_den [0:1][0:5];
+
+    task automatic set_stage(input int mode, input int stage, input real k,
+        input real z1r, input real z1i, input real z2r, input real z2i,
+        input real z3r, input real z3i, input real z4r, input real z4i,
+        input real p1r, input real p1i, input real p2r, input real p2i,
+        input real p3r, input real p3i, input real p4r, input real p4i);
+        gain_k[mode][stage] = k;
+        zero_re[mode][stage][0] = z1r; zero_im[mode][stage][0] = z1i;
+        zero_re[mode][stage][1] = z2r; zero_im[mode][stage][1] = z2i;
+        zero_re[mode][stage][2] = z3r; zero_im[mode][stage][2] = z3i;
+        zero_re[mode][stage][3] = z4r; zero_im[mode][stage][3] = z4i;
+        pole_re[mode][stage][0] = p1r; pole_im[mode][stage][0] = p1i;
+        pole_re[mode][stage][1] = p2r; pole_im[mode][stage][1] = p2i;
+        pole_re[mode][stage][2] = p3r; pole_im[mode][stage][2] = p3i;
+        pole_re[mode][stage][3] = p4r; pole_im[mode][stage][3] = p4i;
+    endtask
+
+    task automatic set_admittance(input int mode,
+        input real y0, input real y1, input real y2, input real y3, input real y4, input real y5,
+        input real e1, input real e2, input real e3, input real e4, input real e5);
+        yin_num[mode][0] = y0; yin_num[mode][1] = y1; yin_num[mode][2] = y2;
+        yin_num[mode][3] = y3; yin_num[mode][4] = y4; yin_num[mode][5] = y5;
+        yin_den[mode][0] = 1.0; yin_den[mode][1] = e1; yin_den[mode][2] = e2;
+        yin_den[mode][3] = e3; yin_den[mode][4] = e4; yin_den[mode][5] = e5;
+    endtask
+
+    // |H(j w)| of one stage, w in 2 pi GHz
+    function automatic real stage_mag(input real w, input int mode, input int stage);
+        real value;
+        value = gain_k[mode][stage] < 0.0 ? -gain_k[mode][stage] : gain_k[mode][stage];
+        for (int n = 0; n < 4; n++) begin
+            value *= cabs(-zero_re[mode][stage][n], w - zero_im[mode][stage][n]);
+            value /= cabs(-pole_re[mode][stage][n], w - pole_im[mode][stage][n]);
+        end
+        return value;
+    endfunction
+
+    // Y_in(j w), w in 2 pi GHz, as real and imaginary parts
+    function automatic real admittance(input real w, input int mode, input int imaginary);
+        real nr, ni, dr, di, d;
+        nr = yin_num[mode][0] - yin_num[mode][2] * w ** 2 + yin_num[mode][4] * w ** 4;
+        ni = yin_num[mode][1] * w - yin_num[mode][3] * w ** 3 + yin_num[mode][5] * w ** 5;
+        dr = 1.0 - yin_den[mode][2] * w ** 2 + yin_den[mode][4] * w ** 4;
+        di = yin_den[mode][1] * w - yin_den[mode][3] * w ** 3 + yin_den[mode][5] * w ** 5;
+        d = dr * dr + di * di;
+        return imaginary ? (ni * dr - nr * di) / d : (nr * dr + ni * di) / d;
+    endfunction
+
+    // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in), in dB
+    function automatic real input_gain_db(input real f, input real l, input int mode);
+        real w, yr, yi, dr, di;
+        w = 2.0 * PI * f;
+        yr = admittance(w / UNIT, mode, 0);
+        yi = admittance(w / UNIT, mode, 1);
+        dr = 1.0 + R_SOURCE * yr - w * l * yi;
+        di = R_SOURCE * yi + w * l * yr;
+        return 20.0 * $log10(2.0 / cabs(dr, di));
+    endfunction
+
     // ---------------------------------------------------------------- stage filters
-    // two second-order sections a stage, a0 = 1, transposed direct form states
-    real s1a_b0, s1a_b1, s1a_b2, s1a_a1, s1a_a2, s1a_w0, s1a_w1;
-    real s1b_b0, s1b_b1, s1b_b2, s1b_a1, s1b_a2, s1b_w0, s1b_w1;
-    real s2a_b0, s2a_b1, s2a_b2, s2a_a1, s2a_a2, s2a_w0, s2a_w1;
-    real s2b_b0, s2b_b1, s2b_b2, s2b_a1, s2b_a2, s2b_w0, s2b_w1;
+    // Two second-order sections a stage, four a chain, a0 = 1, transposed direct
+    // form. Section 2 n takes roots 1 and 2 of stage n with its gain, 2 n + 1 roots 3 and 4.
+    real b0 [0:1][0:3], b1 [0:1][0:3], b2 [0:1][0:3], a1 [0:1][0:3], a2 [0:1][0:3];
+    real w0 [0:1][0:3], w1 [0:1][0:3];
 
     // (s - r1)(s - r2) = s^2 + c1 s + c0, then s = c (1 - 1/z) / (1 + 1/z), times (1 + 1/z)^2
     task automatic bilinear(input real r1r, input real r1i, input real r2r, input real r2i,
@@ -120,48 +220,26 @@ module dobra_lna_core_model #(
         m2 = c0 - c1 * c + c * c;
     endtask
 
-    task automatic section(input real k,
-        input real z1r, input real z1i, input real z2r, input real z2i,
-        input real p1r, input real p1i, input real p2r, input real p2i,
-        output real b0, output real b1, output real b2, output real a1, output real a2);
-        real a0;
-        bilinear(z1r, z1i, z2r, z2i, b0, b1, b2);
-        bilinear(p1r, p1i, p2r, p2i, a0, a1, a2);
-        b0 *= k / a0; b1 *= k / a0; b2 *= k / a0;
-        a1 /= a0; a2 /= a0;
+    task automatic set_sections(input int mode);
+        real k, n0, n1, n2, d0, d1, d2;
+        int stage, root;
+        for (int section = 0; section < 4; section++) begin
+            stage = section / 2;
+            root = 2 * (section % 2);
+            k = (section % 2 == 0) ? gain_k[mode][stage] : 1.0;
+            bilinear(zero_re[mode][stage][root], zero_im[mode][stage][root],
+                     zero_re[mode][stage][root + 1], zero_im[mode][stage][root + 1], n0, n1, n2);
+            bilinear(pole_re[mode][stage][root], pole_im[mode][stage][root],
+                     pole_re[mode][stage][root + 1], pole_im[mode][stage][root + 1], d0, d1, d2);
+            b0[mode][section] = k * n0 / d0;
+            b1[mode][section] = k * n1 / d0;
+            b2[mode][section] = k * n2 / d0;
+            a1[mode][section] = d1 / d0;
+            a2[mode][section] = d2 / d0;
+            w0[mode][section] = 0.0;
+            w1[mode][section] = 0.0;
+        end
     endtask
-
-    // |H(j w)| of one stage
-    function automatic real stage_mag(input real w, input real k,
-        input real z1r, input real z1i, input real z2r, input real z2i,
-        input real z3r, input real z3i, input real z4r, input real z4i,
-        input real p1r, input real p1i, input real p2r, input real p2i,
-        input real p3r, input real p3i, input real p4r, input real p4i);
-        stage_mag = (k < 0.0 ? -k : k) * cabs(-z1r, w - z1i) * cabs(-z2r, w - z2i) * cabs(-z3r, w - z3i) * cabs(-z4r, w - z4i)
-                  / (cabs(-p1r, w - p1i) * cabs(-p2r, w - p2i) * cabs(-p3r, w - p3i) * cabs(-p4r, w - p4i));
-    endfunction
-
-    // Y_in(j w), w in 2 pi GHz, as real and imaginary parts
-    function automatic real admittance(input real w, input int imaginary);
-        real nr, ni, dr, di, d;
-        nr = yin_y0 - yin_y2 * w ** 2 + yin_y4 * w ** 4;
-        ni = yin_y1 * w - yin_y3 * w ** 3 + yin_y5 * w ** 5;
-        dr = 1.0 - yin_e2 * w ** 2 + yin_e4 * w ** 4;
-        di = yin_e1 * w - yin_e3 * w ** 3 + yin_e5 * w ** 5;
-        d = dr * dr + di * di;
-        return imaginary ? (ni * dr - nr * di) / d : (nr * dr + ni * di) / d;
-    endfunction
-
-    // input network: v(rf_in) / (emf / 2) = 2 / (1 + (50 + j w L) Y_in), in dB
-    function automatic real input_gain_db(input real f, input real l);
-        real w, yr, yi, dr, di;
-        w = 2.0 * PI * f;
-        yr = admittance(w / UNIT, 0);
-        yi = admittance(w / UNIT, 1);
-        dr = 1.0 + R_SOURCE * yr - w * l * yi;
-        di = R_SOURCE * yi + w * l * yr;
-        return 20.0 * $log10(2.0 / cabs(dr, di));
-    endfunction
 
     // ---------------------------------------------------------------- noise
     int noise_seed = seed;
@@ -173,100 +251,138 @@ module dobra_lna_core_model #(
         gaussian = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     endfunction
 
-    real rf_noise_sigma;
-    real cubic;
-    real clip_in;
+    real rf_noise_sigma [0:1];
+    real cubic [0:1];
+    real clip_in [0:1];
 
     // ---------------------------------------------------------------- set-up
     initial begin
-        real w, yin_g, yin_b, den, emf_iip3, out_iip3;
+        real w, yin_g, yin_b, den, emf_iip3, out_iip3, stages, input_db, gain_db, figure_nf, figure_iip3;
 
-        section(s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
-                s1a_b0, s1a_b1, s1a_b2, s1a_a1, s1a_a2);
-        section(1.0, s1_z3_re, s1_z3_im, s1_z4_re, s1_z4_im, s1_p3_re, s1_p3_im, s1_p4_re, s1_p4_im,
-                s1b_b0, s1b_b1, s1b_b2, s1b_a1, s1b_a2);
-        section(s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
-                s2a_b0, s2a_b1, s2a_b2, s2a_a1, s2a_a2);
-        section(1.0, s2_z3_re, s2_z3_im, s2_z4_re, s2_z4_im, s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im,
-                s2b_b0, s2b_b1, s2b_b2, s2b_a1, s2b_a2);
-        s1a_w0 = 0.0; s1a_w1 = 0.0; s1b_w0 = 0.0; s1b_w1 = 0.0;
-        s2a_w0 = 0.0; s2a_w1 = 0.0; s2b_w0 = 0.0; s2b_w1 = 0.0;
+        set_stage(HIGH, 0, s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
+                  s1_z4_re, s1_z4_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
+                  s1_p3_re, s1_p3_im, s1_p4_re, s1_p4_im);
+        set_stage(HIGH, 1, s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
+                  s2_z4_re, s2_z4_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
+                  s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im);
+        set_stage(LOW, 0, lo_s1_k, lo_s1_z1_re, lo_s1_z1_im, lo_s1_z2_re, lo_s1_z2_im, lo_s1_z3_re, lo_s1_z3_im,
+                  lo_s1_z4_re, lo_s1_z4_im, lo_s1_p1_re, lo_s1_p1_im, lo_s1_p2_re, lo_s1_p2_im,
+                  lo_s1_p3_re, lo_s1_p3_im, lo_s1_p4_re, lo_s1_p4_im);
+        set_stage(LOW, 1, lo_s2_k, lo_s2_z1_re, lo_s2_z1_im, lo_s2_z2_re, lo_s2_z2_im, lo_s2_z3_re, lo_s2_z3_im,
+                  lo_s2_z4_re, lo_s2_z4_im, lo_s2_p1_re, lo_s2_p1_im, lo_s2_p2_re, lo_s2_p2_im,
+                  lo_s2_p3_re, lo_s2_p3_im, lo_s2_p4_re, lo_s2_p4_im);
+        set_admittance(HIGH, yin_y0, yin_y1, yin_y2, yin_y3, yin_y4, yin_y5,
+                       yin_e1, yin_e2, yin_e3, yin_e4, yin_e5);
+        set_admittance(LOW, lo_yin_y0, lo_yin_y1, lo_yin_y2, lo_yin_y3, lo_yin_y4, lo_yin_y5,
+                       lo_yin_e1, lo_yin_e2, lo_yin_e3, lo_yin_e4, lo_yin_e5);
 
-        // both stages at the tone
-        w = F_TONE * 2.0 * PI / UNIT;
-        stages_4g = stage_mag(w, s1_k, s1_z1_re, s1_z1_im, s1_z2_re, s1_z2_im, s1_z3_re, s1_z3_im,
-                              s1_z4_re, s1_z4_im, s1_p1_re, s1_p1_im, s1_p2_re, s1_p2_im,
-                              s1_p3_re, s1_p3_im, s1_p4_re, s1_p4_im)
-                  * stage_mag(w, s2_k, s2_z1_re, s2_z1_im, s2_z2_re, s2_z2_im, s2_z3_re, s2_z3_im,
-                              s2_z4_re, s2_z4_im, s2_p1_re, s2_p1_im, s2_p2_re, s2_p2_im,
-                              s2_p3_re, s2_p3_im, s2_p4_re, s2_p4_im);
+        for (int mode = HIGH; mode <= LOW; mode++) begin
+            set_sections(mode);
 
-        input_4g_db = input_gain_db(F_TONE, lbond);
-        gain_4g_db = input_4g_db + 20.0 * $log10(stages_4g);
-        w = 2.0 * PI * F_TONE;
-        yin_g = admittance(w / UNIT, 0);
-        yin_b = admittance(w / UNIT, 1);
+            // both stages at the tone
+            w = F_TONE * 2.0 * PI / UNIT;
+            stages = stage_mag(w, mode, 0) * stage_mag(w, mode, 1);
+            input_db = input_gain_db(F_TONE, lbond, mode);
+            gain_db = input_db + 20.0 * $log10(stages);
 
-        // v(rf_in) / v(tnode) = j w C_T / (Y_in + 1 / (50 + j w L)), because Y_in carries C_T
-        // to ground through the clamp, and the tester's node takes its place in test mode
-        den = R_SOURCE * R_SOURCE + (w * lbond) ** 2;
-        couple_4g = w * c_test / cabs(yin_g + R_SOURCE / den, yin_b - w * lbond / den);
+            // v(rf_in) / v(tnode) = j w C_T / (Y_in + 1 / (50 + j w L)), because Y_in carries C_T
+            // to ground through the clamp, and the tester's node takes its place in test mode
+            w = 2.0 * PI * F_TONE;
+            yin_g = admittance(w / UNIT, mode, 0);
+            yin_b = admittance(w / UNIT, mode, 1);
+            den = R_SOURCE * R_SOURCE + (w * lbond) ** 2;
+            if (mode == HIGH) begin
+                stages_4g = stages;
+                input_4g_db = input_db;
+                gain_4g_db = gain_db;
+                couple_4g = w * c_test / cabs(yin_g + R_SOURCE / den, yin_b - w * lbond / den);
+                figure_nf = nf_db;
+                figure_iip3 = iip3_dbm;
+            end else begin
+                stages_lo_4g = stages;
+                input_lo_4g_db = input_db;
+                gain_lo_4g_db = gain_db;
+                couple_lo_4g = w * c_test / cabs(yin_g + R_SOURCE / den, yin_b - w * lbond / den);
+                figure_nf = lo_nf_db;
+                figure_iip3 = lo_iip3_dbm;
+            end
 
-        // input-referred noise at the pin: (F - 1) times the source's own share there
-        rf_noise_sigma = $sqrt((10.0 ** (nf_db / 10.0) - 1.0) * 4.0 * K_T0 * R_SOURCE)
-                       * (10.0 ** (input_4g_db / 20.0)) / 2.0
-                       * $sqrt(1.0 / (2.0 * STEP_NS * 1e-9));
-        if (rf_noise_on == 0) rf_noise_sigma = 0.0;
+            // input-referred noise at the pin: (F - 1) times the source's own share there
+            rf_noise_sigma[mode] = $sqrt((10.0 ** (figure_nf / 10.0) - 1.0) * 4.0 * K_T0 * R_SOURCE)
+                                 * (10.0 ** (input_db / 20.0)) / 2.0
+                                 * $sqrt(1.0 / (2.0 * STEP_NS * 1e-9));
+            if (rf_noise_on == 0) rf_noise_sigma[mode] = 0.0;
 
-        // y = x - cubic x^3 at the output, IIP3 amplitude taken through the gain
-        emf_iip3 = $sqrt(8.0 * R_SOURCE * 1e-3 * 10.0 ** (iip3_dbm / 10.0));
-        out_iip3 = emf_iip3 / 2.0 * 10.0 ** (gain_4g_db / 20.0);
-        cubic = 4.0 / (3.0 * out_iip3 * out_iip3);
-        clip_in = out_iip3 / 2.0;
+            // y = x - cubic x^3 at the output, IIP3 amplitude taken through the gain
+            emf_iip3 = $sqrt(8.0 * R_SOURCE * 1e-3 * 10.0 ** (figure_iip3 / 10.0));
+            out_iip3 = emf_iip3 / 2.0 * 10.0 ** (gain_db / 20.0);
+            cubic[mode] = 4.0 / (3.0 * out_iip3 * out_iip3);
+            clip_in[mode] = out_iip3 / 2.0;
+        end
     end
 
     // ---------------------------------------------------------------- RF path
-    real x, u, v1, v2, y;
+    // one second-order section, transposed direct form II, from v to v
+    `define DOBRA_SECTION(mode, n) \
+        u = b0[mode][n] * v + w0[mode][n]; \
+        w0[mode][n] = b1[mode][n] * v - a1[mode][n] * u + w1[mode][n]; \
+        w1[mode][n] = b2[mode][n] * v - a2[mode][n] * u; \
+        v = u;
+
+    // memoryless compression, flat past its peak
+    function automatic real compress(input real v, input real cubic, input real clip);
+        if (v > clip)       return clip - cubic * clip ** 3;
+        else if (v < -clip) return -clip + cubic * clip ** 3;
+        else                return v - cubic * v ** 3;
+    endfunction
+
+    real u, v, noise, y_high, y_low;
+    real lo_share, share_step;
     real square_sum;
     int  square_count;
 
     initial begin
         rf_out = 0.0;
+        lo_share = 0.0;
+        share_step = 1.0 - $exp(-STEP_NS / gain_tau_ns);
         square_sum = 0.0;
         square_count = 0;
     end
 
+    // Both chains run all the time, so the one switched in has no start-up transient.
+    // Constant indices below keep Icarus about three times faster than loops.
     always #(STEP_NS) begin
-        x = rf_in + rf_noise_sigma * gaussian();
+        noise = (rf_noise_on != 0) ? gaussian() : 0.0;
 
-        // transposed direct form II, section by section
-        u = s1a_b0 * x + s1a_w0;
-        s1a_w0 = s1a_b1 * x - s1a_a1 * u + s1a_w1;
-        s1a_w1 = s1a_b2 * x - s1a_a2 * u;
-        v1 = s1b_b0 * u + s1b_w0;
-        s1b_w0 = s1b_b1 * u - s1b_a1 * v1 + s1b_w1;
-        s1b_w1 = s1b_b2 * u - s1b_a2 * v1;
-        u = s2a_b0 * v1 + s2a_w0;
-        s2a_w0 = s2a_b1 * v1 - s2a_a1 * u + s2a_w1;
-        s2a_w1 = s2a_b2 * v1 - s2a_a2 * u;
-        v2 = s2b_b0 * u + s2b_w0;
-        s2b_w0 = s2b_b1 * u - s2b_a1 * v2 + s2b_w1;
-        s2b_w1 = s2b_b2 * u - s2b_a2 * v2;
+        v = rf_in + rf_noise_sigma[HIGH] * noise;
+        `DOBRA_SECTION(HIGH, 0)
+        `DOBRA_SECTION(HIGH, 1)
+        `DOBRA_SECTION(HIGH, 2)
+        `DOBRA_SECTION(HIGH, 3)
+        y_high = compress(v, cubic[HIGH], clip_in[HIGH]);
 
-        // memoryless compression, flat past its peak
-        if (v2 > clip_in)       y = clip_in - cubic * clip_in ** 3;
-        else if (v2 < -clip_in) y = -clip_in + cubic * clip_in ** 3;
-        else                    y = v2 - cubic * v2 ** 3;
+        v = rf_in + rf_noise_sigma[LOW] * noise;
+        `DOBRA_SECTION(LOW, 0)
+        `DOBRA_SECTION(LOW, 1)
+        `DOBRA_SECTION(LOW, 2)
+        `DOBRA_SECTION(LOW, 3)
+        y_low = compress(v, cubic[LOW], clip_in[LOW]);
+
+        // An open or unknown gain_lo counts as high gain, as the pin's pull-down makes it.
+        lo_share += ((gain_lo === 1'b1 ? 1.0 : 0.0) - lo_share) * share_step;
 
         if (lna_off) rf_out = off_gain * rf_in;
-        else         rf_out = y;
+        else         rf_out = (1.0 - lo_share) * y_high + lo_share * y_low;
 
         square_sum += rf_out * rf_out;
         square_count += 1;
     end
 
+    `undef DOBRA_SECTION
+
     // ---------------------------------------------------------------- test path
-    real tnode_amp, out_amp_sq, ref_target, out_target;
+    real tnode_amp, path_amp, out_amp_sq, ref_target, out_target;
+    real envelope_lo;
     real ref_det, out_det;
     real ref_flicker [0:3], out_flicker [0:3];
     real flicker_rho [0:3], flicker_sigma [0:3], white_sigma;
@@ -277,6 +393,7 @@ module dobra_lna_core_model #(
         ref_det = 0.0;
         out_det = 0.0;
         atest = 0.0;
+        envelope_lo = 0.0;
 
         // flicker as four Lorentzians a decade apart from 100 Hz, equal variance each
         variance = 1.466 * 1e3 * det_flicker_1k ** 2 * PI / 2.0;
@@ -300,11 +417,15 @@ module dobra_lna_core_model #(
 
         tnode_amp = test_tone * (tnode_free ? tnode_gain : clamp_gain);
 
+        // the tone through either gain, moving between them as the RF path does
+        envelope_lo = settle(envelope_lo, (gain_lo === 1'b1) ? 1.0 : 0.0, gain_tau_ns);
+        path_amp = (1.0 - envelope_lo) * couple_4g * stages_4g + envelope_lo * couple_lo_4g * stages_lo_4g;
+
         // the RF waveform's own power adds to the tone's, both as squared amplitudes
         rf_power = (square_count > 0) ? 2.0 * square_sum / square_count : 0.0;
         square_sum = 0.0;
         square_count = 0;
-        out_amp_sq = (tnode_amp * couple_4g * (lna_off ? off_gain : stages_4g)) ** 2 + rf_power;
+        out_amp_sq = (tnode_amp * (lna_off ? couple_4g * off_gain : path_amp)) ** 2 + rf_power;
 
         ref_noise = 0.0;
         out_noise = 0.0;
@@ -342,22 +463,23 @@ module dobra_lna_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       gain_lo,
     output logic       tone_req,
     output logic       ready,
     output logic [2:0] state
 );
 
-    logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free;
+    logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free, gain_lo_core;
 
     lna_seq sequencer (
-        .clk, .rst_n, .test_en,
-        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free,
+        .clk, .rst_n, .test_en, .gain_lo_pin(gain_lo),
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free, .gain_lo(gain_lo_core),
         .tone_req, .ready, .state
     );
 
     dobra_lna_core_model core (
         .rf_in, .rf_out, .test_tone, .atest,
-        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free, .gain_lo(gain_lo_core)
     );
 
 endmodule

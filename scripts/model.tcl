@@ -27,22 +27,29 @@ set handle [open [file join $dir .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 close $handle
 
-proc fill_deck {name} {
+# benches/model_DECK.sp into NAME.sp, with its placeholders filled
+proc fill_deck {name deck values} {
     global root dir
-    set handle [open [file join $root benches model_$name.sp] r]
+    set handle [open [file join $root benches model_$deck.sp] r]
     set text [read $handle]
     close $handle
-    set text [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
-                              @ROOT@ $root] $text]
+    set text [string map [concat [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+                                      @ROOT@ $root] $values] $text]
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        error "deck $name left $placeholder unfilled"
+    }
     set handle [open [file join $dir $name.sp] w]
     puts -nonewline $handle $text
     close $handle
 }
 
-# Run one deck, or start it in the background when a pipe is asked for.
-proc start_deck {name} {
+# Start one deck in the background, by default model_NAME.sp; finish_deck waits for it.
+proc start_deck {name {deck ""} {values {}}} {
     global dir
-    fill_deck $name
+    if {$deck eq ""} {
+        set deck $name
+    }
+    fill_deck $name $deck $values
     return [open "|sh -c {cd '$dir' && exec ngspice -b -o $name.log $name.sp}" r]
 }
 
@@ -113,12 +120,14 @@ proc read_columns {path columns} {
 # two at a time: the detector transient beside the others
 if {[catch {
     set detectors_pipe [start_deck detectors]
-    set two_tone [finish_deck two_tone [start_deck two_tone]]
+    set two_tone [finish_deck two_tone [start_deck two_tone two_tone {@GAIN_LO@ 0}]]
+    set two_tone_lo [finish_deck two_tone_lo [start_deck two_tone_lo two_tone {@GAIN_LO@ 1}]]
     set stages [finish_deck stages [start_deck stages]]
     set core [finish_deck core_sp [start_deck core_sp]]
     set detectors [finish_deck detectors $detectors_pipe]
     need $two_tone {iip3_dbm} two_tone
-    need $core {core_s21_db} core_sp
+    need $two_tone_lo {iip3_dbm} two_tone_lo
+    need $core {core_s21_db core_s21_lo_db} core_sp
     need $detectors {vmon tnode_gain couple path_gain off_gain clamp_gain} detectors
 } message]} {
     # end our own background run, if it is still going
@@ -129,9 +138,9 @@ if {[catch {
 }
 
 # ---------------------------------------------------------------- stage and input fits
-# s in units of 2 pi GHz
-if {[catch {
-    set rows [read_columns [file join $dir stages.dat] 7]
+# s in units of 2 pi GHz; both gains, each with its own set
+proc read_stages {path} {
+    set rows [read_columns $path 7]
     foreach name {h1 h2 yin} { set points($name) {} }
     foreach row $rows {
         lassign $row frequency h1_re h1_im h2_re h2_im yin_re yin_im
@@ -141,8 +150,14 @@ if {[catch {
         lappend points(yin) [list $w $yin_re $yin_im]
     }
     if {[llength $points(h1)] != 91} {
-        error "stages.dat has [llength $points(h1)] frequencies, not 91"
+        error "$path has [llength $points(h1)] frequencies, not 91"
     }
+    return [array get points]
+}
+
+if {[catch {
+    array set high [read_stages [file join $dir stages.dat]]
+    array set low [read_stages [file join $dir stages_lo.dat]]
 } message]} {
     fail $message
 }
@@ -166,47 +181,74 @@ proc pair_roots {roots} {
     return $ordered
 }
 
-set params [dict create]
-set fit_error [dict create]
-if {[catch {
+# Fit both stages and the input admittance of one gain into params under prefix
+# (empty or lo_), print each fit's worst error under tag (empty or _lo), and
+# return the admittance's numerator and denominator.
+proc fit_gain {pointsName prefix tag} {
+    upvar $pointsName points
+    upvar params params
     foreach stage {1 2} {
-        lassign [fit::rational $points(h$stage) 4 4] numerator denominator
+        lassign [fit::stable_rational $points(h$stage) 4 4] numerator denominator mirrored
         lassign [fit::worst_error $points(h$stage) $numerator $denominator] worst_db worst_deg
-        dict set fit_error s$stage $worst_db
-        puts [format "stage%d_fit_error_db = %.5f" $stage $worst_db]
-        puts [format "stage%d_fit_error_deg = %.4f" $stage $worst_deg]
+        puts [format "stage%d%s_fit_error_db = %.5f" $stage $tag $worst_db]
+        puts [format "stage%d%s_fit_error_deg = %.4f" $stage $tag $worst_deg]
+        puts [format "stage%d%s_mirrored_poles = %d" $stage $tag $mirrored]
         set zeros [pair_roots [fit::roots $numerator]]
         set poles [pair_roots [fit::roots $denominator]]
         foreach pole $poles {
             if {[lindex $pole 0] >= 0} {
-                error "stage $stage fit has an unstable pole at $pole"
+                error "stage $stage$tag fit has an unstable pole at $pole"
             }
         }
-        dict set params s${stage}_k [expr {[lindex $numerator end] / [lindex $denominator end]}]
+        dict set params ${prefix}s${stage}_k [expr {[lindex $numerator end] / [lindex $denominator end]}]
         set n 1
         foreach zero $zeros {
-            dict set params s${stage}_z${n}_re [lindex $zero 0]
-            dict set params s${stage}_z${n}_im [lindex $zero 1]
+            dict set params ${prefix}s${stage}_z${n}_re [lindex $zero 0]
+            dict set params ${prefix}s${stage}_z${n}_im [lindex $zero 1]
             incr n
         }
         set n 1
         foreach pole $poles {
-            dict set params s${stage}_p${n}_re [lindex $pole 0]
-            dict set params s${stage}_p${n}_im [lindex $pole 1]
+            dict set params ${prefix}s${stage}_p${n}_re [lindex $pole 0]
+            dict set params ${prefix}s${stage}_p${n}_im [lindex $pole 1]
             incr n
         }
     }
 
     lassign [fit::rational $points(yin) 5 5] numerator denominator
     lassign [fit::worst_error $points(yin) $numerator $denominator] worst_db worst_deg
-    puts [format "input_fit_error_db = %.5f" $worst_db]
-    puts [format "input_fit_error_deg = %.4f" $worst_deg]
+    puts [format "input%s_fit_error_db = %.5f" $tag $worst_db]
+    puts [format "input%s_fit_error_deg = %.4f" $tag $worst_deg]
     foreach name {yin_y0 yin_y1 yin_y2 yin_y3 yin_y4 yin_y5} value $numerator {
-        dict set params $name $value
+        dict set params $prefix$name $value
     }
     foreach name {yin_e1 yin_e2 yin_e3 yin_e4 yin_e5} value [lrange $denominator 1 end] {
-        dict set params $name $value
+        dict set params $prefix$name $value
     }
+    return [list $numerator $denominator]
+}
+
+# largest change in dB of a response from high to low gain
+proc shift_db {high_points low_points} {
+    set worst 0.0
+    foreach high $high_points low $low_points {
+        lassign $high w high_re high_im
+        lassign $low w_low low_re low_im
+        set ratio [fit::cabs [fit::cdiv [list $low_re $low_im] [list $high_re $high_im]]]
+        set worst [expr {max($worst, abs(20.0 * log10($ratio)))}]
+    }
+    return $worst
+}
+
+set params [dict create]
+if {[catch {
+    lassign [fit_gain high "" ""] numerator denominator
+    fit_gain low lo_ _lo
+
+    # Stage 1 and the input move a little with the divider (through C_C and
+    # d1's load), which this shows against their fit errors.
+    puts [format "stage1_lo_shift_db = %.5f" [shift_db $high(h1) $low(h1)]]
+    puts [format "input_lo_shift_db = %.5f" [shift_db $high(yin) $low(yin)]]
 
     # effective C_T from the test-mode coupling at 4 GHz, through the fitted Y_in
     set w [expr {2 * 3.14159265358979 * 4e9}]
@@ -221,10 +263,11 @@ if {[catch {
 
 # ---------------------------------------------------------------- noise figure at 4 GHz
 # input-referred density less the source's own at the simulation temperature, against 290 K
-if {[catch {
-    set rows [read_columns [file join $dir stages_noise.dat] 2]
+proc noise_figure {path} {
+    global temperature
+    set rows [read_columns $path 2]
     if {[llength $rows] != 3} {
-        error "stages_noise.dat has [llength $rows] points, not 3"
+        error "[file tail $path] has [llength $rows] points, not 3"
     }
     lassign [lindex $rows 1] frequency density
     if {abs($frequency - 4e9) > 1e6 || $density <= 0} {
@@ -233,9 +276,14 @@ if {[catch {
     set boltzmann 1.380649e-23
     set source_sim [expr {4 * $boltzmann * ($temperature + 273.15) * 50}]
     set source_290 [expr {4 * $boltzmann * 290.0 * 50}]
-    set nf_sim [expr {10 * log10(1 + ($density ** 2 - $source_sim) / $source_290)}]
-    puts [format "block_nf_db = %.4f" $nf_sim]
-    dict set params nf_db $nf_sim
+    return [expr {10 * log10(1 + ($density ** 2 - $source_sim) / $source_290)}]
+}
+
+if {[catch {
+    dict set params nf_db [noise_figure [file join $dir stages_noise.dat]]
+    dict set params lo_nf_db [noise_figure [file join $dir stages_lo_noise.dat]]
+    puts [format "block_nf_db = %.4f" [dict get $params nf_db]]
+    puts [format "block_nf_lo_db = %.4f" [dict get $params lo_nf_db]]
 } message]} {
     fail "noise: $message"
 }
@@ -319,26 +367,50 @@ if {[catch {
 }
 
 dict set params iip3_dbm [dict get $two_tone iip3_dbm]
+dict set params lo_iip3_dbm [dict get $two_tone_lo iip3_dbm]
 puts [format "block_iip3_dbm = %.4f" [dict get $two_tone iip3_dbm]]
+puts [format "block_iip3_lo_dbm = %.4f" [dict get $two_tone_lo iip3_dbm]]
 
 icarus::write_params [file join $dir model_params.txt] $params
 
 # ---------------------------------------------------------------- the model in Icarus
+# one testbench a gain, side by side
+set expected {s21_db gain_4g_db gain_lo_4g_db iip3_dbm nf_db ref_step_mv out_step_mv settle_ns noise_segments}
 if {[catch {
-    set figures [icarus::run $dir model_tb [icarus::bench_testbench $params] \
-                     {s21_db gain_4g_db iip3_dbm nf_db ref_step_mv out_step_mv noise_segments}]
+    set high_pipe [icarus::start $dir model_tb [icarus::bench_testbench $params 0]]
+    set low_pipe [icarus::start $dir model_lo_tb [icarus::bench_testbench $params 1]]
+    set figures [icarus::finish $dir model_tb $high_pipe $expected]
+    set figures_lo [icarus::finish $dir model_lo_tb $low_pipe $expected]
 } message]} {
+    foreach pipe {high_pipe low_pipe} {
+        if {[info exists $pipe]} {
+            catch {exec kill {*}[pid [set $pipe]]}
+        }
+    }
     fail $message
 }
-if {[dict get $figures noise_segments] < 300} {
-    fail "the noise run gave [dict get $figures noise_segments] segments"
+foreach run [list $figures $figures_lo] {
+    if {[dict get $run noise_segments] < 300} {
+        fail "the noise run gave [dict get $run noise_segments] segments"
+    }
 }
 
 set core_s21 [dict get $core core_s21_db]
+set core_s21_lo [dict get $core core_s21_lo_db]
 set model_s21 [dict get $figures s21_db]
+set model_s21_lo [dict get $figures_lo s21_db]
 puts [format "core_s21_db = %.4f" $core_s21]
+puts [format "core_s21_lo_db = %.4f" $core_s21_lo]
+puts [format "core_step_db = %.4f" [expr {$core_s21 - $core_s21_lo}]]
 puts [format "gain_4g_db = %.4f" [dict get $figures gain_4g_db]]
+puts [format "gain_lo_4g_db = %.4f" [dict get $figures gain_lo_4g_db]]
 foreach name {s21_db nf_db iip3_dbm ref_step_mv out_step_mv} {
     puts [format "%s = %.4f" $name [dict get $figures $name]]
 }
+foreach name {s21 nf iip3 out_step} unit {db db dbm mv} {
+    puts [format "%s_lo_%s = %.4f" $name $unit [dict get $figures_lo ${name}_$unit]]
+}
+puts [format "settle_ns = %.1f" [dict get $figures_lo settle_ns]]
+puts [format "step_db = %.4f" [expr {$model_s21 - $model_s21_lo}]]
 puts [format "s21_error_db = %.4f" [expr {abs($model_s21 - $core_s21)}]]
+puts [format "s21_lo_error_db = %.4f" [expr {abs($model_s21_lo - $core_s21_lo)}]]

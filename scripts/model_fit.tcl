@@ -180,3 +180,72 @@ proc fit::worst_error {points numerator denominator} {
     }
     return [list $worst_db $worst_deg]
 }
+
+# real polynomial with the given roots and a constant term of 1, lowest power first
+proc fit::from_roots {roots} {
+    set product {{1.0 0.0}}
+    foreach root $roots {
+        lassign $root re im
+        set next [lrepeat [expr {[llength $product] + 1}] {0.0 0.0}]
+        for {set k 0} {$k < [llength $product]} {incr k} {
+            set term [lindex $product $k]
+            lset next [expr {$k + 1}] [list [expr {[lindex $next $k+1 0] + [lindex $term 0]}] \
+                                             [expr {[lindex $next $k+1 1] + [lindex $term 1]}]]
+            set shifted [cmul $term [list [expr {-$re}] [expr {-$im}]]]
+            lset next $k [list [expr {[lindex $next $k 0] + [lindex $shifted 0]}] \
+                               [expr {[lindex $next $k 1] + [lindex $shifted 1]}]]
+        }
+        set product $next
+    }
+    set constant [lindex $product 0 0]
+    if {$constant == 0} {
+        error "a root at the origin: $roots"
+    }
+    set coefficients {}
+    foreach term $product { lappend coefficients [expr {[lindex $term 0] / $constant}] }
+    return $coefficients
+}
+
+# numerator alone for a fixed denominator, least squares on N(j w) / D(j w) against the points
+proc fit::numerator {points numerator_order denominator} {
+    set powers {{1 0} {0 1} {-1 0} {0 -1}}
+    set rows {}
+    set rhs {}
+    foreach point $points {
+        lassign $point w re im
+        set inverse [cdiv {1.0 0.0} [polyval $denominator [list 0.0 $w]]]
+        set real_row {}
+        set imag_row {}
+        for {set k 0} {$k <= $numerator_order} {incr k} {
+            set term [cmul [lindex $powers [expr {$k % 4}]] $inverse]
+            lappend real_row [expr {$w ** $k * [lindex $term 0]}]
+            lappend imag_row [expr {$w ** $k * [lindex $term 1]}]
+        }
+        lappend rows $real_row $imag_row
+        lappend rhs $re $im
+    }
+    return [solve $rows $rhs]
+}
+
+# A rational fit whose poles all lie in the left half-plane. A pole that the fit
+# puts on the right, usually a spare one far above the points, is mirrored to
+# the left, which keeps its magnitude response, and the numerator is fitted
+# again to take up its phase. Returns {numerator denominator mirrored}.
+proc fit::stable_rational {points numerator_order denominator_order} {
+    lassign [rational $points $numerator_order $denominator_order] numerator denominator
+    set poles {}
+    set mirrored 0
+    foreach pole [roots $denominator] {
+        lassign $pole re im
+        if {$re >= 0} {
+            set re [expr {-$re}]
+            incr mirrored
+        }
+        lappend poles [list $re $im]
+    }
+    if {$mirrored > 0} {
+        set denominator [from_roots $poles]
+        set numerator [numerator $points $numerator_order $denominator]
+    }
+    return [list $numerator $denominator $mirrored]
+}

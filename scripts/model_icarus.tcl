@@ -43,8 +43,9 @@ proc icarus::defparams {instance params {overrides {}}} {
     return [join $lines \n]
 }
 
-# Compile and run a testbench (module tb) against the model, return its "name = value" figures.
-proc icarus::run {dir name testbench expected} {
+# Compile a testbench (module tb) against the model and start it; icarus::finish
+# waits for it and returns its "name = value" figures.
+proc icarus::start {dir name testbench} {
     variable root
     set source [file join $dir $name.sv]
     set handle [open $source w]
@@ -57,13 +58,19 @@ proc icarus::run {dir name testbench expected} {
                     [file join $root rtl lna_seq.sv] $source > $log 2>@1} message]} {
         error "iverilog failed on $name (see $log): $message"
     }
-    if {[catch {exec vvp -n $image >> $log 2>@1} message]} {
+    return [open "|vvp -n $image 2>@1" r]
+}
+
+proc icarus::finish {dir name pipe expected} {
+    set log [file join $dir $name.log]
+    set text [read $pipe]
+    set failed [catch {close $pipe} message]
+    set handle [open $log a]
+    puts -nonewline $handle $text
+    close $handle
+    if {$failed} {
         error "vvp failed on $name (see $log): $message"
     }
-
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([a-z0-9_]+) = (\S+)\s*$} $line -> key value]} {
@@ -80,6 +87,10 @@ proc icarus::run {dir name testbench expected} {
         }
     }
     return $figures
+}
+
+proc icarus::run {dir name testbench expected} {
+    return [finish $dir $name [start $dir $name $testbench] $expected]
 }
 
 # Sampling clock of a testbench: half a model step after the model's own, so the
@@ -104,42 +115,47 @@ module tb;
 }
 
 # S21 at 4 GHz and its voltage gain, two-tone IIP3, noise figure at 4 GHz and the
-# detector steps for the -25 dBm tone, each from its own instance of the model.
-proc icarus::bench_testbench {params} {
+# detector steps for the -25 dBm tone, each from its own instance of the model,
+# in one gain mode (0 high, 1 low). In low gain the tone's instance starts in
+# high gain and switches at 5 ns, which gives the model's settling time.
+proc icarus::bench_testbench {params mode} {
+    set input [expr {$mode ? "input_lo_4g_db" : "input_4g_db"}]
     set text [preamble]
-    append text {
+    append text [string map [list @MODE@ $mode] {
+    logic low = 1'b0, lo = 1'b@MODE@, tone_lo = 1'b0;
+
     // small tone, noise off
     real tone_in, tone_out, tone_atest;
-    logic low = 1'b0;
     dobra_lna_core_model tone (.rf_in(tone_in), .rf_out(tone_out), .test_tone(0.0), .atest(tone_atest),
         .lna_off(low), .det_on(low), .sel_bias(low), .sel_ref(low), .sel_out(low),
-        .atest_dis(low), .tnode_free(low));
+        .atest_dis(low), .tnode_free(low), .gain_lo(tone_lo));
+    initial #5 tone_lo = lo;
 
     // two tones at -30 dBm each, noise off
     real two_in, two_out, two_atest;
     dobra_lna_core_model two (.rf_in(two_in), .rf_out(two_out), .test_tone(0.0), .atest(two_atest),
         .lna_off(low), .det_on(low), .sel_bias(low), .sel_ref(low), .sel_out(low),
-        .atest_dis(low), .tnode_free(low));
+        .atest_dis(low), .tnode_free(low), .gain_lo(lo));
 
     // input-referred noise alone
     real quiet_in = 0.0, quiet_out, quiet_atest;
     dobra_lna_core_model quiet (.rf_in(quiet_in), .rf_out(quiet_out), .test_tone(0.0), .atest(quiet_atest),
         .lna_off(low), .det_on(low), .sel_bias(low), .sel_ref(low), .sel_out(low),
-        .atest_dis(low), .tnode_free(low));
+        .atest_dis(low), .tnode_free(low), .gain_lo(lo));
 
-    // test path, reading noise off
+    // test path, reading noise off; its RF path carries nothing, so it steps once a microsecond
     real test_in = 0.0, test_out, test_tone_emf = 0.0, test_atest;
     logic det_on = 0, sel_ref = 0, sel_out = 0, atest_dis = 0, tnode_free = 0;
     dobra_lna_core_model test (.rf_in(test_in), .rf_out(test_out), .test_tone(test_tone_emf),
         .atest(test_atest), .lna_off(low), .det_on, .sel_bias(low), .sel_ref, .sel_out,
-        .atest_dis, .tnode_free);
+        .atest_dis, .tnode_free, .gain_lo(lo));
 
-}
+}]
     append text [defparams tone $params {rf_noise_on 0 det_noise_on 0}] \n
     append text [defparams two $params {rf_noise_on 0 det_noise_on 0}] \n
     append text [defparams quiet $params {rf_noise_on 1 det_noise_on 0}] \n
-    append text [defparams test $params {rf_noise_on 0 det_noise_on 0}] \n
-    append text {
+    append text [defparams test $params {rf_noise_on 0 det_noise_on 0 STEP_NS 1000.0}] \n
+    append text [string map [list @INPUT@ $input] {
     real t, tone_amp, two_emf, two_amp;
     real in_c = 0, in_s = 0, out_c = 0, out_s = 0;
     real lo_c = 0, lo_s = 0, hi_c = 0, hi_s = 0, im_lo_c = 0, im_lo_s = 0, im_hi_c = 0, im_hi_s = 0;
@@ -147,18 +163,32 @@ proc icarus::bench_testbench {params} {
     int n_tone = 0, n_two = 0, n_seg = 0, segments = 0;
     localparam int SEGMENT = 1000;
 
+    // tone's amplitude in 0.5 ns windows (two cycles) from 5 to 10 ns
+    localparam int WINDOWS = 10;
+    real window_c [0:WINDOWS-1], window_s [0:WINDOWS-1];
+    int window, n_window = 0;
+
     initial begin
+        for (int k = 0; k < WINDOWS; k++) begin
+            window_c[k] = 0; window_s[k] = 0;
+        end
         tone_in = 0.0;
         two_in = 0.0;
         tone_amp = 1e-3;
         seg_c = 0; seg_s = 0;
         #(STEP / 2);
         two_emf = 2.0 * $sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (-30.0 / 10.0));
-        two_amp = two_emf / 2.0 * 10.0 ** (two.input_4g_db / 20.0);
+        two_amp = two_emf / 2.0 * 10.0 ** (two.@INPUT@ / 20.0);
         forever begin
             t = $realtime;
             tone_in = tone_amp * $sin(2.0 * PI * 4.0 * t);
             two_in = two_amp * ($sin(2.0 * PI * 3.95 * t) + $sin(2.0 * PI * 4.05 * t));
+
+            if (t > 5.0 && t <= 10.0) begin
+                window = $floor((t - 5.0) / 0.5);
+                dft_add(tone_out, 4.0, t, window_c[window], window_s[window]);
+                if (window == 0) n_window += 1;
+            end
 
             // 4 GHz over 10 ns after 10 ns, both tones over 20 ns after 10 ns
             if (t > 10.0 && t <= 20.0) begin
@@ -203,16 +233,23 @@ proc icarus::bench_testbench {params} {
     end
 
     initial begin
-        real gain, s21, fund, im3, pin, density, source, nf;
-        #2020;
+        real gain, s21, fund, im3, pin, density, source, nf, settled;
+        #1610;
         gain = amplitude(out_c, out_s, n_tone) / amplitude(in_c, in_s, n_tone);
-        s21 = 20.0 * $log10(gain) + tone.input_4g_db;
+        s21 = 20.0 * $log10(gain) + tone.@INPUT@;
         $display("voltage_gain_db = %.6f", 20.0 * $log10(gain));
         $display("s21_db = %.6f", s21);
         $display("gain_4g_db = %.6f", tone.gain_4g_db);
-        $display("input_4g_db = %.6f", tone.input_4g_db);
-        $display("couple_4g = %.6f", test.couple_4g);
-        $display("stages_4g = %.6f", test.stages_4g);
+        $display("gain_lo_4g_db = %.6f", tone.gain_lo_4g_db);
+        $display("input_4g_db = %.6f", tone.@INPUT@);
+
+        // last window more than 0.5 dB from the settled amplitude, counted from the switch
+        settled = 0.0;
+        for (int k = 0; k < WINDOWS; k++) begin
+            fund = 20.0 * $log10(amplitude(window_c[k], window_s[k], n_window) / amplitude(out_c, out_s, n_tone));
+            if (fund > 0.5 || fund < -0.5) settled = 0.5 * (k + 1);
+        end
+        $display("settle_ns = %.3f", settled);
 
         fund = (20.0 * $log10(amplitude(lo_c, lo_s, n_two)) + 20.0 * $log10(amplitude(hi_c, hi_s, n_two))) / 2.0;
         im3 = (20.0 * $log10(amplitude(im_lo_c, im_lo_s, n_two)) + 20.0 * $log10(amplitude(im_hi_c, im_hi_s, n_two))) / 2.0;
@@ -221,7 +258,7 @@ proc icarus::bench_testbench {params} {
         // one-sided density at the output, referred to the pin, against the source's share there
         density = 2.0 * (noise_power / segments) * STEP * 1e-9 / SEGMENT;
         density = density / (gain * gain);
-        source = 4.0 * 1.380649e-23 * 290.0 * 50.0 * (10.0 ** (tone.input_4g_db / 20.0) / 2.0) ** 2;
+        source = 4.0 * 1.380649e-23 * 290.0 * 50.0 * (10.0 ** (tone.@INPUT@ / 20.0) / 2.0) ** 2;
         nf = 10.0 * $log10(1.0 + density / source);
         $display("noise_segments = %0d", segments);
         $display("nf_db = %.6f", nf);
@@ -233,6 +270,6 @@ proc icarus::bench_testbench {params} {
         $finish;
     end
 endmodule
-}
+}]
     return $text
 }

@@ -24,54 +24,74 @@ proc corner_params {corner} {
     return [icarus::read_params $path]
 }
 
-proc instance {name inputs} {
+# one instance of the core model; gain_lo is a constant of the testbench (low or high)
+proc instance {name inputs {gain low}} {
     lassign $inputs rf_in tone
     return "    real ${name}_out, ${name}_atest;
     dobra_lna_core_model $name (.rf_in($rf_in), .rf_out(${name}_out), .test_tone($tone), .atest(${name}_atest),
         .lna_off(low), .det_on(det_on), .sel_bias(low), .sel_ref(sel_ref), .sel_out(sel_out),
-        .atest_dis(low), .tnode_free(det_on));"
+        .atest_dis(low), .tnode_free(det_on), .gain_lo($gain));"
 }
 
-# gain against available input power at 4 GHz, -40 dBm to past the 1 dB point
+# gain against available input power at 4 GHz, -40 dBm to past the 1 dB point, both gains
 proc compression {params} {
     set levels {}
     for {set dbm -40} {$dbm <= 4} {incr dbm 2} { lappend levels $dbm }
     set text [icarus::preamble]
-    append text "    logic low = 1'b0, det_on = 1'b0, sel_ref = 1'b0, sel_out = 1'b0;\n"
+    append text "    logic low = 1'b0, low_gain = 1'b1, det_on = 1'b0, sel_ref = 1'b0, sel_out = 1'b0;\n"
     foreach dbm $levels {
-        set name level[expr {$dbm + 100}]
-        append text "    real ${name}_in = 0.0, ${name}_c = 0, ${name}_s = 0;\n"
-        append text [instance $name [list ${name}_in 0.0]] \n
-        append text [icarus::defparams $name $params {rf_noise_on 0 det_noise_on 0}] \n
+        foreach mode {0 1} {
+            set name level[expr {$dbm + 100}]_$mode
+            append text "    real ${name}_in = 0.0, ${name}_c = 0, ${name}_s = 0;\n"
+            append text [instance $name [list ${name}_in 0.0] [expr {$mode ? "low_gain" : "low"}]] \n
+            append text [icarus::defparams $name $params {rf_noise_on 0 det_noise_on 0}] \n
+        }
     }
     append text "    real t, emf;\n    int n = 0;\n    initial begin\n        #(STEP / 2);\n        forever begin\n            t = \$realtime;\n"
     foreach dbm $levels {
-        set name level[expr {$dbm + 100}]
         append text "            emf = 2.0 * \$sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($dbm / 10.0));\n"
-        append text "            ${name}_in = emf / 2.0 * 10.0 ** (${name}.input_4g_db / 20.0) * \$sin(2.0 * PI * 4.0 * t);\n"
-        append text "            if (t > 10.0 && t <= 20.0) dft_add(${name}_out, 4.0, t, ${name}_c, ${name}_s);\n"
+        foreach mode {0 1} input {input_4g_db input_lo_4g_db} {
+            set name level[expr {$dbm + 100}]_$mode
+            append text "            ${name}_in = emf / 2.0 * 10.0 ** (${name}.$input / 20.0) * \$sin(2.0 * PI * 4.0 * t);\n"
+            append text "            if (t > 10.0 && t <= 20.0) dft_add(${name}_out, 4.0, t, ${name}_c, ${name}_s);\n"
+        }
     }
     append text "            if (t > 10.0 && t <= 20.0) n += 1;\n            #(STEP);\n        end\n    end\n"
     append text "    initial begin\n        #20.1;\n"
     foreach dbm $levels {
-        set name level[expr {$dbm + 100}]
         append text "        emf = 2.0 * \$sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($dbm / 10.0));\n"
-        append text "        \$display(\"gain_[expr {$dbm + 100}] = %.6f\", 20.0 * \$log10(2.0 * amplitude(${name}_c, ${name}_s, n) / emf));\n"
+        foreach mode {0 1} {
+            set name level[expr {$dbm + 100}]_$mode
+            append text "        \$display(\"gain_[expr {$dbm + 100}]_$mode = %.6f\", 20.0 * \$log10(2.0 * amplitude(${name}_c, ${name}_s, n) / emf));\n"
+        }
     }
     append text "        \$finish;\n    end\nendmodule\n"
     return [list $text $levels]
 }
 
-# S21 and noise figure, 1 to 10 GHz in 0.5 GHz steps, 2 nH
-proc band {params} {
+# small-signal gain and the input power at which it has fallen by 1 dB
+proc p1db {levels gains} {
+    set small [lindex $gains 0]
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set drop [expr {$small - [lindex $gains $i]}]
+        if {$drop >= 1.0} {
+            set previous [expr {$small - [lindex $gains [expr {$i - 1}]]}]
+            return [list $small [expr {[lindex $levels [expr {$i - 1}]] + 2.0 * (1.0 - $previous) / ($drop - $previous)}]]
+        }
+    }
+    error "no 1 dB compression up to [lindex $levels end] dBm"
+}
+
+# S21 and noise figure, 1 to 10 GHz in 0.5 GHz steps, 2 nH, in one gain (0 high, 1 low)
+proc band {params mode} {
     set text [icarus::preamble]
-    append text "    logic low = 1'b0, det_on = 1'b0, sel_ref = 1'b0, sel_out = 1'b0;\n"
+    append text "    logic low = 1'b0, low_gain = 1'b$mode, det_on = 1'b0, sel_ref = 1'b0, sel_out = 1'b0;\n"
     append text "    real tones_in = 0.0, quiet_in = 0.0;\n"
-    append text [instance tones {tones_in 0.0}] \n
+    append text [instance tones {tones_in 0.0} low_gain] \n
     append text [icarus::defparams tones $params {rf_noise_on 0 det_noise_on 0}] \n
-    append text [instance quiet {quiet_in 0.0}] \n
+    append text [instance quiet {quiet_in 0.0} low_gain] \n
     append text [icarus::defparams quiet $params {rf_noise_on 1 det_noise_on 0}] \n
-    append text {
+    append text [string map [list @MODE@ $mode] {
     localparam int TONES = 19;
     localparam int SEGMENT = 2000;
     real in_c [0:TONES-1], in_s [0:TONES-1], out_c [0:TONES-1], out_s [0:TONES-1];
@@ -127,7 +147,7 @@ proc band {params} {
         for (int k = 0; k < TONES; k++) begin
             f = 1.0 + 0.5 * k;
             gain = amplitude(out_c[k], out_s[k], n) / amplitude(in_c[k], in_s[k], n);
-            input_db = tones.input_gain_db(f * 1e9, 2e-9);
+            input_db = tones.input_gain_db(f * 1e9, 2e-9, @MODE@);
             density = 2.0 * (power[k] / segments) * STEP * 1e-9 / SEGMENT / (gain * gain);
             source = 4.0 * 1.380649e-23 * 290.0 * 50.0 * (10.0 ** (input_db / 20.0) / 2.0) ** 2;
             $display("s21_%0d = %.6f", k, 20.0 * $log10(gain) + input_db);
@@ -136,7 +156,7 @@ proc band {params} {
         $finish;
     end
 endmodule
-}
+}]
     return $text
 }
 
@@ -184,10 +204,11 @@ if {$record eq "bond"} {
     puts [format "%-13s %6s %9s %9s %9s" corner wire S21 G_inf G_inf-S21]
 }
 if {$record eq "compression"} {
-    puts [format "%-13s %9s %10s  %s" corner gain_db p1db_dbm "gain (dB) from -40 dBm in 2 dB steps"]
+    puts "gain (dB) at 4 GHz from -40 dBm in 2 dB steps, high gain then low gain"
+    puts [format "%-13s %9s %10s %9s %10s" corner gain_db p1db_dbm gain_lo_db p1db_lo_dbm]
 }
 if {$record eq "band"} {
-    puts "S21 and NF (dB) at 1 to 10 GHz in 0.5 GHz steps, 2 nH, source at 290 K"
+    puts "S21 and NF (dB) at 1 to 10 GHz in 0.5 GHz steps, 2 nH, source at 290 K, high gain then low gain (_lo)"
 }
 
 foreach corner $corners {
@@ -197,42 +218,47 @@ foreach corner $corners {
             compression {
                 lassign [compression $params] text levels
                 set keys {}
-                foreach dbm $levels { lappend keys gain_[expr {$dbm + 100}] }
+                foreach dbm $levels { lappend keys gain_[expr {$dbm + 100}]_0 gain_[expr {$dbm + 100}]_1 }
                 set figures [icarus::run $out compression_$corner $text $keys]
-                set gains {}
-                foreach key $keys { lappend gains [dict get $figures $key] }
-                set small [lindex $gains 0]
-                set p1db ""
-                for {set i 1} {$i < [llength $gains]} {incr i} {
-                    set drop [expr {$small - [lindex $gains $i]}]
-                    if {$drop >= 1.0} {
-                        set previous [expr {$small - [lindex $gains [expr {$i - 1}]]}]
-                        set p1db [expr {[lindex $levels [expr {$i - 1}]] + 2.0 * (1.0 - $previous) / ($drop - $previous)}]
-                        break
-                    }
+                set summary {}
+                set curves {}
+                foreach mode {0 1} {
+                    set gains {}
+                    foreach dbm $levels { lappend gains [dict get $figures gain_[expr {$dbm + 100}]_$mode] }
+                    lappend summary {*}[p1db $levels $gains]
+                    set row {}
+                    foreach gain $gains { lappend row [format %.2f $gain] }
+                    lappend curves $row
                 }
-                if {$p1db eq ""} {
-                    error "no 1 dB compression up to [lindex $levels end] dBm"
-                }
-                set row {}
-                foreach gain $gains { lappend row [format %.2f $gain] }
-                puts [format "%-13s %9.3f %10.2f  %s" $corner $small $p1db $row]
+                puts [format "%-13s %9.3f %10.2f %9.3f %10.2f" $corner {*}$summary]
+                puts "  high [lindex $curves 0]"
+                puts "  low  [lindex $curves 1]"
             }
             band {
                 set keys {segments}
                 for {set k 0} {$k < 19} {incr k} { lappend keys s21_$k nf_$k }
-                set figures [icarus::run $out band_$corner [band $params] $keys]
-                if {[dict get $figures segments] < 350} {
-                    error "the noise run gave [dict get $figures segments] segments"
+                set pipes {}
+                foreach mode {0 1} {
+                    lappend pipes [icarus::start $out band_${corner}_$mode [band $params $mode]]
                 }
-                set s21 {}
-                set nf {}
-                for {set k 0} {$k < 19} {incr k} {
-                    lappend s21 [format %6.2f [dict get $figures s21_$k]]
-                    lappend nf [format %6.2f [dict get $figures nf_$k]]
+                foreach mode {0 1} pipe $pipes tag {"" _lo} {
+                    if {[catch {icarus::finish $out band_${corner}_$mode $pipe $keys} figures]} {
+                        # end our own other run before giving up
+                        catch {exec kill {*}[pid [lindex $pipes 1]]}
+                        error $figures
+                    }
+                    if {[dict get $figures segments] < 350} {
+                        error "the noise run gave [dict get $figures segments] segments"
+                    }
+                    set s21 {}
+                    set nf {}
+                    for {set k 0} {$k < 19} {incr k} {
+                        lappend s21 [format %6.2f [dict get $figures s21_$k]]
+                        lappend nf [format %6.2f [dict get $figures nf_$k]]
+                    }
+                    puts [format "%s %-6s %s" $corner S21$tag [join $s21]]
+                    puts [format "%s %-6s %s" $corner NF$tag [join $nf]]
                 }
-                puts "$corner S21 [join $s21]"
-                puts "$corner NF  [join $nf]"
             }
             bond {
                 lassign [bond $params] text wires
