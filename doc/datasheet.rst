@@ -293,11 +293,52 @@ at 4 GHz, and compression is a memoryless third-order term with its clip, set fr
 path runs in envelope form at 1 ns: the tone's amplitude through C_T, the detectors' square law and
 settling, the multiplexer, the ATEST discharge and LNA-off, with the detectors' reading noise.
 
+Low gain has a set of its own, fitted in the same way with the divider at g2 switched in: both
+stages, the input admittance, the noise figure and IIP3. The model runs one chain for each gain on
+every sample, and GAIN_LO moves the output from one chain to the other with a time constant of
+0.7 ns, so the gain is within 0.5 dB of its new value 2 ns after the change, as in the
+transistors' gain_settle bench. Since both chains keep running, a change of gain starts no filter
+transient. The output detector sees the tone through the selected gain at 4 GHz, so its reading in
+low gain follows from the RF path with nothing fitted for it. An open or unknown gain_lo input
+counts as high gain, as the pin does with its pull-down.
+
+================================  =========  ============================================================
+Port                              Direction  Function
+================================  =========  ============================================================
+``dobra_lna_model.gain_lo``       in         the GAIN_LO pin (1 = low gain) after test_en, to the
+                                             sequencer's gain_lo_pin
+``dobra_lna_core_model.gain_lo``  in         the sequencer's gain_lo, after tnode_free
+================================  =========  ============================================================
+
+==========================  ====================================================  ===============================
+Parameters                  Meaning                                               Taken from
+==========================  ====================================================  ===============================
+s1_*, s2_*                  stage transfers v(d1)/v(rf_in) and v(rf_out)/v(d1)    .ac of model_stages
+yin_*                       RF_IN admittance with the pad                         .ac of model_stages
+nf_db                       noise figure at 4 GHz, source at 290 K                .noise of model_stages
+iip3_dbm                    input-referred IIP3 at 4 GHz                          model_two_tone, -30 dBm tones
+lo_*                        the five above in low gain                            the same decks, gain_lo at VDDD
+c_test, off_gain            effective C_T, LNA-off gain                           model_detectors
+tnode_gain, clamp_gain      the test node's share of the tone                     model_detectors
+ref_*, out_*, vmon_level    detector levels, square-law gains and settling        model_detectors
+gain_tau_ns                 time constant of a gain change (0.7 ns)               fixed
+det_flicker_1k, det_white   detector reading noise                                detector_noise at tt, fixed
+==========================  ====================================================  ===============================
+
+A stage fit may put a spare pole in the right half-plane, far above 10 GHz. The fit then mirrors it
+to the left, which keeps its magnitude, and fits the zeros again to take up its phase (the bench
+prints how many poles it mirrored). The defaults in the file are typical values for a run that
+sets none. The high-gain and test-path defaults come from an extracted run at tt, and the
+low-gain defaults from the schematic run at tt of commit 4f570d6, because the divider was not yet
+drawn.
+
 ``scripts/model.tcl`` is the model bench. At each corner it simulates the blocks of the extracted
-core, fits the parameters, runs the model in Icarus on a 4 GHz tone, and compares the model's S21
-with the whole core's .sp at 4 GHz from the same run (row model_s21 in the results table). The
-records below come from ``make model-records``, which takes the parameters that the model bench
-wrote at each corner.
+core in both gains, fits the parameters, runs the model in Icarus on a 4 GHz tone in each gain,
+and compares the model's S21 with the whole core's .sp at 4 GHz from the same run. It prints
+s21_error_db (row model_s21 in the results table) and s21_lo_error_db for low gain, the model's
+gain step at 4 GHz (step_db) beside the transistors' (core_step_db), and the model's settling
+after a change of gain (settle_ns). The records below come from ``make model-records``, which
+takes the parameters that the model bench wrote at each corner.
 
 
 From ``make model-records`` on commit b22364f (model parameters from the extracted core at each
@@ -321,6 +362,26 @@ of -12.0, 14.8, 16.3, 11.0 and -6.7 dB at tt.
 The model's noise figure is fitted at 4 GHz only. Away from 4 GHz it follows the input network
 alone: at tt it reads 3.75 dB at 3.5 GHz and 2.96 dB at 4.5 GHz, where the transistors' .noise gives
 about 3.3 and 3.2 dB. Use the noise figure curve for the band.
+
+The low-gain mode's table comes from ``make model-records MODEL_FLAGS=--schematic`` on commit
+4f570d6, with the model bench on the schematic of lna_top at each corner (2 nH wire), because the
+divider's layout was not drawn at that commit. It has not been run on the extracted core yet. S21
+and the step are the model's at 4 GHz, with the transistors' step from the same run, and the error
+is the model's low-gain S21 against the transistors'. NF and IIP3 are the block figures that the
+model takes (.noise and the -30 dBm two-tone run), and P1dB is the model's.
+
+.. code-block:: text
+
+    corner        S21 high  S21 low  step   transistors  error     NF low   IIP3 low    P1dB low
+    tt            15.49     10.16    5.33   5.33         0.005 dB  4.63 dB  -1.36 dBm   -11.1 dBm
+    ss_hot        14.35      9.12    5.24   5.24         0.025     5.60     -1.02       -10.8
+    ss_cold       15.33      9.91    5.42   5.42         0.009     3.94     -3.50       -13.3
+    ff_cold       17.09     11.71    5.37   5.37         0.001     3.43     -1.59       -11.3
+    ff_cold_high  16.71     11.12    5.59   5.59         0.001     3.28     -4.98       -14.7
+
+In high gain the same runs give s21_error_db of 0.0004 to 0.022 dB. In low gain the band record
+gives S21 at 1, 3, 4, 6 and 10 GHz of -19.8, 8.1, 10.2, 7.3 and -7.9 dB at tt. Its noise figure
+away from 4 GHz follows the input network, as in high gain.
 
 Limits of the design
 --------------------

@@ -1010,3 +1010,48 @@ The noise figure in low gain is the tension. With g2 taken down, M2's channel no
 the output noise at ss_hot and 3.1 GHz (M1 24 %, the source 29 %), so NF rises by about 1.3 dB
 for a 5.5 dB step, and a smaller step that keeps NF at ss_hot under 6 dB misses 5 dB at the
 other corners.
+
+Low-gain mode: the model
+------------------------
+
+The model carries a second chain for low gain, with both stages, the input admittance, the noise
+figure and IIP3 fitted again with gain_lo at VDDD, and GAIN_LO moves the output between the chains
+with a 0.7 ns time constant. We refit stage 1 and the input as well as stage 2, because they move
+with the divider through C_C and d1's load. On the schematic runs of ``make model-records
+MODEL_FLAGS=--schematic`` (commit 4f570d6) the input admittance moved by 0.025 to 0.091 dB between
+the gains, against its fit error of 0.002 to 0.007 dB, at every corner. Stage 1 moved by 0.06 to
+0.19 dB, more than its fit error at tt (0.139 against 0.133 dB) and ff_cold (0.194 against 0.045 dB)
+and less at the other three corners. The figures of those runs are in the datasheet under
+Real-number model.
+
+**An unstable pole in the low-gain fit.** The first model bench with both gains stopped at tt on the
+schematic, because stage 2's low-gain fit put a real pole at +31.9 (in units of 2 pi GHz), with two
+zeros near it, far above the 10 GHz of the points. Fits of three zeros or three poles stayed stable
+but left 0.02 dB of error and would have needed another filter structure in the model. The fit now
+mirrors a pole on the right to the left, which leaves its magnitude as it was, and fits the
+numerator again with the poles held. The fit error became 0.0038 dB and 0.19 degrees. High-gain
+fits with no such pole come out as before, and the bench prints how many poles it mirrored (one at
+tt in low gain, none elsewhere in those runs).
+
+**Icarus time.** With each chain written as loops over two-dimensional arrays, the model bench's
+Icarus run took 53 s a gain instead of the 17 s of the single-chain model. Icarus evaluates
+variable array indices slowly, and a short test gave 11.8 s for loops against 2.4 s for the same
+sections with constant indices. The sections are now written out with constant indices, the
+Gaussian draw is skipped when the RF noise is off, the test-path instance steps its idle RF path
+once a microsecond, the run ends at 1610 ns (320 noise segments) instead of 2020 ns, and the two
+gains run as two testbenches side by side. Both now take 12.7 s together at tt, and the whole
+model bench at tt took 44 s against 51 s for the single-gain bench (both on the schematic, on a
+shared machine).
+
+**Two-tone level in low gain.** The low-gain IIP3 from the model bench's short two-tone run at tt
+came out at -0.93, -1.36 and -1.61 dBm for tones of -36, -30 and -24 dBm, and reltol 1e-4 moved the
+-30 dBm figure by under 0.01 dB. Products at -42 dBm are about 80 dB below the tones and no longer
+read cleanly in a 20 ns record. The model takes the -30 dBm figure, the level of the iip3_lo row,
+and its cubic term gives one IIP3 at every level.
+
+**gain_lo at 1 V in the sp, noise, two_tone and gain_step decks.** These decks drive gain_lo through
+``egain_lo gain_lo gain_lo_bit 0 0 {vddd}``, whose control nodes are both ground, so gain_lo sits at
+gain_lo_bit (1 V) rather than at VDDD. The model decks drive it at VDDD. On the schematic the
+gain_step deck's low-gain S21 lies 0.010, 0.012 and 0.014 dB above the model bench's at tt,
+ss_cold and ff_cold_high (10.164 against 10.154 dB at tt), so the 1 V drive leaves the switches
+nearly, but not quite, fully set.
