@@ -14,6 +14,11 @@ which keeps the core input resistive and the match nearly independent of the bon
 cascode second stage lifts the top of the band. A beta-multiplier bias with its own start-up feeds
 both stages.
 
+A receiver that faces a strong transmitter nearby can drop the gain by about 5.5 dB with one pin,
+GAIN_LO. The step is made at the second stage's gate, where most of the distortion is made, so the
+low-gain mode also raises IIP3 by about 4 dB, at the cost of about 1.3 dB of noise figure. The
+production test reads both gains in one pass.
+
 Block diagram
 -------------
 
@@ -27,14 +32,14 @@ Block diagram
                                    |
                                   C_S
                                    |
-                vb1 -- L_G ------- g1 -- M1 -- d1 -- C_C -- M2/M3 -- d2 -- C_O --+--> RF_OUT
-                                   |           |                    |            |
-                                   +-- R_F, C_F+                   L_2           +--> output detector
-                                               |
-                                         L_D, R_L, C_L
+                vb1 -- L_G ------- g1 -- M1 -- d1 -- C_C -- g2 -- M2/M3 -- d2 -- C_O --+--> RF_OUT
+                                   |           |            |              |            |
+                                   +-- R_F, C_F+     C_SW to VSS          L_2           +--> output detector
+                                               |     in low gain
+                                     L_D, R_L, C_D to VSS in high gain
 
      lna_bias  beta-multiplier reference with start-up, vb1, vb2, vbc, detector bias, vmon
-     lna_seq   test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
+     lna_seq   test sequencer on VDDD (CLK, RST_N, TEST_EN, GAIN_LO in; TONE_REQ, READY, STATE out)
 
 The three inductors (L_G 5 nH, L_D 10 nH, L_2 2.5 nH, Q of 8 at 4 GHz) sit outside the drawn core.
 All five cells are drawn and placed in one top cell, lna_top, 301.9 by 243.9 um, whose pins
@@ -59,6 +64,7 @@ ATEST       out        VDDA    analog test pin, at most 5 pF of tester load
 CLK         in         VDDD    tester clock, at most 50 MHz, weak pull-down
 RST_N       in         VDDD    asynchronous assert, synchronous release, weak pull-down
 TEST_EN     in         VDDD    starts a test pass, low forces normal mode at once, weak pull-down
+GAIN_LO     in         VDDD    1 selects low gain outside a test pass, weak pull-down (0 = high gain)
 TONE_REQ    out        VDDD    asks the tester for its tone
 READY       out        VDDD    ATEST has settled and may be sampled
 STATE[2:0]  out        VDDD    the current test state, for the tester's log
@@ -281,6 +287,28 @@ From ``signoff run signoff/dobra_lna.toml`` (signoff 1.6c) on commit 26d3595, 20
 
 .. results end
 
+Low-gain mode
+-------------
+
+GAIN_LO high switches C_SW (0.78 pF) from M2's gate to VSS, and g2 then falls against C_C and
+M2's gate by about 5.5 dB at 4 GHz. In high gain C_D (0.3 pF) is switched onto d1 instead, where
+it stands for the load that the divider puts on d1 through C_C in low gain. d1 sees about the same
+load in both modes, so the input match and stage 1's gain barely move. Both switch nodes are held
+at VSS through 20 kohm when their switch is off, so a gain change puts no DC step on g2 and the
+gain settles within a few nanoseconds. The stage currents and the supply power are the same in
+both modes.
+
+Outside a test pass the sequencer passes the pin straight to the core, without a clock. During a
+pass it holds high gain except in the OUTLO state (see Production gain test), and TEST_EN low hands
+the gain back to the pin at once. The pin has a weak pull-down, so an open pin gives high gain.
+
+The table gives both modes at each corner, in the sign-off run of the results table. IIP3 in low
+gain is a row of its own at tt (iip3_lo in the results table).
+
+.. mode begin
+
+.. mode end
+
 Real-number model
 -----------------
 
@@ -406,7 +434,7 @@ Layout
 ------
 
 lna_stage1, lna_stage2, det_pair, lna_bias and atest_mux are drawn by short Magic scripts
-(layout/*.tcl) with the kit's device generators, and the top cell lna_top places them and draws the
+(``layout/*.tcl``) with the kit's device generators, and the top cell lna_top places them and draws the
 wires and the VDDA and VSS rails between them (about 302 by 244 um). Each cell and the top cell has
 its own sign-off configuration with zero DRC errors, an LVS match and one row of its own, and the
 top cell's LEF abstract (written by ``make build``) is checked against its layout. The pictures
@@ -496,7 +524,7 @@ proportion as the tone falls.
 
 **Bond wire.** G_inf/S21 = jwC_T(50 ohm + jwL_bond)/2, so the tester reads S21 through the bond
 wire that the board presents. K_cal is taken with 2 nH. For another wire, add
-20 log10(|50 + jw 2 nH| / |50 + jwL_bond|) at 4 GHz to G_inf: +1.08 dB at 1.5 nH and -1.08 dB at
+``20 log10(|50 + jw 2 nH| / |50 + jwL_bond|)`` at 4 GHz to G_inf: +1.08 dB at 1.5 nH and -1.08 dB at
 2.5 nH. The AC bench agrees with this closed form to 0.02 dB at all five corners, and one infer
 transient at 2.5 nH and ss_cold confirms it to 0.09 dB (see the design notes). C_T's own spread of
 about +-1.2 dB at the capacitor corners is the largest term of the method's error and is not

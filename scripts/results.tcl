@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Copies the last sign-off run's specification table into README.md and the datasheet
+# Copies the last sign-off run's specification table into README.md and the datasheet, with the
+# datasheet's per-corner table of the two gain modes
 
 package require json
 
@@ -80,4 +81,60 @@ set body "[string map {` ``} $heading]\n\n.. list-table::\n   :header-rows: 1\n\
 append body "   * - Row\n     - Limit\n     - Worst\n     - Unit\n     - Where\n     - Status\n     - From\n"
 append body $rows
 replace_between [file join $root doc datasheet.rst] ".. results begin" ".. results end" "\n$body"
+
+# per-corner figures of both gain modes, from the run's values.csv
+set values_file [file join $run spec values.csv]
+if {![file readable $values_file]} {
+    puts stderr "results.tcl: no $values_file"
+    exit 1
+}
+set handle [open $values_file]
+set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+close $handle
+set corners {tt ss_hot ss_cold ff_cold ff_cold_high}
+set mode_rows {
+    s21_band     "|S21| in band, high gain (dB)"      min
+    s21_band_lo  "|S21| in band, low gain (dB)"       min
+    gain_step    "Step at 4 GHz (dB)"                 both
+    s11_band     "|S11|, 2 nH, high gain (dB)"        max
+    s11_band_lo  "|S11|, 2 nH, low gain (dB)"         max
+    s11_bond_lo  "|S11|, 1.5 and 2.5 nH, low gain (dB)" max
+    nf_band      "NF in band, high gain (dB)"         max
+    nf_band_lo   "NF in band, low gain (dB)"          max
+    k_wide_lo    "Rollett K, low gain"                min
+    gain_settle  "Gain settling after GAIN_LO (ns)"   max
+    gain_inferred_lo "Inferred low gain against S21 (dB)" max
+    model_s21_lo "Model low-gain S21 error (dB)"      max
+}
+set figures [dict create]
+foreach line $lines {
+    lassign [split $line ,] row where value
+    set corner [lindex $where 0]
+    if {[llength $where] > 1 && ![regexp {^(gain_lo|lbond)=} [lindex $where 1]]} continue
+    if {![string is double -strict $value]} {
+        puts stderr "results.tcl: unparsed value in $values_file: $line"
+        exit 1
+    }
+    dict lappend figures $row,$corner $value
+}
+set mode_body ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n"
+foreach corner $corners {append mode_body "     - $corner\n"}
+foreach {row label sense} $mode_rows {
+    append mode_body "   * - [string map {| \\|} $label]\n"
+    foreach corner $corners {
+        if {![dict exists $figures $row,$corner]} {
+            puts stderr "results.tcl: no figure of row $row at $corner in $values_file"
+            exit 1
+        }
+        set list [dict get $figures $row,$corner]
+        switch $sense {
+            min  {set value [tcl::mathfunc::min {*}$list]}
+            max  {set value [tcl::mathfunc::max {*}$list]}
+            both {set value [lindex $list 0]}
+        }
+        append mode_body "     - [format %.4g $value]\n"
+    }
+}
+replace_between [file join $root doc datasheet.rst] ".. mode begin" ".. mode end" \
+    "\n[string map {` ``} $heading]\n\n$mode_body"
 puts "README.md and doc/datasheet.rst results tables renewed from $report_file"
