@@ -26,12 +26,13 @@ module lna_seq_reset_tb;
 
     // one clock: inputs move a quarter period after the edge and the
     // outputs are read at three quarters
-    task automatic step(input logic reset_level, input logic enable_level);
+    task automatic step(input logic reset_level, input logic enable_level, input logic gain_level);
         int found;
         @(posedge clk);
         #(PERIOD / 4);
         rst_n = reset_level;
         test_en = enable_level;
+        gain_lo_pin = gain_level;
         #(PERIOD / 2);
         found = count_unknown_outputs(0);
         checked += OUTPUT_COUNT;
@@ -45,12 +46,13 @@ module lna_seq_reset_tb;
         end
     endtask
 
-    // TEST_EN high until an output has risen and then all are low
+    // TEST_EN high until an output has risen and then all are low, with
+    // GAIN_LO low so that it ends low
     task automatic run_pass(input logic reset_level);
         int quiet = 0;
         bit started = 0;
         while (quiet < QUIET_CLOCKS && pass_clocks < PASS_LIMIT) begin
-            step(reset_level, 1'b1);
+            step(reset_level, 1'b1, 1'b0);
             pass_clocks++;
             if (outputs_high()) begin
                 started = 1;
@@ -75,17 +77,19 @@ module lna_seq_reset_tb;
         if (test_case == "reset") begin
             rst_n = 1'b1;
             test_en = 1'b1;
+            gain_lo_pin = 1'b1;
             #(PERIOD / 4);
             powerup_unknown = count_unknown_outputs(0);
             rst_n = 1'b0;
-            repeat (4) step(1'b0, 1'b1);
+            repeat (4) step(1'b0, 1'b1, 1'b1);
             run_pass(1'b1);
 
-        // registers unknown, no reset, TEST_EN low
+        // registers unknown, no reset, TEST_EN low, GAIN_LO toggling
         end else if (test_case == "no_reset") begin
             rst_n = 1'b1;
             test_en = 1'b0;
-            repeat (32) step(1'b1, 1'b0);
+            gain_lo_pin = 1'b0;
+            for (int index = 0; index < 32; index++) step(1'b1, 1'b0, index % 2);
 
         end else begin
             $fatal(1, "lna_seq_reset_tb: +case=reset or +case=no_reset");

@@ -54,6 +54,9 @@ module dobra_lna_core_model #(
     // LNA off: rf_out over rf_in at 4 GHz
     parameter real off_gain = 0.0247993,
 
+    // low-gain mode: gain step at 4 GHz, dB, taken after stage 1 (placeholder until fitted)
+    parameter real lo_step_db = 6.0,
+
     // test path at 4 GHz: tnode over test_tone, read as the tester's open-circuit peak
     // behind 50 ohm (35.6 mV for -25 dBm), effective C_T, tnode's share with the clamp on
     parameter real tnode_gain = 0.769562,
@@ -81,7 +84,8 @@ module dobra_lna_core_model #(
     output real  rf_out,      // RF_OUT into the mixer input (V)
     input  real  test_tone,   // tester tone at TEST_IN: peak amplitude (V) of its 4 GHz carrier into the pin, envelope form
     output real  atest,       // ATEST pin voltage (V)
-    input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free
+    input  logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free,
+    input  logic gain_lo      // left open, the model stays in high gain
 );
 
     localparam real PI = 3.14159265358979;
@@ -95,6 +99,8 @@ module dobra_lna_core_model #(
     real input_4g_db;
     real stages_4g;
     real couple_4g;
+    real lo_scale;
+    real gain_lo_4g_db;
 
     // ---------------------------------------------------------------- helpers
     function automatic real cabs(input real re, input real im);
@@ -203,6 +209,8 @@ module dobra_lna_core_model #(
 
         input_4g_db = input_gain_db(F_TONE, lbond);
         gain_4g_db = input_4g_db + 20.0 * $log10(stages_4g);
+        lo_scale = 10.0 ** (-lo_step_db / 20.0);
+        gain_lo_4g_db = gain_4g_db - lo_step_db;
         w = 2.0 * PI * F_TONE;
         yin_g = admittance(w / UNIT, 0);
         yin_b = admittance(w / UNIT, 1);
@@ -246,6 +254,7 @@ module dobra_lna_core_model #(
         v1 = s1b_b0 * u + s1b_w0;
         s1b_w0 = s1b_b1 * u - s1b_a1 * v1 + s1b_w1;
         s1b_w1 = s1b_b2 * u - s1b_a2 * v1;
+        if (gain_lo === 1'b1) v1 *= lo_scale;
         u = s2a_b0 * v1 + s2a_w0;
         s2a_w0 = s2a_b1 * v1 - s2a_a1 * u + s2a_w1;
         s2a_w1 = s2a_b2 * v1 - s2a_a2 * u;
@@ -304,7 +313,8 @@ module dobra_lna_core_model #(
         rf_power = (square_count > 0) ? 2.0 * square_sum / square_count : 0.0;
         square_sum = 0.0;
         square_count = 0;
-        out_amp_sq = (tnode_amp * couple_4g * (lna_off ? off_gain : stages_4g)) ** 2 + rf_power;
+        out_amp_sq = (tnode_amp * couple_4g
+                      * (lna_off ? off_gain : stages_4g * (gain_lo === 1'b1 ? lo_scale : 1.0))) ** 2 + rf_power;
 
         ref_noise = 0.0;
         out_noise = 0.0;
@@ -342,22 +352,23 @@ module dobra_lna_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       gain_lo,
     output logic       tone_req,
     output logic       ready,
     output logic [2:0] state
 );
 
-    logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free;
+    logic lna_off, det_on, sel_bias, sel_ref, sel_out, atest_dis, tnode_free, gain_lo_core;
 
     lna_seq sequencer (
-        .clk, .rst_n, .test_en,
-        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free,
+        .clk, .rst_n, .test_en, .gain_lo_pin(gain_lo),
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free, .gain_lo(gain_lo_core),
         .tone_req, .ready, .state
     );
 
     dobra_lna_core_model core (
         .rf_in, .rf_out, .test_tone, .atest,
-        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free
+        .lna_off, .det_on, .sel_bias, .sel_ref, .sel_out, .atest_dis, .tnode_free, .gain_lo(gain_lo_core)
     );
 
 endmodule

@@ -2,10 +2,11 @@
 //
 // A rising TEST_EN starts one pass through the test states, each of which
 // connects one node to ATEST, waits SETTLE clocks and then raises READY for
-// READY_CLOCKS clocks. The detector states repeat their tone-off/tone-on pair
-// PAIRS times, and every tone-off reading first discharges ATEST to VSS for
-// DISCHARGE clocks, so it settles upward. TEST_EN low gates every output to
-// normal mode at once and returns the state register to NORMAL.
+// READY_CLOCKS clocks. The detector states (OUTLO reads the output detector in
+// low gain) repeat their tone-off/tone-on pair PAIRS times, and every tone-off
+// reading first discharges ATEST to VSS for DISCHARGE clocks, so it settles
+// upward. TEST_EN low gates every output to normal mode at once, hands the gain
+// back to the GAIN_LO pin and returns the state register to NORMAL.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +20,7 @@ module lna_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       gain_lo_pin,
     output logic       lna_off,
     output logic       det_on,
     output logic       sel_bias,
@@ -26,6 +28,7 @@ module lna_seq #(
     output logic       sel_out,
     output logic       atest_dis,
     output logic       tnode_free,
+    output logic       gain_lo,
     output logic       tone_req,
     output logic       ready,
     output logic [2:0] state
@@ -36,7 +39,8 @@ module lna_seq #(
         BIAS_MON = 3'd1,
         REF      = 3'd2,
         OUT      = 3'd3,
-        OFF      = 3'd4
+        OFF      = 3'd4,
+        OUTLO    = 3'd5
     } step_t;
 
     localparam int COUNT_BITS = $clog2(DISCHARGE + SETTLE + READY_CLOCKS + 1);
@@ -85,7 +89,7 @@ module lna_seq #(
                     pair        <= '0;
                     if (!done) step <= BIAS_MON;
                 end
-                BIAS_MON, REF, OUT, OFF: begin
+                BIAS_MON, REF, OUT, OUTLO, OFF: begin
                     if (discharging) begin
                         if (count == DISCHARGE_END - 1'b1) begin
                             discharging <= 1'b0;
@@ -111,7 +115,11 @@ module lna_seq #(
                                 step <= NORMAL;
                                 done <= 1'b1;
                             end else begin
-                                step        <= (step == REF) ? OUT : OFF;
+                                case (step)
+                                    REF:     step <= OUT;
+                                    OUT:     step <= OUTLO;
+                                    default: step <= OFF;
+                                endcase
                                 discharging <= 1'b1;
                             end
                         end
@@ -120,7 +128,7 @@ module lna_seq #(
                     end
                 end
                 default: begin
-                    // spare codes
+                    // spare codes 6 and 7
                     step        <= NORMAL;
                     tone        <= 1'b0;
                     discharging <= 1'b0;
@@ -133,11 +141,11 @@ module lna_seq #(
 
     // control decode
     logic in_test, settled;
-    assign in_test = (step == BIAS_MON) || (step == REF) || (step == OUT) || (step == OFF);
+    assign in_test = (step == BIAS_MON) || (step == REF) || (step == OUT) || (step == OUTLO) || (step == OFF);
     assign settled = in_test && !discharging && (count >= SETTLE_END);
 
     logic lna_off_q, det_on_q, sel_bias_q, sel_ref_q, sel_out_q, atest_dis_q;
-    logic tnode_free_q, tone_req_q, ready_q;
+    logic tnode_free_q, gain_lo_q, tone_req_q, ready_q;
     always_comb begin
         lna_off_q    = (step == OFF);
         det_on_q     = in_test;
@@ -145,7 +153,8 @@ module lna_seq #(
         atest_dis_q  = in_test && discharging;
         sel_bias_q   = (step == BIAS_MON);
         sel_ref_q    = (step == REF) && !discharging;
-        sel_out_q    = (step == OUT || step == OFF) && !discharging;
+        sel_out_q    = (step == OUT || step == OUTLO || step == OFF) && !discharging;
+        gain_lo_q    = (step == OUTLO);
         tone_req_q   = in_test && tone;
         ready_q      = settled;
     end
@@ -161,5 +170,9 @@ module lna_seq #(
     assign tone_req   = tone_req_q   & test_en;
     assign ready      = ready_q      & test_en;
     assign state      = step & {3{test_en}};
+
+    // The pin sets the gain in normal mode, so GAIN_LO acts at once without a
+    // clock. A pass owns the gain from its first state to its last.
+    assign gain_lo    = (test_en && in_test) ? gain_lo_q : gain_lo_pin;
 
 endmodule

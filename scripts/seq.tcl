@@ -10,6 +10,10 @@ namespace eval seq {
     # about 6 uV on each averaged step, or 0.05 dB of inferred gain at the
     # model's typical 16.2 dB. 0.2 dB is four of those.
     variable tolerance_db 0.2
+    # The OUTLO step is a quarter of the output step with the model's 6 dB
+    # and scatters by about 13 uV per pair, so the low gain and the step read
+    # to about 0.1 dB. 0.4 dB is four of those.
+    variable tolerance_lo_db 0.4
 }
 
 proc seq::fail {message} {
@@ -28,6 +32,7 @@ proc seq::main {argv} {
     global env
     variable root
     variable tolerance_db
+    variable tolerance_lo_db
     set noise 1
     set model [file join $root model dobra_lna.sv]
     while {[llength $argv] > 0} {
@@ -76,6 +81,7 @@ proc seq::main {argv} {
     set failures [figure $log check_failures]
     set checks [figure $log checks]
     set model_gain [figure $log gain_4g_db]
+    set model_gain_lo [figure $log gain_lo_4g_db]
     if {$checks < 1} {fail "the testbench made no checks"}
 
     # inferred gain, with the committed K_cal
@@ -103,14 +109,38 @@ proc seq::main {argv} {
         set ref_sigma [expr {[figure $log ref_pair_scatter_uv] * 1e-3 / sqrt($pairs)}]
         set out_sigma [expr {[figure $log out_pair_scatter_uv] * 1e-3 / sqrt($pairs)}]
         puts [format "gain_sigma_db = %.4f" [expr {10.0 / log(10.0) * hypot($out_sigma / $out_step, $ref_sigma / $ref_step)}]]
+
+        # low gain from the OUTLO pairs, and the step
+        set inferred_lo [figure $result gain_lo_inferred_db]
+        set step [figure $result gain_step_db]
+        set model_step [expr {$model_gain - $model_gain_lo}]
+        foreach {what value wanted} [list "inferred low gain" $inferred_lo $model_gain_lo \
+                                         "inferred gain step" $step $model_step] {
+            if {abs($value - $wanted) > $tolerance_lo_db} {
+                puts [format "%s %.4f dB is %.4f dB from the model's %.4f dB, more than %.2f dB" \
+                          $what $value [expr {abs($value - $wanted)}] $wanted $tolerance_lo_db]
+                incr failures
+            }
+        }
+        set low_step [figure $result outlo_step_mv]
+        set low_sigma [expr {[figure $log outlo_pair_scatter_uv] * 1e-3 / sqrt($pairs)}]
+        puts [format "gain_lo_inferred_db = %.4f" $inferred_lo]
+        puts [format "gain_lo_error_db = %.4f" [expr {abs($inferred_lo - $model_gain_lo)}]]
+        puts [format "gain_step_db = %.4f" $step]
+        puts [format "gain_step_error_db = %.4f" [expr {abs($step - $model_step)}]]
+        puts [format "outlo_step_mv = %.6f" $low_step]
+        puts [format "gain_lo_sigma_db = %.4f" [expr {10.0 / log(10.0) * hypot($low_sigma / $low_step, $ref_sigma / $ref_step)}]]
     }
 
     puts "figures from the real-number model in Icarus, default (typical) parameters, reading noise [expr {$noise ? {on} : {off}}]"
-    foreach name {pairs pass_clocks pass_time_us aborts readings ref_pair_scatter_uv out_pair_scatter_uv} {
+    foreach name {pairs pass_clocks pass_time_us aborts readings ref_pair_scatter_uv out_pair_scatter_uv
+                  outlo_pair_scatter_uv} {
         puts "$name = [figure $log $name]"
     }
     puts [format "gain_model_db = %.4f" $model_gain]
+    puts [format "gain_lo_model_db = %.4f" $model_gain_lo]
     puts [format "gain_tolerance_db = %.2f" $tolerance_db]
+    puts [format "gain_lo_tolerance_db = %.2f" $tolerance_lo_db]
     puts "checks = $checks"
     puts [format "runtime_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts "failures = $failures"

@@ -17,7 +17,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 set rtl [file join $root rtl lna_seq.sv]
 set bench [file join $root benches lna_seq_reset_tb.sv]
 set cell_models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set driven_inputs {clk rst_n test_en}
+set driven_inputs {clk rst_n test_en gain_lo_pin}
 
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
