@@ -19,6 +19,9 @@ if {[catch {
     puts stderr "calibrate.tcl: $message"
     exit 1
 }
+# One constant serves both gains: the OUTLO pair reads the same two detectors
+# as OUT, so its ratio carries the same C_T and detector terms. The low-gain
+# error that it leaves is printed, not taken up.
 set k_cal [expr {[dict get $values s21_db] - [dict get $result gain_db]}]
 
 set handle [open [file join $root scripts infer_cal.tcl] w]
@@ -29,3 +32,7 @@ puts $handle [format "# ref step %.6f mV, output step %.6f mV, S21 %.4f dB" \
 puts $handle [format "namespace eval ::infer {variable k_cal %.4f}" $k_cal]
 close $handle
 puts [format "k_cal = %.4f dB" $k_cal]
+if {[dict exists $result low_gain_db] && [dict exists $values s21_lo_db]} {
+    puts [format "gain_lo_error_db = %.4f dB with this K_cal" \
+              [expr {[dict get $result low_gain_db] + $k_cal - [dict get $values s21_lo_db]}]]
+}

@@ -13,6 +13,9 @@ namespace eval infer {
     # the output step must clear the LNA-off step by this much, volts
     variable floor_margin 50.0e-6
     variable readings {ref_off ref_on out_off out_on lnaoff_off lnaoff_on}
+    # Low-gain pair, read with GAIN_LO high. Decks without it (infer_track,
+    # infer_bond) still give the high-gain figures.
+    variable low_readings {outlo_off outlo_on}
 }
 
 proc infer::fail {message} {
@@ -52,11 +55,12 @@ proc infer::read_lines {path} {
 # Returns a dict of values, with each reading name holding its list.
 proc infer::read_readings {path} {
     variable readings
+    variable low_readings
     set values [dict create]
     set halves [dict create]
     foreach entry [read_lines $path] {
         lassign $entry name value line_number
-        if {$name in $readings} {
+        if {$name in $readings || $name in $low_readings} {
             regexp {^(.*)_(off|on)$} $name -> state half
             dict lappend halves $state $half
             set taken [llength [dict get $halves $state]]
@@ -78,39 +82,44 @@ proc infer::mean {numbers} {
     return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
 }
 
+# Mean tone-on minus tone-off step of one state's pairs, with their count.
+proc infer::steps {values state} {
+    foreach half {off on} {
+        if {![dict exists $values ${state}_$half]} {
+            error "reading ${state}_$half is missing"
+        }
+    }
+    set off_values [dict get $values ${state}_off]
+    set on_values [dict get $values ${state}_on]
+    if {[llength $off_values] != [llength $on_values]} {
+        error "an odd number of $state readings ([expr {[llength $off_values] + [llength $on_values]}]), the last ${state}_off has no ${state}_on"
+    }
+    return [lmap off $off_values on $on_values {expr {$on - $off}}]
+}
+
 # G_inf = 10 log10(dV_out / dV_ref) + K_cal, with each step the mean of its
-# pairs' tone-on minus tone-off.
+# pairs' tone-on minus tone-off. The low-gain figures come from the OUTLO pairs
+# when the readings hold them.
 proc infer::gain {values k_cal} {
-    variable readings
     variable ref_step_min
     variable ref_step_max
     variable floor_margin
-    foreach name $readings {
-        if {![dict exists $values $name]} {
-            error "reading $name is missing"
-        }
-    }
 
     # pairs complete and equal in number
-    set counts {}
-    foreach state {ref out lnaoff} {
-        set off_count [llength [dict get $values ${state}_off]]
-        set on_count [llength [dict get $values ${state}_on]]
-        if {$off_count != $on_count} {
-            error "an odd number of $state readings ([expr {$off_count + $on_count}]), the last ${state}_off has no ${state}_on"
-        }
-        lappend counts $state $on_count
+    set states {ref out lnaoff}
+    set low [expr {[dict exists $values outlo_off] || [dict exists $values outlo_on]
+                   || [dict exists $values s21_lo_db]}]
+    if {$low} {lappend states outlo}
+    foreach state $states {
+        set steps($state) [steps $values $state]
     }
-    set pairs [dict get $counts ref]
-    if {[dict get $counts out] != $pairs || [dict get $counts lnaoff] != $pairs} {
-        error "a pair is missing: ref has [dict get $counts ref] pairs, out [dict get $counts out], lnaoff [dict get $counts lnaoff]"
+    set pairs [llength $steps(ref)]
+    foreach state $states {
+        if {[llength $steps($state)] != $pairs} {
+            error "a pair is missing: [join [lmap name $states {format {%s has %d} $name [llength $steps($name)]}] {, }] pairs"
+        }
     }
 
-    foreach state {ref out lnaoff} {
-        set steps($state) [lmap off [dict get $values ${state}_off] on [dict get $values ${state}_on] {
-            expr {$on - $off}
-        }]
-    }
     set ref_step [mean $steps(ref)]
     set out_step [mean $steps(out)]
     set off_step [mean $steps(lnaoff)]
@@ -130,9 +139,29 @@ proc infer::gain {values k_cal} {
         error [format "no gain: output step %.4f mV does not clear the LNA-off step %.4f mV" \
                    [expr {$out_step * 1e3}] [expr {$off_step * 1e3}]]
     }
-    return [dict create \
-                gain_db [expr {10.0 * log10($out_step / $ref_step) + $k_cal}] \
-                ref_step $ref_step out_step $out_step off_step $off_step pairs $pairs]
+    set result [dict create \
+                    gain_db [expr {10.0 * log10($out_step / $ref_step) + $k_cal}] \
+                    ref_step $ref_step out_step $out_step off_step $off_step pairs $pairs]
+
+    # The low-gain reading rests on the high-gain one, which has just shown
+    # the tester's tone, the detectors and the LNA's gain in the same pass. A
+    # die at the 7 dB floor with a 7 dB step reads an OUTLO step of 15 to 29 uV
+    # over the corners, which clears the LNA-off step by only 10 uV at ff_cold
+    # and is about three times the reading noise with 12 pairs, so no margin
+    # can be asked of it. It need only be positive, for its logarithm. A dead
+    # low-gain path, or a tone lost from the OUTLO pairs that still reads
+    # positive, gives a step far outside 5 to 7 dB and fails the die there.
+    if {$low} {
+        set low_step [mean $steps(outlo)]
+        if {$low_step <= 0.0} {
+            error [format "no low-gain step: OUTLO step %.4f mV is not above zero" [expr {$low_step * 1e3}]]
+        }
+        set low_gain [expr {10.0 * log10($low_step / $ref_step) + $k_cal}]
+        dict set result low_step $low_step
+        dict set result low_gain_db $low_gain
+        dict set result step_db [expr {[dict get $result gain_db] - $low_gain}]
+    }
+    return $result
 }
 
 proc infer::main {argv} {
@@ -176,6 +205,21 @@ proc infer::main {argv} {
         set s21 [dict get $values s21_db]
         puts [format "s21_4g_db = %.4f" $s21]
         puts [format "gain_error_db = %.4f" [expr {abs([dict get $result gain_db] - $s21)}]]
+    }
+
+    # low gain
+    if {[dict exists $result low_gain_db]} {
+        puts [format "outlo_step_mv = %.6f" [expr {[dict get $result low_step] * 1e3}]]
+        puts [format "gain_lo_inferred_db = %.4f" [dict get $result low_gain_db]]
+        puts [format "gain_step_db = %.4f" [dict get $result step_db]]
+        if {[dict exists $values s21_lo_db]} {
+            set s21_lo [dict get $values s21_lo_db]
+            puts [format "s21_lo_4g_db = %.4f" $s21_lo]
+            puts [format "gain_lo_error_db = %.4f" [expr {abs([dict get $result low_gain_db] - $s21_lo)}]]
+            if {[dict exists $values s21_db]} {
+                puts [format "s21_step_db = %.4f" [expr {[dict get $values s21_db] - $s21_lo}]]
+            }
+        }
     }
 }
 

@@ -63,6 +63,12 @@ proc expect_value {name script arguments figure_name expected tolerance} {
     report $name $ok "exit $code, $figure_name = '$value', expected $expected +- $tolerance ($output)"
 }
 
+proc expect_absent {name script arguments figure_name} {
+    lassign [run_script $script {*}$arguments] code output
+    set ok [expr {$code == 0 && [figure $output $figure_name] eq ""}]
+    report $name $ok "exit $code, expected no $figure_name ($output)"
+}
+
 proc expect_refusal {name script arguments pattern} {
     lassign [run_script $script {*}$arguments] code output
     set ok [expr {$code != 0 && [string match -nocase $pattern $output]}]
@@ -142,6 +148,44 @@ expect_refusal infer_pairs_odd infer.tcl [list -kcal 20 $cases/infer_pairs_odd.t
 expect_refusal infer_pairs_missing infer.tcl [list -kcal 20 $cases/infer_pairs_missing.txt] "*pair is missing*"
 expect_refusal infer_pairs_order infer.tcl [list -kcal 20 $cases/infer_pairs_order.txt] "*out of order*"
 expect_refusal infer_pairs_tone_missed infer.tcl [list -kcal 20 $cases/infer_pairs_tone_missed.txt] "*no tone*pair 3*"
+
+# low gain from the OUTLO pair: 10 log10(0.2 / 2.2) + 20 = 9.5861 dB against 10 dB, step 6.0206 dB
+set known [list -kcal 20 $cases/infer_lo_known.txt]
+expect_value infer_lo_known_gain infer.tcl $known gain_lo_inferred_db 9.5861 0.001
+expect_value infer_lo_known_error infer.tcl $known gain_lo_error_db 0.4139 0.001
+expect_value infer_lo_known_step infer.tcl $known gain_step_db 6.0206 0.001
+expect_value infer_lo_known_s21_step infer.tcl $known s21_step_db 6.0 0.001
+expect_value infer_lo_known_high_gain infer.tcl $known gain_inferred_db 15.6067 0.001
+expect_value infer_lo_known_high_error infer.tcl $known gain_error_db 0.3933 0.001
+expect_value infer_lo_known_outlo_step infer.tcl $known outlo_step_mv 0.2 1e-6
+# the same readings with the OUTLO pair first in the file
+expect_value infer_lo_first_gain infer.tcl [list -kcal 20 $cases/infer_lo_first.txt] gain_lo_inferred_db 9.5861 0.001
+expect_value infer_lo_first_high_gain infer.tcl [list -kcal 20 $cases/infer_lo_first.txt] gain_inferred_db 15.6067 0.001
+# repeated pairs: OUTLO steps 0.18/0.20/0.22 mV average to the single-pair case
+expect_value infer_lo_pairs_gain infer.tcl [list -kcal 20 $cases/infer_lo_pairs_known.txt] gain_lo_inferred_db 9.5861 0.001
+expect_value infer_lo_pairs_step infer.tcl [list -kcal 20 $cases/infer_lo_pairs_known.txt] gain_step_db 6.0206 0.001
+# without s21_lo_db the low gain is inferred but not judged
+expect_value infer_lo_no_s21_gain infer.tcl [list -kcal 20 $cases/infer_lo_no_s21.txt] gain_lo_inferred_db 9.5861 0.001
+expect_absent infer_lo_no_s21_error infer.tcl [list -kcal 20 $cases/infer_lo_no_s21.txt] gain_lo_error_db
+# readings without the OUTLO pair give the high-gain figures alone
+expect_absent infer_high_only_no_low_gain infer.tcl [list -kcal 20 $cases/infer_known.txt] gain_lo_inferred_db
+expect_absent infer_high_only_no_step infer.tcl [list -kcal 20 $cases/infer_pairs_known.txt] gain_step_db
+
+# A die at the 7 dB floor with a 7 dB step: ref 1.6 mV, out 80 uV, OUTLO 16 uV, LNA-off 6 uV.
+# Its low-gain reading is accepted, and so is one under the LNA-off step (4 uV, step 13.0 dB).
+expect_value infer_lo_floor_gain infer.tcl [list -kcal 20 $cases/infer_lo_floor.txt] gain_lo_inferred_db 0.0 0.001
+expect_value infer_lo_floor_step infer.tcl [list -kcal 20 $cases/infer_lo_floor.txt] gain_step_db 6.9897 0.001
+expect_value infer_lo_floor_high_gain infer.tcl [list -kcal 20 $cases/infer_lo_floor.txt] gain_inferred_db 6.9897 0.001
+expect_value infer_lo_below_off_step infer.tcl [list -kcal 20 $cases/infer_lo_below_off.txt] gain_step_db 13.0103 0.001
+
+# low-gain refusals
+expect_refusal infer_lo_swapped infer.tcl [list -kcal 20 $cases/infer_lo_swapped.txt] "*no low-gain step*-0.2000 mV*"
+expect_refusal infer_lo_order infer.tcl [list -kcal 20 $cases/infer_lo_order.txt] "*outlo_on where outlo_off*out of order*"
+expect_refusal infer_lo_missing_on infer.tcl [list -kcal 20 $cases/infer_lo_missing_on.txt] "*outlo_on is missing*"
+expect_refusal infer_lo_missing infer.tcl [list -kcal 20 $cases/infer_lo_missing.txt] "*outlo_off is missing*"
+expect_refusal infer_lo_pairs_missing infer.tcl [list -kcal 20 $cases/infer_lo_pairs_missing.txt] "*pair is missing*outlo has 2*"
+expect_refusal infer_lo_garbled infer.tcl [list -kcal 20 $cases/infer_lo_garbled.txt] "*no number*outlo_on*"
+expect_refusal infer_lo_no_high_gain infer.tcl [list -kcal 20 $cases/infer_lo_no_gain.txt] "*no gain*"
 
 # reading noise: white density S0 gives S0/T on the difference of two averages
 set steps [list -pairs 1 -steps $cases/reading_steps.txt]
