@@ -9,11 +9,12 @@ dobra-lna supply power in normal mode, detectors off
 vdda vdda 0 pwl(0 0 10n 0 110n {vdd})
 vddd vddd 0 pwl(0 0 10n 0 110n {vddd})
 
-* tester: clock on VDDD levels, reset and test enable held low
+* tester: clock on VDDD levels, reset, test enable and GAIN_LO held low
 vclk clk_src 0 pulse(0 {vddd} 200n 1n 1n 9n 20n)
 rclk clk_src clk 50
 rrst rst_n 0 50
 rtest test_en 0 50
+rgain gain_lo 0 50
 
 * RF input terminated through the package
 rsrc rf_pkg 0 50
@@ -26,7 +27,7 @@ rload rf_out 0 50
 catest atest 0 5.5p
 ctest test_in 0 300f
 
-xdut rf_in rf_out test_in atest clk rst_n test_en tone_req ready state0 state1 state2 vdda vddd 0 dobra_lna
+xdut rf_in rf_out test_in atest clk rst_n test_en gain_lo tone_req ready state0 state1 state2 vdda vddd 0 dobra_lna
 cout_ready ready 0 2p
 cout_tone tone_req 0 2p
 cout_s0 state0 0 2p

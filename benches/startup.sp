@@ -11,12 +11,13 @@ dobra-lna bias start-up after a supply ramp, VDDD on time or late
 vdda vdda 0 pwl(0 0 {tdelay} 0 {tdelay+tramp} {vdd})
 vddd vddd 0 pwl(0 0 {tdelay+vddd_delay} 0 {tdelay+vddd_delay+tramp} {vddd})
 
-* tester: clock on VDDD levels, reset and test enable held low
+* tester: clock on VDDD levels, reset, test enable and GAIN_LO held low
 vclk_unit clk_unit 0 pulse(0 1 5n 1n 1n 9n 20n)
 bclk clk_src 0 v = v(vddd) * v(clk_unit)
 rclk clk_src clk 50
 rrst rst_n 0 50
 rtest test_en 0 50
+rgain gain_lo 0 50
 
 * RF input terminated through the package
 rsrc rf_pkg 0 50
@@ -29,7 +30,7 @@ rload rf_out 0 50
 catest atest 0 5.5p
 ctest test_in 0 300f
 
-xdut rf_in rf_out test_in atest clk rst_n test_en tone_req ready state0 state1 state2 vdda vddd 0 dobra_lna
+xdut rf_in rf_out test_in atest clk rst_n test_en gain_lo tone_req ready state0 state1 state2 vdda vddd 0 dobra_lna
 cout_ready ready 0 2p
 cout_tone tone_req 0 2p
 cout_s0 state0 0 2p
