@@ -74,7 +74,7 @@ option reltol=1e-5 klu
 save v(atest) v(ready) v(vddd) v(rf_out) v(rf_emf)
 * A step limit keeps the co-simulation clear of a timestep collapse that
 * ngspice otherwise meets at some clock edges.
-tran 10p 4.08u 0 100p
+tran 10p 4.045u 0 100p
 
 * S21 from the last 30 ns of each probe burst, in normal mode
 meas tran probe_out pp v(rf_out) from=50n to=80n
