@@ -1010,3 +1010,143 @@ The noise figure in low gain is the tension. With g2 taken down, M2's channel no
 the output noise at ss_hot and 3.1 GHz (M1 24 %, the source 29 %), so NF rises by about 1.3 dB
 for a 5.5 dB step, and a smaller step that keeps NF at ss_hot under 6 dB misses 5 dB at the
 other corners.
+
+Low-gain mode: control and production test
+-------------------------------------------
+
+The GAIN_LO pin reaches the sequencer through a pull-down and a kit buffer like the other pins,
+and the sequencer's gain_lo output reaches the core through an output buffer and 10 fF of
+estimated wiring. Outside a pass (TEST_EN low, in reset, or in NORMAL after a finished pass) the
+output is the pin itself through one multiplexer, so the core follows GAIN_LO at once and without
+a clock. During a pass the sequencer owns the gain: high in every state except OUTLO (STATE 5),
+which comes after OUT and before OFF and reads the output detector in low gain with the same
+discharge, settle and PAIRS repeats as OUT. A pass with one pair grows from 146 to 188 clocks, and
+with 12 pairs from 1532 to 2036.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATE
+     - State
+     - gain_lo
+     - ATEST
+   * - 0
+     - NORMAL
+     - GAIN_LO pin
+     - open
+   * - 1
+     - BIAS_MON
+     - 0
+     - VMON
+   * - 2
+     - REF
+     - 0
+     - reference detector
+   * - 3
+     - OUT
+     - 0
+     - output detector
+   * - 5
+     - OUTLO
+     - 1
+     - output detector
+   * - 4
+     - OFF
+     - 0
+     - output detector, LNA off
+
+Codes 6 and 7 still return to NORMAL. In the co-simulation the wrapper carries GAIN_LO as input
+bit 3 and gain_lo as output bit 12.
+
+**Sequencer testbench.** The testbench toggles GAIN_LO between clock edges through every pass and
+during every 20 us average, and checks after each move that the outputs follow it in normal mode
+and ignore it in a pass. Before each of the 43 aborts it sets the pin low or high in turn, so that
+gain_lo must drop out of OUTLO at once in some aborts and rise in others (five aborts in each half
+of the first two OUTLO pairs). ``make seq`` on commit 17c3545 passed with 2014287 checks and no
+failure. From the model's readings (placeholder step of 6 dB) infer.tcl gave 16.2116 dB against
+the model's 16.3102 dB in high gain and 10.2798 dB against 10.3102 dB in low gain, a step of
+5.9318 dB (gain_lo_sigma_db 0.0998 from the pairs' scatter, tolerance 0.4 dB). Scratch copies of
+lna_seq.sv with one slip each, run in the same testbench:
+
+.. code-block:: text
+
+    slip                                           check failures
+    gain_lo follows the pin during a pass          1003503
+    gain_lo ignores the pin outside a pass         415
+    gain_lo not gated by TEST_EN                   21
+    OUTLO read in high gain                        12920
+
+``make seq-reset`` on the same commit read 22517 output-clocks of the RTL and of the netlist with
+no unknown (11 outputs unknown at power-up, before reset), and ``make flow`` gave 5.1373 ns of
+setup slack, 0.0919 ns of hold slack and no routing violation in 94 s.
+
+**Spare code 5 is a state now.** The first run of the new testbench still forced code 5 into the
+state register as a spare code and expected normal outputs, but 5 is OUTLO. The spare-code checks
+now force 6 (twice, at different points of the pass) and 7.
+
+**The chip bench's abort moved into OUTLO.** The chip bench drops TEST_EN at 2.8 us to abort the
+pass in the LNA-off state, and with OUTLO in the pass that time falls in OUTLO, so its check of
+lna_off would have failed the function rows. The abort, the tone and the gain window all move by
+the 840 ns of the OUTLO pair (run to 4.34 us), and the bench now also requires that gain_lo rose in
+OUTLO and fell again. On the schematic at tt (``signoff sim signoff/dobra_lna.toml chip --corner tt
+--schematic``, commit 17c3545) it gave 15.48 dB with both checks passed.
+
+**Infer bench run time.** The 4 GHz tone sets the time step, so the length of the run follows the
+time the tone is on. The tester in the infer bench now delays TONE_REQ by 170 ns on its rising edge
+(the latest that the test allows, SETTLE less 150 ns) and by 35 ns on its falling edge, through an
+XSPICE buffer on the tester's side. Every reading then comes at the latest tone, and each pair
+carries 265 ns of tone instead of about 400 ns. Before the pass two -40 dBm probe bursts give S21,
+in high gain (20 to 80 ns) and with GAIN_LO high from 80 to 240 ns (burst from 180 ns), each read
+over its last 30 ns. The run stops 15 ns after the last READY window. Wall time of ``signoff sim
+signoff/dobra_lna.toml infer --corner tt --samples 0`` on this machine with other simulations
+running beside it:
+
+.. code-block:: text
+
+    deck                                    core                                     wall    CPU
+    commit a5fb54c (no OUTLO)               extraction of a5fb54c                    471 s   458 s
+    commit 06a0681 (OUTLO, tone at 170 ns)  extraction of a5fb54c, gain_lo ignored   513 s   498 s
+    commit 17c3545                          schematic of main's divider              453 s   436 s
+    commit 60e9679 (stop 15 ns earlier)     schematic of main's divider              457 s   446 s
+
+The pass grew by 29 % and the run by 9 % on the same extraction. The second row ran in a scratch
+copy of the tree whose lna_core took the gain_lo port and left it open, because main's top cell had
+no layout for the port yet. On that row gain_error_db moved from 0 to 0.0075 dB, with the reference
+step 0.1 % and the output step 0.3 % below those of the old tester timing. The shorter stop is
+within the scatter of the wall times.
+
+**Low-gain probe window.** The gain must be settled when the second burst is read. A scratch copy
+of the gain_settle bench that printed the 4 GHz level in 2 ns windows from 100 to 158 ns after
+GAIN_LO rose stayed within 0.001 dB of its level 260 ns later at tt and ss_cold (schematic), so
+the window from 130 to 160 ns after the edge is settled.
+
+**The floor rule in low gain.** At the 7 dB floor the output step at tt is about 77 uV (the tracking
+bench's 96 uV at 8 dB). With a 7 dB step the low-gain S21 is about 0 dB, and because the detectors
+are square-law the OUTLO step is a fifth of that, about 15 uV. Scaled the same way from the
+tracking bench's steps at 8 dB (commit 6ae4c90), a die at the floor with the largest step gives
+OUTLO steps of 15 to 29 uV over the five corners against LNA-off steps of 0.6 to 6.6 uV, the least
+clearance being about 10 uV at ff_cold. The reading noise with 12 pairs is about 5 uV on one
+averaged step. No margin over the LNA-off step can therefore be asked of the low-gain reading
+without refusing dies that meet the specification, and 50 uV would refuse every one of them.
+infer.tcl takes the low-gain reading when the high-gain reading of the same pass is valid (tone in
+every reference pair, output step clearing the LNA-off step by 50 uV) and the mean OUTLO step is
+positive, so that it has a logarithm. A dead low-gain path, or a tone that is lost from the OUTLO
+pairs but still reads positive, gives a gain step far outside 5 to 7 dB and fails the die on the
+step. The feed-through that the LNA-off step shows adds to a small OUTLO step as power, about
+10 log10(1 + dV_off / dV_outlo), so at the floor the low-gain figure reads high by up to about
+1 dB, which the tester should know.
+
+**Both gains on main's divider.** ``signoff sim signoff/dobra_lna.toml infer --corner C --samples 0
+--schematic`` on commit 60e9679, with K_cal = 20.2991 dB from the extraction of commit 2297555
+(not taken again, because the divider has no layout yet):
+
+.. code-block:: text
+
+    corner   S21     S21 low  step    G_inf   G_inf low  step inferred  ref step   out step   OUTLO step  LNA-off step
+    tt       15.502  10.159   5.343   14.944  9.626      5.318          2.2499 mV  0.6557 mV  0.1927 mV   2.6 uV
+    ss_cold  15.330   9.907   5.423   15.993  10.761     5.231          2.6621 mV  0.9876 mV  0.2961 mV   14.1 uV
+
+The errors against S21 (0.56 and 0.66 dB high gain, 0.53 and 0.85 dB low gain) are mostly the
+schematic's missing wiring against a K_cal taken on the extraction, and the two gains move
+together, as one K_cal for both requires. At ss_cold the low-gain figure reads 0.19 dB further from
+S21 than the high-gain one, which is what the 14.1 uV LNA-off step adds to a 0.30 mV OUTLO step.
