@@ -1061,8 +1061,8 @@ bit 3 and gain_lo as output bit 12.
 **Sequencer testbench.** The testbench toggles GAIN_LO between clock edges through every pass and
 during every 20 us average, and checks after each move that the outputs follow it in normal mode
 and ignore it in a pass. Before each of the 43 aborts it sets the pin low or high in turn, so that
-gain_lo must drop out of OUTLO at once in some aborts and rise in others (five aborts in each half
-of the first two OUTLO pairs). ``make seq`` on commit 17c3545 passed with 2014287 checks and no
+gain_lo must drop out of OUTLO at once in some aborts and rise in others. Ten of the aborts fall in
+OUTLO, three in the tone-off half and two in the tone-on half of each of the first two pairs. ``make seq`` on commit 17c3545 passed with 2014287 checks and no
 failure. From the model's readings (placeholder step of 6 dB) infer.tcl gave 16.2116 dB against
 the model's 16.3102 dB in high gain and 10.2798 dB against 10.3102 dB in low gain, a step of
 5.9318 dB (gain_lo_sigma_db 0.0998 from the pairs' scatter, tolerance 0.4 dB). Scratch copies of
@@ -1106,7 +1106,7 @@ running beside it:
     deck                                    core                                     wall    CPU
     commit a5fb54c (no OUTLO)               extraction of a5fb54c                    471 s   458 s
     commit 06a0681 (OUTLO, tone at 170 ns)  extraction of a5fb54c, gain_lo ignored   513 s   498 s
-    commit 17c3545                          schematic of main's divider              453 s   436 s
+    commit 17c3545                          schematic of main's divider              453 s   440 s
     commit 60e9679 (stop 15 ns earlier)     schematic of main's divider              457 s   446 s
 
 The pass grew by 29 % and the run by 9 % on the same extraction. The second row ran in a scratch
