@@ -10,10 +10,10 @@ namespace eval seq {
     # about 6 uV on each averaged step, or 0.05 dB of inferred gain at the
     # model's typical 16.2 dB. 0.2 dB is four of those.
     variable tolerance_db 0.2
-    # The OUTLO step is a quarter of the output step with the model's 6 dB
-    # and scatters by about 13 uV per pair, so the low gain and the step read
-    # to about 0.1 dB. 0.4 dB is four of those.
-    variable tolerance_lo_db 0.4
+    # With a step of 5 to 6 dB the OUTLO step is a quarter to a third of the
+    # output step, so the low gain and the step read to 0.1 to 0.15 dB
+    # (gain_lo_sigma_db). 0.6 dB is four of the larger.
+    variable tolerance_lo_db 0.6
 }
 
 proc seq::fail {message} {
