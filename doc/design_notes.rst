@@ -1066,7 +1066,7 @@ OUTLO, three in the tone-off half and two in the tone-on half of each of the fir
 failure. From the model's readings (placeholder step of 6 dB) infer.tcl gave 16.2116 dB against
 the model's 16.3102 dB in high gain and 10.2798 dB against 10.3102 dB in low gain, a step of
 5.9318 dB (gain_lo_sigma_db 0.0998 from the pairs' scatter, tolerance 0.6 dB). With the model
-fitted to main's divider (model/dobra_lna.sv of commit 9730fb0, run with ``tclsh scripts/seq.tcl
+fitted to main's divider (model/dobra_lna.sv of commit 4f570d6, run with ``tclsh scripts/seq.tcl
 -model``) the same testbench passed too, with 10.0197 dB against the model's 10.1623 dB and
 gain_lo_sigma_db 0.1527. Scratch copies of
 lna_seq.sv with one slip each, run in the same testbench:
