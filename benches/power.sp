@@ -9,12 +9,13 @@ dobra-lna supply power in normal mode, detectors off
 vdda vdda 0 pwl(0 0 10n 0 110n {vdd})
 vddd vddd 0 pwl(0 0 10n 0 110n {vddd})
 
-* tester: clock on VDDD levels, reset, test enable and GAIN_LO held low
+* tester: clock on VDDD levels, reset and test enable held low, GAIN_LO high from 4 us
 vclk clk_src 0 pulse(0 {vddd} 200n 1n 1n 9n 20n)
 rclk clk_src clk 50
 rrst rst_n 0 50
 rtest test_en 0 50
-rgain gain_lo 0 50
+vgain gain_src 0 pwl(0 0 4u 0 4.001u {vddd})
+rgain gain_src gain_lo 50
 
 * RF input terminated through the package
 rsrc rf_pkg 0 50
@@ -34,26 +35,39 @@ cout_s0 state0 0 2p
 cout_s1 state1 0 2p
 cout_s2 state2 0 2p
 
-.tran 1n 4u 0 5n
+.tran 1n 5u 0 5n
 
 .control
 set num_threads=1
 save v(vdda) v(vddd) i(vdda) i(vddd) l.xdut.xcore.xld.l1#branch l.xdut.xcore.xl2.l1#branch
 run
 
-* averages over 3 to 4 us, after start-up
+* averages over 3 to 4 us in high gain and 4.5 to 5 us in low gain
 * Each is taken from a running integral, which rises monotonically because
 * power and both stage currents are positive after start-up.
-let window = time ge 3u
 let energy = integ(-(v(vdda) * i(vdda) + v(vddd) * i(vddd)))
 let charge1 = integ(-l.xdut.xcore.xld.l1#branch)
 let charge2 = integ(-l.xdut.xcore.xl2.l1#branch)
-let span = vecmax(time) - vecmin(time + 1 * (1 - window))
-let power_mw = (vecmax(energy) - vecmin(energy + 1 * (1 - window))) / span * 1e3
-let i_stage1_ma = (vecmax(charge1) - vecmin(charge1 + 1 * (1 - window))) / span * 1e3
-let i_stage2_ma = (vecmax(charge2) - vecmin(charge2 + 1 * (1 - window))) / span * 1e3
-echo "power_mw = $&power_mw"
-echo "i_stage1_ma = $&i_stage1_ma"
-echo "i_stage2_ma = $&i_stage2_ma"
+let low_gain = 0
+while low_gain < 2
+  let from = 3u + low_gain*1.5u
+  let to = 4u + low_gain*1u
+  let before = time lt from
+  let after = time gt to
+  let span = vecmax(time*(1 - after)) - vecmin(time + 1*before)
+  let power = (vecmax(energy*(1 - after)) - vecmin(energy + 1*before)) / span * 1e3
+  let stage1 = (vecmax(charge1*(1 - after)) - vecmin(charge1 + 1*before)) / span * 1e3
+  let stage2 = (vecmax(charge2*(1 - after)) - vecmin(charge2 + 1*before)) / span * 1e3
+  if low_gain eq 0
+    echo "power_mw = $&power"
+    echo "i_stage1_ma = $&stage1"
+    echo "i_stage2_ma = $&stage2"
+  else
+    echo "power_lo_mw = $&power"
+    echo "i_stage1_lo_ma = $&stage1"
+    echo "i_stage2_lo_ma = $&stage2"
+  end
+  let low_gain = low_gain + 1
+end
 .endc
 .end

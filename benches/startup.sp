@@ -1,6 +1,8 @@
 dobra-lna bias start-up after a supply ramp, VDDD on time or late
 .param vdd=1.8 vddd=1.8 lbond=2n
 .param tramp=1e-7 vddd_delay=0
+* GAIN_LO as the tester holds it, 0 or 1, at VDDD's level
+.param gain_lo=0
 .param tdelay=50n
 
 .include $ROOT/spice/ind_q8.spice
@@ -17,7 +19,8 @@ bclk clk_src 0 v = v(vddd) * v(clk_unit)
 rclk clk_src clk 50
 rrst rst_n 0 50
 rtest test_en 0 50
-rgain gain_lo 0 50
+egain gain_src 0 vddd 0 {gain_lo}
+rgain gain_src gain_lo 50
 
 * RF input terminated through the package
 rsrc rf_pkg 0 50
