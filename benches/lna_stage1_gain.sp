@@ -26,8 +26,14 @@ vfree tnode_free 0 0
 
 xdut rf_in tnode g1 d1 tnode_free vdda 0 lna_stage1
 
-* stage 2 input: coupling capacitor into a biased gate
-xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+* stage 2 input in high gain: coupling capacitor into a biased gate, the divider
+* capacitor on its open switch, and the complement capacitor on its closed one
+xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 W=18 L=18 m=1
+xcsw g2 divider sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 m=1
+xmsw divider 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.0036 nrs=0.0036
+xrhg divider 0 0 sky130_fd_pr__res_high_po_0p35 l=21
+xcd d1 complement sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1
+xmsd complement vaux 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048
 rb2 g2 vb2 10k
 vb2 vb2 0 0.6
 xm2 vaux g2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=70 nf=14 ad=10.15 as=11.6 pd=80.6 ps=92.12 nrd=0.0041 nrs=0.0041

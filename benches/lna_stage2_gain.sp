@@ -13,7 +13,8 @@ vbc vbc 0 {vbc_dc}
 vin src 0 dc 0 ac 1
 rsrc src d1 100
 
-xdut d1 vb2 vbc d2 rf_out vdda 0 lna_stage2
+* high gain: gain_lo at 0 V
+xdut d1 vb2 vbc d2 rf_out 0 vdda 0 lna_stage2
 xl2 d2 vdda ind_q8 l=2.5n
 
 * mixer input

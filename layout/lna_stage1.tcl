@@ -135,7 +135,7 @@ stack 61.6 31.0 3
 stack 78.4 31.0 4
 rect metal4 78.1 30.55 82.08 31.45
 
-# M1 source strap down to the ring, drain spine up to C_L
+# M1 source strap down to the ring, drain spine up to the d1 port
 rect metal3 62.55 0.0 77.45 28.65
 rect metal2 62.55 0.0 77.45 0.6
 rect via1 62.8 0.17 77.2 0.43
@@ -147,13 +147,8 @@ rect metal4 63.0 31.0 77.0 55.0
 mim_array xcf 100.0 31.0 15.4
 rect metal4 80.48 0.0 82.08 12.0
 
-# C_L from d1 to vss
-place xcl sky130_fd_pr__cap_mim_m3_1 70.0 61.0 -7.93 -7.2 w 14 l 14
-rect metal3 72.0 68.0 77.0 74.6
-rect metal2 72.0 74.0 77.0 74.6
-rect via1 72.2 74.17 76.8 74.43
-rect via2 72.2 74.16 76.8 74.44
-rect metal4 63.5 67.0 67.5 74.6
+# d1 on to the top edge
+rect metal4 63.5 54.0 67.5 74.6
 
 # R_F and R_L
 place xrf sky130_fd_pr__res_high_po_1p41 85.0 54.5 -1.27 -3.445 l 1.6

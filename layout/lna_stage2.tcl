@@ -1,4 +1,5 @@
-# lna_stage2: cascode M2/M3 in one guard ring, C_C and RB on the left, C_O and RCB on the right, C_B underneath
+# lna_stage2: cascode M2/M3 in one guard ring, C_C and RB on the left, C_O and RCB on the right, C_B underneath,
+# and the gain divider above: C_SW over C_C, MSW and RHG over the ring, C_D with MSD and RHD up left, decode up right
 
 load lna_stage2 -force
 drc off
@@ -31,13 +32,33 @@ set tx 39.6
 set y2 26.5
 set y3 [expr {$y2 + 6.9}]
 set yc [expr {$y2 + 3.5}]
-set cc_x 13.0
+# C_C's right plate edge stays where the 22 um plate had it, so g2's pad does not move
+set cc_edge 24.73
+set cc_x [expr {$cc_edge - 9.73}]
 set co_x 65.1
 set cb_y 7.9
 set rb_x 27.9
 set rb_y [expr {$y2 + 5.5}]
 set rcb_x [expr {$tx + 12.3}]
 set rcb_y [expr {$y2 - 5.0}]
+
+# gain divider and complement; C_SW's plate is right-aligned with C_C's, 1.5 um above it
+set top_edge 68.0
+set csw_x [expr {$cc_edge - 9.02}]
+set csw_y 50.4
+set cd_x -3.2
+set cd_y 47.0
+set msw_x 34.6
+set msw_y 41.8
+set msd_x -3.5
+set msd_y 36.4
+set rhg_x 41.0
+set rhg_y 51.73
+set rhd_x -14.0
+set rhd_y 44.23
+set vss_run {31.6 32.8}
+set high_x -11.5
+set high_y 66.8
 
 # devices, each generated at the origin and then moved, since gencell won't stack a copy on an identical one
 box 0 0 0 0
@@ -49,7 +70,7 @@ box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm3 w 5 l 0.15 nf 32 guard 0 viasrc -40 viadrn +40
 place xm3 $tx $y3
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 22 l 22
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 18 l 18
 place xcc $cc_x $yc 1
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xco w 22 l 22
@@ -63,6 +84,24 @@ place xrb $rb_x $rb_y
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_generic_po xrcb w 1 l 2 guard 0
 place xrcb $rcb_x $rcb_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcsw w 19.5 l 19.5
+place xcsw $csw_x $csw_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcd w 12 l 12
+place xcd $cd_x $cd_y 1
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmsw w 5 l 0.15 nf 16 guard 0
+place xmsw $msw_x $msw_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmsd w 5 l 0.15 nf 12 guard 0
+place xmsd $msd_x $msd_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrhg l 21
+place xrhg $rhg_x $rhg_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrhd l 21
+place xrhd $rhd_x $rhd_y
 
 # gate combs: top and bottom bars over the poly pads, joined by side strips
 proc gate_ring {cx cy inner outer} {
@@ -129,19 +168,18 @@ rect li [expr {$rb_x + 0.66}] [expr {$y3 - 0.9}] [expr {$tx - 9.9}] [expr {$y3 -
 
 # g2: C_C top plate, RB and the M2 gate comb
 # The via pad stays 1.4 um clear of the C_C bottom plate, as the MIM spacing rules ask.
-rect metal4 [expr {$cc_x + 11.0}] [expr {$y2 - 0.2}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.4}]
-rect metal3 [expr {$cc_x + 13.3}] [expr {$y2 - 1.4}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.4}]
-rect via3 [expr {$cc_x + 13.45}] [expr {$y2 - 0.05}] [expr {$cc_x + 14.45}] [expr {$y2 + 1.25}]
-rect via2 [expr {$cc_x + 13.45}] [expr {$y2 - 1.25}] [expr {$cc_x + 14.45}] [expr {$y2 - 0.35}]
-rect metal2 [expr {$cc_x + 13.3}] [expr {$y2 - 1.4}] [expr {$cc_x + 14.6}] [expr {$y2 + 1.0}]
-rect metal2 [expr {$cc_x + 13.3}] [expr {$y2 - 1.0}] [expr {$tx - 3.85}] [expr {$y2 + 1.0}]
+rect metal4 [expr {$cc_edge - 0.73}] [expr {$y2 - 0.2}] [expr {$cc_edge + 2.87}] [expr {$y2 + 1.4}]
+rect metal3 [expr {$cc_edge + 1.57}] [expr {$y2 - 1.4}] [expr {$cc_edge + 2.87}] [expr {$y2 + 1.4}]
+rect via3 [expr {$cc_edge + 1.72}] [expr {$y2 - 0.05}] [expr {$cc_edge + 2.72}] [expr {$y2 + 1.25}]
+rect via2 [expr {$cc_edge + 1.72}] [expr {$y2 - 1.25}] [expr {$cc_edge + 2.72}] [expr {$y2 - 0.35}]
+rect metal2 [expr {$cc_edge + 1.57}] [expr {$y2 - 1.4}] [expr {$cc_edge + 2.87}] [expr {$y2 + 1.0}]
+rect metal2 [expr {$cc_edge + 1.57}] [expr {$y2 - 1.0}] [expr {$tx - 3.85}] [expr {$y2 + 1.0}]
 rect metal1 [expr {$rb_x - 0.2}] [expr {$y2 - 0.9}] [expr {$rb_x + 0.2}] [expr {$y2 + 0.9}]
 rect via1 [expr {$rb_x - 0.15}] [expr {$y2 - 0.8}] [expr {$rb_x + 0.15}] [expr {$y2 + 0.8}]
 rect via1 [expr {$tx - 4.24}] [expr {$y2 - 0.9}] [expr {$tx - 3.85}] [expr {$y2 + 0.9}]
 
-# vb2: RB top terminal up to the cell edge
-set top_edge [expr {$yc + 12.2}]
-rect metal1 [expr {$rb_x - 0.25}] [expr {$rb_y + 4.6}] [expr {$rb_x + 0.25}] $top_edge
+# g2 on to C_SW: a metal4 bridge between the two top plates
+rect metal4 [expr {$cc_x - 5.0}] [expr {$yc + 8.6}] [expr {$cc_x + 7.0}] [expr {$csw_y - 9.4}]
 
 # vbc: M3 gate comb out to the port strip on metal4
 rect via1 [expr {$tx + 8.15}] [expr {$y3 - 2.5}] [expr {$tx + 8.5}] [expr {$y3 - 1.0}]
@@ -173,18 +211,171 @@ foreach unit_x {-28.42 -9.96 8.5 26.96} {
 rect metal3 [expr {$tx - 36.32}] [expr {$cb_y - 7.9}] [expr {$tx + 36.32}] [expr {$cb_y + 9.6}]
 rect via2 [expr {$tx - 3.4}] [expr {$cb_y + 8.5}] [expr {$tx + 3.4}] [expr {$cb_y + 9.2}]
 
+# MSW and MSD: gate combs, and source and drain columns as in M2
+gate_ring $msw_x $msw_y 4.18 4.78
+column_vias $msw_x $msw_y 16
+gate_ring $msd_x $msd_y 3.22 3.82
+column_vias $msd_x $msd_y 12
+
+# MSW source strap straight down onto the guard ring's top side
+set ring_top_low [expr {$ring_top - 0.8}]
+rect metal2 [expr {$msw_x - 4.03}] [expr {$ring_top_low + 0.05}] [expr {$msw_x + 4.03}] [expr {$msw_y - 0.2}]
+rect via1 [expr {$msw_x - 3.8}] [expr {$ring_top_low + 0.15}] [expr {$msw_x + 3.8}] [expr {$ring_top - 0.15}]
+
+# divider: MSW drain strap across to C_SW's bottom plate
+rect metal2 [expr {$msw_x - 5.7}] [expr {$msw_y + 0.2}] [expr {$msw_x + 4.03}] [expr {$msw_y + 2.4}]
+rect via2 [expr {$msw_x - 5.6}] [expr {$msw_y + 0.35}] [expr {$msw_x - 5.0}] [expr {$msw_y + 2.25}]
+rect metal3 [expr {$csw_x + 10.5}] [expr {$msw_y + 0.2}] [expr {$msw_x - 4.8}] [expr {$msw_y + 2.4}]
+
+# RHG: bottom head onto the ring, top head over to the top of C_SW's bottom plate strip
+rect metal1 [expr {$rhg_x - 0.2}] [expr {$ring_top_low + 0.4}] [expr {$rhg_x + 0.2}] [expr {$rhg_y - 11.5}]
+set y [expr {$rhg_y + 11.5}]
+rect metal1 [expr {$rhg_x - 0.2}] [expr {$y - 0.9}] [expr {$rhg_x + 0.2}] [expr {$y + 0.9}]
+rect via1 [expr {$rhg_x - 0.15}] [expr {$y - 0.8}] [expr {$rhg_x + 0.15}] [expr {$y + 0.8}]
+set strip_x [expr {$csw_x + 10.42}]
+rect metal2 [expr {$strip_x - 0.4}] [expr {$y - 0.4}] [expr {$rhg_x + 0.2}] [expr {$y + 0.4}]
+rect via2 [expr {$strip_x - 0.3}] [expr {$y - 0.3}] [expr {$strip_x + 0.3}] [expr {$y + 0.3}]
+rect metal3 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
+rect via3 [expr {$strip_x - 0.2}] [expr {$y - 0.5}] [expr {$strip_x + 0.2}] [expr {$y + 0.5}]
+rect metal4 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
+rect metal4 [expr {$strip_x - 0.24}] [expr {$csw_y + 9.6}] [expr {$strip_x + 0.24}] $y
+
+# vss for the complement: a metal2 riser from the C_B sheet and a run under MSD and RHD,
+# with a tap strip beneath
+set vss_low [lindex $vss_run 0]
+set vss_high [lindex $vss_run 1]
+rect via2 [expr {$tx - 35.9}] [expr {$cb_y + 8.3}] [expr {$tx - 34.9}] [expr {$cb_y + 9.3}]
+rect metal2 [expr {$tx - 36.2}] [expr {$cb_y + 8.1}] [expr {$tx - 34.8}] $vss_high
+rect metal2 [expr {$rhd_x - 0.5}] $vss_low [expr {$tx - 34.8}] $vss_high
+rect psd [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
+rect li [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
+rect metal1 [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
+rect psc [expr {$msd_x - 5.2}] [expr {$vss_low + 0.215}] [expr {$msd_x + 5.2}] [expr {$vss_low + 0.385}]
+rect mcon [expr {$msd_x - 5.2}] [expr {$vss_low + 0.215}] [expr {$msd_x + 5.2}] [expr {$vss_low + 0.385}]
+rect via1 [expr {$msd_x - 5.2}] [expr {$vss_low + 0.17}] [expr {$msd_x + 5.2}] [expr {$vss_low + 0.43}]
+
+# MSD source strap down onto the vss run, drain strap up into C_D's bottom plate
+rect metal2 [expr {$msd_x - 3.07}] $vss_low [expr {$msd_x + 3.07}] [expr {$msd_y - 0.2}]
+rect metal2 [expr {$msd_x - 3.07}] [expr {$msd_y + 0.2}] [expr {$msd_x + 3.07}] [expr {$msd_y + 2.4}]
+rect via2 [expr {$msd_x - 2.9}] [expr {$msd_y + 0.35}] [expr {$msd_x + 2.9}] [expr {$msd_y + 2.25}]
+rect metal3 [expr {$msd_x - 3.07}] [expr {$msd_y + 0.2}] [expr {$msd_x + 3.07}] [expr {$cd_y - 6.0}]
+
+# RHD: bottom head onto the vss run, top head over to C_D's bottom plate strip
+rect metal1 [expr {$rhd_x - 0.2}] $vss_low [expr {$rhd_x + 0.2}] [expr {$rhd_y - 10.6}]
+rect via1 [expr {$rhd_x - 0.15}] [expr {$vss_low + 0.15}] [expr {$rhd_x + 0.15}] [expr {$vss_high - 0.15}]
+set y [expr {$rhd_y + 11.5}]
+rect metal1 [expr {$rhd_x - 0.2}] [expr {$y - 0.9}] [expr {$rhd_x + 0.2}] [expr {$y + 0.9}]
+rect via1 [expr {$rhd_x - 0.15}] [expr {$y - 0.8}] [expr {$rhd_x + 0.15}] [expr {$y + 0.8}]
+set strip_x [expr {$cd_x - 6.67}]
+rect metal2 [expr {$rhd_x - 0.2}] [expr {$y - 0.4}] [expr {$strip_x + 0.4}] [expr {$y + 0.4}]
+rect via2 [expr {$strip_x - 0.3}] [expr {$y - 0.3}] [expr {$strip_x + 0.3}] [expr {$y + 0.3}]
+rect metal3 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
+rect via3 [expr {$strip_x - 0.2}] [expr {$y - 0.5}] [expr {$strip_x + 0.2}] [expr {$y + 0.5}]
+rect metal4 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
+rect metal4 [expr {$strip_x - 0.24}] [expr {$cd_y + 6.0}] [expr {$strip_x + 0.24}] $y
+
+# d1 up to C_D's top plate
+rect via3 1.2 [expr {$yc - 1.3}] 2.8 [expr {$yc + 1.3}]
+rect metal4 1.0 [expr {$yc - 1.5}] 3.0 [expr {$cd_y - 3.0}]
+
+# gain decode: two inverters on VDDA standing on the guard ring's top side
+set y_n [expr {$ring_top + 1.7}]
+set y_p [expr {$y_n + 4.0}]
+set vdda_rail [list [expr {$y_p + 2.2}] [expr {$y_p + 2.7}]]
+proc inverter {name x} {
+    global y_n y_p ring_top vdda_rail
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}n w 1 l 0.15 nf 1
+    place ${name}n $x $y_n
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 ${name}p w 2 l 0.15 nf 1
+    place ${name}p $x $y_p
+
+    # body rings onto vss and vdda
+    rect viali [expr {$x - 0.6}] [expr {$y_n - 1.37}] [expr {$x + 0.6}] [expr {$y_n - 1.2}]
+    rect metal1 [expr {$x - 0.6}] [expr {$ring_top - 0.2}] [expr {$x + 0.6}] [expr {$y_n - 1.15}]
+    rect viali [expr {$x - 0.6}] [expr {$y_p + 1.745}] [expr {$x + 0.6}] [expr {$y_p + 1.915}]
+    rect metal1 [expr {$x - 0.6}] [expr {$y_p + 1.7}] [expr {$x + 0.6}] [lindex $vdda_rail 0]
+
+    # sources, each jog as tall as its strip
+    rect metal1 [expr {$x - 0.7}] [expr {$y_n - 0.5}] [expr {$x - 0.105}] [expr {$y_n + 0.5}]
+    rect metal1 [expr {$x - 0.7}] [expr {$ring_top - 0.2}] [expr {$x - 0.45}] [expr {$y_n + 0.5}]
+    rect metal1 [expr {$x - 0.7}] [expr {$y_p - 1.0}] [expr {$x - 0.105}] [expr {$y_p + 1.0}]
+    rect metal1 [expr {$x - 0.7}] [expr {$y_p - 1.0}] [expr {$x - 0.45}] [lindex $vdda_rail 0]
+
+    # drains joined
+    rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.5}] [expr {$x + 0.7}] [expr {$y_n + 0.5}]
+    rect metal1 [expr {$x + 0.105}] [expr {$y_p - 1.0}] [expr {$x + 0.7}] [expr {$y_p + 1.0}]
+    rect metal1 [expr {$x + 0.45}] [expr {$y_n - 0.5}] [expr {$x + 0.7}] [expr {$y_p + 1.0}]
+
+    # unused gate pads grown to the minimum metal1 area, and the gate from pad to pad
+    rect metal1 [expr {$x - 0.2}] [expr {$y_n - 0.89}] [expr {$x + 0.2}] [expr {$y_n - 0.66}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y_p + 1.205}] [expr {$x + 0.2}] [expr {$y_p + 1.435}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.66}] [expr {$x + 0.145}] [expr {$y_p - 1.205}]
+}
+set first 45.0
+set second 47.2
+inverter xmh $first
+inverter xml $second
+rect nwell [expr {$first - 1.055}] [expr {$y_p - 2.095}] [expr {$second + 1.055}] [expr {$y_p + 2.095}]
+rect metal1 [expr {$first - 1.3}] [lindex $vdda_rail 0] [expr {$second + 2.3}] [lindex $vdda_rail 1]
+rect metal1 [expr {$first + 0.45}] [expr {$y_n + 1.55}] [expr {$second + 0.145}] [expr {$y_n + 1.85}]
+
+# gain_lo down from the top edge onto the first gate
+set y [expr {$y_n + 1.7}]
+rect metal1 [expr {$first - 0.2}] [expr {$y - 0.2}] [expr {$first + 0.2}] [expr {$y + 0.2}]
+rect via1 [expr {$first - 0.13}] [expr {$y - 0.13}] [expr {$first + 0.13}] [expr {$y + 0.13}]
+rect metal2 [expr {$first - 0.25}] [expr {$y - 0.25}] [expr {$first + 0.25}] [expr {$y + 0.25}]
+rect metal2 [expr {$first - 0.15}] $y [expr {$first + 0.15}] $top_edge
+
+# low: second output along the bottom of the decode to MSW's gate comb
+set x [expr {$second + 0.575}]
+set y [expr {$y_n}]
+rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+set gate_x [expr {$msw_x + 4.55}]
+rect metal2 [expr {$gate_x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via1 [expr {$gate_x - 0.13}] [expr {$y - 0.13}] [expr {$gate_x + 0.13}] [expr {$y + 0.13}]
+
+# high: first output up over the top of C_SW and C_D, and down to MSD's gate comb
+set x [expr {$first + 0.575}]
+set y [expr {$y_p + 0.6}]
+rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$high_y + 0.2}]
+rect metal3 $high_x [expr {$high_y - 0.2}] [expr {$x + 0.25}] [expr {$high_y + 0.2}]
+rect metal3 [expr {$high_x - 0.25}] [expr {$msd_y - 0.25}] [expr {$high_x + 0.25}] [expr {$high_y + 0.2}]
+rect via2 [expr {$high_x - 0.16}] [expr {$msd_y - 0.16}] [expr {$high_x + 0.16}] [expr {$msd_y + 0.16}]
+set gate_x [expr {$msd_x - 3.6}]
+rect metal2 [expr {$high_x - 0.25}] [expr {$msd_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$msd_y + 0.2}]
+rect via1 [expr {$gate_x - 0.13}] [expr {$msd_y - 0.13}] [expr {$gate_x + 0.13}] [expr {$msd_y + 0.13}]
+
+# vdda from the decode rail up to the top edge on metal4
+set x [expr {$second + 1.8}]
+set y [expr {[lindex $vdda_rail 0] + 0.25}]
+rect via1 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+rect via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect metal4 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] $top_edge
+set vdda_x $x
+
 # ports
-rect metal3 [expr {$cc_x - 13.0}] [expr {$yc - 1.5}] [expr {$cc_x - 11.8}] [expr {$yc + 1.5}]
-pin d1 metal3 [expr {$cc_x - 13.0}] [expr {$yc - 1.5}] [expr {$cc_x - 11.8}] [expr {$yc + 1.5}]
-pin vb2 metal1 [expr {$rb_x - 0.25}] [expr {$top_edge - 0.5}] [expr {$rb_x + 0.25}] $top_edge
+rect metal3 0.0 [expr {$yc - 1.5}] [expr {$cc_x - 9.8}] [expr {$yc + 1.5}]
+pin d1 metal3 0.0 [expr {$yc - 1.5}] 1.2 [expr {$yc + 1.5}]
+pin vb2 metal1 [expr {$rb_x - 0.25}] [expr {$rb_y + 4.7}] [expr {$rb_x + 0.25}] [expr {$rb_y + 6.5}]
 pin vbc metal4 [expr {$tx + 11.8}] [expr {$y2 - 1.0}] [expr {$tx + 12.8}] [expr {$y2 + 1.0}]
-rect metal3 [expr {$co_x - 11.4}] [expr {$yc + 11.0}] [expr {$co_x - 8.4}] $top_edge
-pin d2 metal3 [expr {$co_x - 11.4}] [expr {$top_edge - 0.5}] [expr {$co_x - 8.4}] $top_edge
-rect metal4 [expr {$co_x - 7.5}] [expr {$yc + 11.4}] [expr {$co_x - 4.5}] $top_edge
-pin vdda metal4 [expr {$co_x - 7.5}] [expr {$top_edge - 0.5}] [expr {$co_x - 4.5}] $top_edge
+set d2_top [expr {$yc + 12.2}]
+rect metal3 [expr {$co_x - 11.4}] [expr {$yc + 11.0}] [expr {$co_x - 8.4}] $d2_top
+pin d2 metal3 [expr {$co_x - 11.4}] [expr {$d2_top - 0.5}] [expr {$co_x - 8.4}] $d2_top
 rect metal4 [expr {$co_x + 11.0}] [expr {$yc - 1.5}] [expr {$co_x + 13.0}] [expr {$yc + 1.5}]
 pin rf_out metal4 [expr {$co_x + 12.0}] [expr {$yc - 1.5}] [expr {$co_x + 13.0}] [expr {$yc + 1.5}]
 pin vss metal1 [expr {$tx - 10.2}] $ring_bottom [expr {$tx - 6.0}] [expr {$ring_bottom + 1.0}]
+pin gain_lo metal2 [expr {$first - 0.15}] [expr {$top_edge - 0.5}] [expr {$first + 0.15}] $top_edge
+pin vdda metal4 [expr {$vdda_x - 0.5}] [expr {$top_edge - 0.5}] [expr {$vdda_x + 0.5}] $top_edge
 
 select top cell
 puts "lna_stage2 bbox [box values]"

@@ -143,10 +143,13 @@ set stage1_bottom [expr {$bias_top + $channel}]
 place lna_stage1 xs1 $margin_left $stage1_bottom
 lassign [edges xs1] - - stage1_right stage1_top
 
-# d1 runs straight from stage 1's top into stage 2's left port, so stage 2 sits on that line
+# d1 runs straight from stage 1's top into stage 2's left port, so stage 2 sits on that line.
+# Stage 2's gain divider reaches further left than that port, above stage 1's top, so
+# the cell is placed by the port and stage2_left is the port's edge.
 set d1_y [expr {$stage1_top + 2.0}]
 set stage2_left [expr {$stage1_right + 10.0}]
-place lna_stage2 xs2 $stage2_left [expr {$d1_y - [lindex [port_offset lna_stage2 d1] 1]}]
+lassign [port_offset lna_stage2 d1] d1_offset_x d1_offset_y
+place lna_stage2 xs2 [expr {$stage2_left + 0.6 - $d1_offset_x}] [expr {$d1_y - $d1_offset_y}]
 lassign [edges xs2] - stage2_bottom stage2_right stage2_top
 
 # det_pair under stage 2 with its output detector input just right of stage 2's rf_out
@@ -291,8 +294,7 @@ set over_vb2 [port_x xs2 vb2]
 set turn_vb2 [expr {$stage2_bottom - 13.7}]
 run metal4 1.0 $x [port_y xbias vb2] $x $lane_vb2 $rise_vb2 $lane_vb2 $rise_vb2 $turn_vb2 $over_vb2 $turn_vb2
 stack $over_vb2 $turn_vb2 4 5 1.6
-lassign [port_box xs2 vb2] - - - - top2
-set land_vb2 [expr {$top2 + 0.9}]
+set land_vb2 [port_y xs2 vb2]
 run metal5 1.6 $over_vb2 $turn_vb2 $over_vb2 $land_vb2
 stack $over_vb2 $land_vb2 1 5 1.6 1.8
 net_label vb2 metal4 $rise_vb2 $lane_vb2
@@ -359,7 +361,7 @@ net_label out_det metal1 [expr {$det_right + 0.5}] $y
 # vdda: the top rail over both stages, a strap from the bias block up to it,
 # and a branch round det_pair's bottom to det_pair and the mux
 set rail_left [expr {[port_x xs1 vdda] - 4.0}]
-set rail_right [expr {[port_x xs2 vdda] + 3.0}]
+set rail_right [expr {max([port_x xs2 vdda] + 3.0, [port_x xs2 d2] + 7.0)}]
 rect metal5 $rail_left $rail_bottom $rail_right $height
 pin vdda metal5 $rail_left [expr {$height - 1.0}] $rail_right $height
 set x [port_x xs1 vdda]
@@ -421,6 +423,9 @@ pin lna_off metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
 set x [port_x xs1 tnode_free]
 run metal2 0.4 $x [port_y xs1 tnode_free] $x $height
 pin tnode_free metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
+set x [port_x xs2 gain_lo]
+run metal2 0.3 $x [port_y xs2 gain_lo] $x $height
+pin gain_lo metal2 [expr {$x - 0.15}] [expr {$height - 1.0}] [expr {$x + 0.15}] $height
 foreach net {sel_bias sel_ref sel_out atest_dis} {
     set y [port_y xmux $net]
     run metal2 0.3 [port_x xmux $net] $y $width $y
