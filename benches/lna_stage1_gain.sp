@@ -28,11 +28,11 @@ xdut rf_in tnode g1 d1 tnode_free vdda 0 lna_stage1
 
 * stage 2 input in high gain: coupling capacitor into a biased gate, the divider
 * capacitor on its open switch, and the complement capacitor on its closed one
-xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 W=18 L=18 m=1
-xcsw g2 divider sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 m=1
-xmsw divider 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.0036 nrs=0.0036
+xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
+xcsw g2 divider sky130_fd_pr__cap_mim_m3_1 W=21 L=21 m=1
+xmsw divider 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116
 xrhg divider 0 0 sky130_fd_pr__res_high_po_0p35 l=21
-xcd d1 complement sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1
+xcd d1 complement sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 m=1
 xmsd complement vaux 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048
 rb2 g2 vb2 10k
 vb2 vb2 0 0.6

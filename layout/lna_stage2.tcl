@@ -32,9 +32,12 @@ set tx 39.6
 set y2 26.5
 set y3 [expr {$y2 + 6.9}]
 set yc [expr {$y2 + 3.5}]
-# C_C's right plate edge stays where the 22 um plate had it, so g2's pad does not move
+# The kit's MIM sits 0.73 um off its cell centre, towards the side away from the
+# bottom plate contact. C_C's right plate edge stays where the 22 um plate had it,
+# so g2's pad does not move.
+set cc_w 20.0
 set cc_edge 24.73
-set cc_x [expr {$cc_edge - 9.73}]
+set cc_x [expr {$cc_edge - $cc_w / 2.0 - 0.73}]
 set co_x 65.1
 set cb_y 7.9
 set rb_x 27.9
@@ -42,23 +45,28 @@ set rb_y [expr {$y2 + 5.5}]
 set rcb_x [expr {$tx + 12.3}]
 set rcb_y [expr {$y2 - 5.0}]
 
-# gain divider and complement; C_SW's plate is right-aligned with C_C's, 1.5 um above it
-set top_edge 68.0
-set csw_x [expr {$cc_edge - 9.02}]
-set csw_y 50.4
-set cd_x -3.2
+# gain divider and complement. C_SW's plate is right-aligned with C_C's and 1.6 um
+# above it, and C_D keeps 1.4 um from C_SW, as the MIM spacing rules ask.
+set csw_w 21.0
+set cd_w 9.5
+set msw_nf 5
+set csw_x [expr {$cc_edge - $csw_w / 2.0 + 0.73}]
+set csw_y [expr {$yc + $cc_w / 2.0 + 1.6 + $csw_w / 2.0}]
+set cd_x [expr {$csw_x - $csw_w / 2.0 - $cd_w / 2.0 - 3.1}]
 set cd_y 47.0
-set msw_x 34.6
+set msw_half [expr {$msw_nf * 0.24 + 0.95}]
+set msw_x [expr {29.8 + $msw_half}]
 set msw_y 41.8
 set msd_x -3.5
 set msd_y 36.4
 set rhg_x 41.0
-set rhg_y 51.73
+set rhg_y [expr {$csw_y + $csw_w / 2.0 + 1.3}]
 set rhd_x -14.0
 set rhd_y 44.23
 set vss_run {31.6 32.8}
 set high_x -11.5
-set high_y 66.8
+set high_y [expr {$rhg_y + 14.8}]
+set top_edge [expr {$high_y + 1.2}]
 
 # devices, each generated at the origin and then moved, since gencell won't stack a copy on an identical one
 box 0 0 0 0
@@ -70,7 +78,7 @@ box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm3 w 5 l 0.15 nf 32 guard 0 viasrc -40 viadrn +40
 place xm3 $tx $y3
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 18 l 18
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w $cc_w l $cc_w
 place xcc $cc_x $yc 1
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xco w 22 l 22
@@ -85,13 +93,13 @@ box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_generic_po xrcb w 1 l 2 guard 0
 place xrcb $rcb_x $rcb_y
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcsw w 19.5 l 19.5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcsw w $csw_w l $csw_w
 place xcsw $csw_x $csw_y
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcd w 12 l 12
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcd w $cd_w l $cd_w
 place xcd $cd_x $cd_y 1
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmsw w 5 l 0.15 nf 16 guard 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmsw w 5 l 0.15 nf $msw_nf guard 0
 place xmsw $msw_x $msw_y
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmsd w 5 l 0.15 nf 12 guard 0
@@ -179,7 +187,7 @@ rect via1 [expr {$rb_x - 0.15}] [expr {$y2 - 0.8}] [expr {$rb_x + 0.15}] [expr {
 rect via1 [expr {$tx - 4.24}] [expr {$y2 - 0.9}] [expr {$tx - 3.85}] [expr {$y2 + 0.9}]
 
 # g2 on to C_SW: a metal4 bridge between the two top plates
-rect metal4 [expr {$cc_x - 5.0}] [expr {$yc + 8.6}] [expr {$cc_x + 7.0}] [expr {$csw_y - 9.4}]
+rect metal4 [expr {$cc_x - 5.0}] [expr {$yc + $cc_w / 2.0 - 0.4}] [expr {$cc_x + 7.0}] [expr {$csw_y - $csw_w / 2.0 + 0.4}]
 
 # vbc: M3 gate comb out to the port strip on metal4
 rect via1 [expr {$tx + 8.15}] [expr {$y3 - 2.5}] [expr {$tx + 8.5}] [expr {$y3 - 1.0}]
@@ -212,41 +220,44 @@ rect metal3 [expr {$tx - 36.32}] [expr {$cb_y - 7.9}] [expr {$tx + 36.32}] [expr
 rect via2 [expr {$tx - 3.4}] [expr {$cb_y + 8.5}] [expr {$tx + 3.4}] [expr {$cb_y + 9.2}]
 
 # MSW and MSD: gate combs, and source and drain columns as in M2
-gate_ring $msw_x $msw_y 4.18 4.78
-column_vias $msw_x $msw_y 16
+gate_ring $msw_x $msw_y [expr {$msw_half - 0.6}] $msw_half
+column_vias $msw_x $msw_y $msw_nf
 gate_ring $msd_x $msd_y 3.22 3.82
 column_vias $msd_x $msd_y 12
 
 # MSW source strap straight down onto the guard ring's top side
 set ring_top_low [expr {$ring_top - 0.8}]
-rect metal2 [expr {$msw_x - 4.03}] [expr {$ring_top_low + 0.05}] [expr {$msw_x + 4.03}] [expr {$msw_y - 0.2}]
-rect via1 [expr {$msw_x - 3.8}] [expr {$ring_top_low + 0.15}] [expr {$msw_x + 3.8}] [expr {$ring_top - 0.15}]
+set strap [expr {$msw_nf * 0.24 + 0.19}]
+rect metal2 [expr {$msw_x - $strap}] [expr {$ring_top_low + 0.05}] [expr {$msw_x + $strap}] [expr {$msw_y - 0.2}]
+rect via1 [expr {$msw_x - $strap + 0.2}] [expr {$ring_top_low + 0.15}] [expr {$msw_x + $strap - 0.2}] [expr {$ring_top - 0.15}]
 
 # divider: MSW drain strap across to C_SW's bottom plate
-rect metal2 [expr {$msw_x - 5.7}] [expr {$msw_y + 0.2}] [expr {$msw_x + 4.03}] [expr {$msw_y + 2.4}]
-rect via2 [expr {$msw_x - 5.6}] [expr {$msw_y + 0.35}] [expr {$msw_x - 5.0}] [expr {$msw_y + 2.25}]
-rect metal3 [expr {$csw_x + 10.5}] [expr {$msw_y + 0.2}] [expr {$msw_x - 4.8}] [expr {$msw_y + 2.4}]
+set left [expr {$msw_x - $msw_half}]
+rect metal2 [expr {$left - 0.9}] [expr {$msw_y + 0.2}] [expr {$msw_x + $strap}] [expr {$msw_y + 2.4}]
+rect via2 [expr {$left - 0.8}] [expr {$msw_y + 0.35}] [expr {$left - 0.2}] [expr {$msw_y + 2.25}]
+rect metal3 [expr {$csw_x + $csw_w / 2.0 + 0.75}] [expr {$msw_y + 0.2}] $left [expr {$msw_y + 2.4}]
 
 # RHG: bottom head onto the ring, top head over to the top of C_SW's bottom plate strip
 rect metal1 [expr {$rhg_x - 0.2}] [expr {$ring_top_low + 0.4}] [expr {$rhg_x + 0.2}] [expr {$rhg_y - 11.5}]
 set y [expr {$rhg_y + 11.5}]
 rect metal1 [expr {$rhg_x - 0.2}] [expr {$y - 0.9}] [expr {$rhg_x + 0.2}] [expr {$y + 0.9}]
 rect via1 [expr {$rhg_x - 0.15}] [expr {$y - 0.8}] [expr {$rhg_x + 0.15}] [expr {$y + 0.8}]
-set strip_x [expr {$csw_x + 10.42}]
+set strip_x [expr {$csw_x + $csw_w / 2.0 + 0.67}]
 rect metal2 [expr {$strip_x - 0.4}] [expr {$y - 0.4}] [expr {$rhg_x + 0.2}] [expr {$y + 0.4}]
 rect via2 [expr {$strip_x - 0.3}] [expr {$y - 0.3}] [expr {$strip_x + 0.3}] [expr {$y + 0.3}]
 rect metal3 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
 rect via3 [expr {$strip_x - 0.2}] [expr {$y - 0.5}] [expr {$strip_x + 0.2}] [expr {$y + 0.5}]
 rect metal4 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
-rect metal4 [expr {$strip_x - 0.24}] [expr {$csw_y + 9.6}] [expr {$strip_x + 0.24}] $y
+rect metal4 [expr {$strip_x - 0.24}] [expr {$csw_y + $csw_w / 2.0 - 0.15}] [expr {$strip_x + 0.24}] $y
 
-# vss for the complement: a metal2 riser from the C_B sheet and a run under MSD and RHD,
-# with a tap strip beneath
+# vss for the complement: a metal2 riser from the C_B sheet, left of C_C, and a run
+# under MSD and RHD with a tap strip beneath
 set vss_low [lindex $vss_run 0]
 set vss_high [lindex $vss_run 1]
 rect via2 [expr {$tx - 35.9}] [expr {$cb_y + 8.3}] [expr {$tx - 34.9}] [expr {$cb_y + 9.3}]
-rect metal2 [expr {$tx - 36.2}] [expr {$cb_y + 8.1}] [expr {$tx - 34.8}] $vss_high
-rect metal2 [expr {$rhd_x - 0.5}] $vss_low [expr {$tx - 34.8}] $vss_high
+rect metal2 1.4 [expr {$cb_y + 8.1}] [expr {$tx - 34.8}] [expr {$cb_y + 9.6}]
+rect metal2 1.4 [expr {$cb_y + 8.1}] 2.8 $vss_high
+rect metal2 [expr {$rhd_x - 0.5}] $vss_low 2.8 $vss_high
 rect psd [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
 rect li [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
 rect metal1 [expr {$msd_x - 5.5}] [expr {$vss_low + 0.1}] [expr {$msd_x + 5.5}] [expr {$vss_high - 0.4}]
@@ -258,7 +269,7 @@ rect via1 [expr {$msd_x - 5.2}] [expr {$vss_low + 0.17}] [expr {$msd_x + 5.2}] [
 rect metal2 [expr {$msd_x - 3.07}] $vss_low [expr {$msd_x + 3.07}] [expr {$msd_y - 0.2}]
 rect metal2 [expr {$msd_x - 3.07}] [expr {$msd_y + 0.2}] [expr {$msd_x + 3.07}] [expr {$msd_y + 2.4}]
 rect via2 [expr {$msd_x - 2.9}] [expr {$msd_y + 0.35}] [expr {$msd_x + 2.9}] [expr {$msd_y + 2.25}]
-rect metal3 [expr {$msd_x - 3.07}] [expr {$msd_y + 0.2}] [expr {$msd_x + 3.07}] [expr {$cd_y - 6.0}]
+rect metal3 [expr {$msd_x - 3.07}] [expr {$msd_y + 0.2}] [expr {$msd_x + 3.07}] [expr {$cd_y - $cd_w / 2.0}]
 
 # RHD: bottom head onto the vss run, top head over to C_D's bottom plate strip
 rect metal1 [expr {$rhd_x - 0.2}] $vss_low [expr {$rhd_x + 0.2}] [expr {$rhd_y - 10.6}]
@@ -266,17 +277,17 @@ rect via1 [expr {$rhd_x - 0.15}] [expr {$vss_low + 0.15}] [expr {$rhd_x + 0.15}]
 set y [expr {$rhd_y + 11.5}]
 rect metal1 [expr {$rhd_x - 0.2}] [expr {$y - 0.9}] [expr {$rhd_x + 0.2}] [expr {$y + 0.9}]
 rect via1 [expr {$rhd_x - 0.15}] [expr {$y - 0.8}] [expr {$rhd_x + 0.15}] [expr {$y + 0.8}]
-set strip_x [expr {$cd_x - 6.67}]
+set strip_x [expr {$cd_x - $cd_w / 2.0 - 0.67}]
 rect metal2 [expr {$rhd_x - 0.2}] [expr {$y - 0.4}] [expr {$strip_x + 0.4}] [expr {$y + 0.4}]
 rect via2 [expr {$strip_x - 0.3}] [expr {$y - 0.3}] [expr {$strip_x + 0.3}] [expr {$y + 0.3}]
 rect metal3 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
 rect via3 [expr {$strip_x - 0.2}] [expr {$y - 0.5}] [expr {$strip_x + 0.2}] [expr {$y + 0.5}]
 rect metal4 [expr {$strip_x - 0.4}] [expr {$y - 0.7}] [expr {$strip_x + 0.4}] [expr {$y + 0.7}]
-rect metal4 [expr {$strip_x - 0.24}] [expr {$cd_y + 6.0}] [expr {$strip_x + 0.24}] $y
+rect metal4 [expr {$strip_x - 0.24}] [expr {$cd_y + $cd_w / 2.0 - 0.15}] [expr {$strip_x + 0.24}] $y
 
-# d1 up to C_D's top plate
+# d1 up to C_D's top plate, merged with C_C's bottom plate contact
 rect via3 1.2 [expr {$yc - 1.3}] 2.8 [expr {$yc + 1.3}]
-rect metal4 1.0 [expr {$yc - 1.5}] 3.0 [expr {$cd_y - 3.0}]
+rect metal4 1.0 [expr {$yc - 1.5}] [expr {$cc_x - $cc_w / 2.0 - 0.6}] [expr {$cd_y - 3.0}]
 
 # gain decode: two inverters on VDDA standing on the guard ring's top side
 set y_n [expr {$ring_top + 1.7}]
@@ -333,7 +344,7 @@ set x [expr {$second + 0.575}]
 set y [expr {$y_n}]
 rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-set gate_x [expr {$msw_x + 4.55}]
+set gate_x [expr {$msw_x + $msw_half - 0.25}]
 rect metal2 [expr {$gate_x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 rect via1 [expr {$gate_x - 0.13}] [expr {$y - 0.13}] [expr {$gate_x + 0.13}] [expr {$y + 0.13}]
 
@@ -364,7 +375,7 @@ rect metal4 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] $top_edge
 set vdda_x $x
 
 # ports
-rect metal3 0.0 [expr {$yc - 1.5}] [expr {$cc_x - 9.8}] [expr {$yc + 1.5}]
+rect metal3 0.0 [expr {$yc - 1.5}] [expr {$cc_x - $cc_w / 2.0 - 0.8}] [expr {$yc + 1.5}]
 pin d1 metal3 0.0 [expr {$yc - 1.5}] 1.2 [expr {$yc + 1.5}]
 pin vb2 metal1 [expr {$rb_x - 0.25}] [expr {$rb_y + 4.7}] [expr {$rb_x + 0.25}] [expr {$rb_y + 6.5}]
 pin vbc metal4 [expr {$tx + 11.8}] [expr {$y2 - 1.0}] [expr {$tx + 12.8}] [expr {$y2 + 1.0}]

@@ -14,10 +14,10 @@ C {iopin.sym} -560 0 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -560 40 0 0 {name=p7 lab=vss}
 
 T {coupling and gate bias} -360 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -360 0 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 0 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -360 -30 0 0 {name=l1 lab=g2}
 C {lab_pin.sym} -360 30 0 0 {name=l2 lab=d1}
-T {C_C 0.65 pF; bottom plate on d1.\nSmall, because the divider's load\non d1 grows with C_C squared} -340 40 0 0 0.18 0.18 {}
+T {C_C 0.8 pF; bottom plate on d1.\nThe divider's load on d1 grows with\nC_C squared, but a larger C_C buys\nlow-gain NF at ss_hot} -340 40 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 0 0 0 {name=RB L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l3 lab=vb2}
 C {lab_pin.sym} -200 30 0 0 {name=l4 lab=g2}
@@ -63,18 +63,20 @@ T {C_O 1 pF; bottom plate on d2. L_2 alone
 tunes d2, so there is no tank cap} 600 40 0 0 0.18 0.18 {}
 
 T {gain divider} -360 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -360 380 0 0 {name=CSW model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 380 0 0 {name=CSW model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} -360 350 0 0 {name=l20 lab=g2}
 C {lab_pin.sym} -360 410 0 0 {name=l21 lab=divider}
-T {C_SW 0.78 pF: with M2's gate it
-takes g2 down about 5.5 dB} -340 420 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 380 0 0 {name=MSW L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {C_SW 0.9 pF: with M2's gate it
+takes g2 down about 5 to 6 dB} -340 420 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 380 0 0 {name=MSW L=0.15 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 380 0 0 {name=l22 lab=low}
 C {lab_pin.sym} -180 350 0 1 {name=l23 lab=divider}
 C {lab_pin.sym} -180 380 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} -180 410 0 1 {name=l25 lab=vss}
-T {80 um: under 10 ohm at ss, -40 C,
-against 52 ohm of C_SW} -160 420 0 0 0.18 0.18 {}
+T {25 um: a wider switch's off capacitance
+loads g2 in high gain. Its on-resistance
+is highest at 85 C, so the step is
+smallest where NF is worst} -160 420 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -40 380 0 0 {name=RHG L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -40 350 0 0 {name=l26 lab=divider}
 C {lab_pin.sym} -40 410 0 0 {name=l27 lab=vss}
@@ -84,12 +86,14 @@ MSW is off, so g2 sees no DC step
 on a gain change} -20 420 0 0 0.18 0.18 {}
 
 T {d1 complement} 200 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 380 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 380 0 0 {name=CD model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 350 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 200 410 0 0 {name=l30 lab=complement}
-T {C_D 0.3 pF, on in high gain: it stands
-for the divider's extra load on d1,
-so Z_core and S11 stay put} 220 420 0 0 0.18 0.18 {}
+T {C_D 0.19 pF, on in high gain: it stands
+for part of the divider's load on d1.
+Smaller than a full match, which lifts
+the high gain; ff_cold's S11 at 2.5 nH
+sets how small} 220 420 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 380 0 0 {name=MSD L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 380 0 0 {name=l31 lab=high}
 C {lab_pin.sym} 380 350 0 1 {name=l32 lab=complement}
