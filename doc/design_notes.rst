@@ -937,3 +937,95 @@ part of the project) gave 43.9 uV peak to peak into the infer bench's 50 ohm and
 tracking bench's 15.6 ohm, with the same 13 mV at RF_IN. So most of that step is the switched-off
 amplifier's own output at RF_OUT, which the lower load of the tracking bench cuts, and not coupling
 inside det_pair. With the LNA on, that path is part of S21 itself and adds no error.
+
+Low-gain mode: the divider drawn
+--------------------------------
+
+lna_stage2 now carries the gain divider in a band above its cascode. C_SW sits right over C_C, and
+a metal4 bridge joins the two top plates, so g2 gains no wire of its own. MSW and RHG stand on the
+top side of the cascode's guard ring, with MSW's source strap dropped straight onto it, and the
+divider runs on metal3 from C_SW's bottom plate into MSW's drain. C_D, MSD and RHD sit at the
+band's left end, above the d1 port. d1 climbs to C_D's top plate on metal4, and MSD's source goes
+to the C_B sheet through a metal2 run with a row of substrate ties under it. The two decode
+inverters stand on the guard ring at the right end, under the gain_lo and vdda ports, and high
+reaches MSD along the band's top edge on metal3. The band made lna_stage2 93.1 by 79.9 um and the
+core 301.9 by 281.6 um (see Floorplan of the core). Stage 1 lost C_L, so its drain spine now runs
+straight up to the d1 port. vb2 lands from metal5 on RB's upper head, since the band covers the
+old port on stage 2's top edge. The stage 1 cell bench loads d1 with stage 2's high-gain input
+(C_C, C_SW on the open MSW, C_D on the closed MSD), and the stage 2 bench holds gain_lo at 0 V.
+
+The table gives the drawn core at commit ad73b17, from ``signoff sim signoff/dobra_lna.toml sp
+--corner tt,ss_hot,ss_cold,ff_cold,ff_cold_high --at gain_lo=0,1 -j 2`` and the same command for
+noise, on the flat extraction. The step and S21 at 4 GHz were read from each sp run's
+sp_curves.dat (4 GHz is its 157th point). S21 and S11 are in-band extremes, the S11 at 1.5 and
+2.5 nH is the worse of the two, and NF is the in-band maximum. Each pair gives high gain first.
+
+.. code-block:: text
+
+    corner        S21 at 4 GHz   step   S21 min        S11, 2 nH       S11, 1.5/2.5 nH  K min  NF
+    tt            16.60 10.90    5.71   15.33  9.31    -11.00 -10.41   -8.11 -8.21      18.2   3.52 4.89
+    ss_hot        15.51 10.22    5.30   14.17  8.79    -10.64  -8.61   -8.35 -7.18      20.1   4.30 5.83
+    ss_cold       16.33 10.30    6.03   15.07  9.08    -10.93  -9.28   -8.31 -7.63      19.6   2.96 4.38
+    ff_cold       18.26 12.51    5.76   16.64 10.77     -8.92 -10.80   -6.39 -7.68      21.1   2.62 3.52
+    ff_cold_high  18.01 11.67    6.34   16.78 10.61    -10.13 -10.65   -7.30 -8.05      22.1   2.45 3.56
+
+S12 stays under -61.8 dB in both modes. The step runs from 5.30 dB (ss_hot) to 6.34 dB
+(ff_cold_high), and it is smallest at ss_hot on purpose, because that is where the low-gain NF is
+worst. The tightest margins are that NF (5.83 dB against 6), the high-gain S11 at ff_cold with
+2.5 nH (-6.39 dB against -6, it was -8.15 dB before the divider) and the low-gain S11 at ss_hot
+with 2 nH (-8.61 dB against -8).
+
+At tt on the same commit, ``signoff sim signoff/dobra_lna.toml two_tone --corner tt --at
+gain_lo=0,1`` gave an IIP3 of -6.74 dBm in high gain and -1.17 dBm in low gain.
+``two_tone_budget`` at tt (high gain) printed the products at each node. Taking from each node's
+products those carried from the previous node at the fundamental's transfer (a scratch
+calculation on the printed phasors, not part of the project), stage 1's own IIP3 is +1.51 dBm and
+stage 2's own is -6.35 dBm, both referred to the input, for -6.75 dBm in all. Stage 1 now gives
+more gain than before the divider, so M2's gate swings further and stage 2's share fell from the
+-5.8 dBm of the schematic budget. The chip bench at tt read 16.54 dB, the detector bench 41.5 ns
+(output) and 45.2 ns (reference), and the model bench an s21_error_db of 0.0029 dB.
+
+**First extraction: step and low-gain NF both missed.** With the schematic's sizes drawn (C_C
+18 um, C_SW 19.5 um, C_D 12 um, MSW 80 um), the extracted step was 4.95 dB at ss_hot and 5.25 dB
+at most, and the low-gain NF at ss_hot was 6.59 dB at 4.8 GHz (the schematic gave 5.90 dB, worst
+at 3.1 GHz). Two things set it apart from the schematic. MSW's 80 um drain and the divider's own
+plate and wiring (27 fF to vss) sit on g2 through C_SW in high gain. At ss_hot and 4 GHz the
+extracted g2 stood 0.35 dB lower against d1 than the schematic's in high gain, and only 0.12 dB
+lower in low gain. And d1's drawn parasitics (66 fF to vss) pull stage 1's gain down towards
+4.8 GHz, where the low-gain NF peaks. C_D at 12 um also loaded d1 slightly more in high gain than
+the divider does in low gain (d1 stood 0.14 dB lower against RF_IN in high gain).
+We searched on copies of the extraction with the sizes changed in place (plain ngspice with
+signoff's settings in scratch folders, not part of the project), five corners each, with NF at
+ss_hot:
+
+.. code-block:: text
+
+    MSW    C_C  C_SW  C_D   step over five corners   low-gain NF, ss_hot   worst S11
+    80 um  18   19.5  12    4.95 .. 5.25             6.59                  -9.91 (2 nH)
+    80 um  18   19    9     5.21 .. 5.86             6.43                  -8.94 (2 nH)
+    80 um  18   17    9     4.31 .. 4.84             5.93                  -8.92 (2 nH)
+    80 um  22   19    9     4.44 .. 5.43             6.02                  -9.11 (2 nH)
+    20 um  18   22    8.5   5.12 .. 6.80             5.75                  -6.09 (2.5 nH)
+    25 um  20   21    9.5   5.14 .. 6.21             5.82                  -6.46 (2.5 nH)
+
+With the 80 um switch no pair of C_SW and C_D that we tried (C_C 18 to 22 um, C_SW 17 to 21 um,
+C_D 9 to 12 um) gave a 5 dB step at every corner together with NF under 6 dB. A larger C_C buys
+NF for less step than a smaller C_SW does, and a smaller C_D lifts only the high gain, until the
+high-gain S11 at ff_cold with 2.5 nH runs out. The narrower switch is what closed it. Its smaller
+off capacitance lifts the high gain, and its on-resistance is highest at 85 C, so the step is
+smallest at ss_hot. The drawn 25 um switch gave the figures in the table above.
+
+**lna_stage2's own row under its limit.** With C_C at 18 um and the 80 um switch, the gain_4g row
+of ``signoff run signoff/lna_stage2.toml`` read 0.34 dB at ss_cold against 0.5 dB (0.27 dB on the
+schematic, which missed at tt as well). The smaller C_C and the switch's off capacitance took about
+1 dB from d1 to g2. After the retune the row reads 0.98 dB at ss_cold (commit ad73b17).
+
+**high cut at a via.** The first script painted the via2 where high drops from its metal3 track
+to MSD's gate as a 0.2 um square. Magic writes no cut into a contact area that small once its
+borders are taken off, so LVS found MSD's gate apart from the decode's high net. That via is now
+0.32 um on a 0.5 um track.
+
+**Decode wells and wide metal2.** The generator gives each decode pfet its own well, and the two
+wells sat 0.09 um apart (nwell.2a). One nwell now covers both. The taps of low and high onto the
+switches' gate combs came 0.25 um from source straps over 3 um wide, which need 0.28 um
+(met2.3b). They now keep 0.32 um.

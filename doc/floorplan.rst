@@ -1,7 +1,7 @@
 Floorplan of the core
 =====================
 
-The analog core is one drawn top cell, ``lna_top``, 301.9 by 243.9 um. ``layout/lna_top.tcl``
+The analog core is one drawn top cell, ``lna_top``, 301.9 by 281.6 um. ``layout/lna_top.tcl``
 reads the GDS of the five leaf cells, places them, takes every port position from the child's own
 labels and draws the wires and rails between them as explicit runs of painted boxes. The three
 inductors stay outside the core and are reached through pins on its edge. Every row of the
@@ -12,12 +12,14 @@ control nets from the sequencer's buffers (in ``spice/dobra_lna.spice``) are est
 
 .. code-block:: text
 
-      tnode_free     vdda rail (met5)       d1 pin         d2 pin   rf_out pin
-    +-----|----------=======================|==============|=========|--------------------+
-    |     |                                 |         +----+-------+  |                    |
-    |  +--+------------------+  d1 (met5)   |         | lna_stage2 |  |                    |
-    |  |                     +--------------+---------+  78 x 42   +--+ rf_out (met5)      |
-  tnode|     lna_stage1      |                        +------------+  |                    |
+      tnode_free     vdda rail (met5)    d1 pin gain_lo  d2 pin   rf_out pin
+    +-----|----------=======================|=======|=======|=========|--------------------+
+    |     |                                 |  +----+-------+------+  |                    |
+    |     |                                 |  | C_D C_SW  MSW dec |  |                    |
+    |     |                                 |  | MSD  lna_stage2   |  |                    |
+    |  +--+------------------+  d1 (met5)   |  +-----+   93 x 80   |  |                    |
+    |  |                     +--------------+------->| C_C cascode +--+ rf_out (met5)      |
+  tnode|     lna_stage1      |                       +-------------+  |                    |
     |  |     120 x 75        |        vb2, vbc, vdda rise here        |                    |
   rf_in|                     |                  +----------------+    v                    |
     |  +----------+---+------+          tnode --+-> ref_in  out_in <--+   +-----------+    |
@@ -36,6 +38,12 @@ port, and d1 runs straight between them on metal5. det_pair hangs under stage 2 
 detector's input 3 um right of stage 2's rf_out port, and atest_mux, turned a quarter
 anticlockwise so that its inputs face det_pair, sits to the right of it.
 
+Stage 2 carries the low-gain divider in a band above its cascode: C_SW right over C_C, MSW and
+RHG over the cascode's guard ring, the gain decode at the band's right end under the gain_lo and
+vdda ports, and C_D with MSD and RHD at the left end. That left end reaches 15 um past the d1
+port, above stage 1's top edge, so the top cell places stage 2 by its d1 port rather than by its
+bounding box.
+
 .. list-table:: Placement (lower left corner of each cell's bounding box)
    :header-rows: 1
 
@@ -52,8 +60,8 @@ anticlockwise so that its inputs face det_pair, sits to the right of it.
      - 120.3 x 74.9
      - as drawn
    * - lna_stage2
-     - 138.3, 192.7
-     - 78.1 x 42.2
+     - 123.3, 192.7
+     - 93.1 x 79.9
      - as drawn
    * - det_pair
      - 192.5, 107.4
@@ -94,6 +102,10 @@ Pins
      - top
      - met2
      - test-node clamp control
+   * - gain_lo
+     - top
+     - met2
+     - low-gain select (1 = low gain)
    * - vdda
      - top
      - met5
@@ -134,8 +146,10 @@ left margin, runs east along the bottom of the channel under a grounded metal4 s
 substrate ties, rises beside det_pair and enters the reference coupling capacitor from the west.
 It crosses g1 once, in the left margin, under a vss plate, and a vss strap stands between its
 descent and stage 1's input capacitor. The bias lines run on metal3 and metal4: vb2 and vbc rise
-through the space under stage 2 and cross it on metal5 to their ports, and vbd, vbn and vmon run
-under det_pair to its right side, 3 um apart.
+through the space under stage 2 and cross it on metal5 to their ports (vb2 lands on RB's upper
+head, under the divider band), and vbd, vbn and vmon run under det_pair to its right side, 3 um
+apart. gain_lo drops from the top edge straight into stage 2's decode on metal2, under the vdda
+rail, and meets no RF net on the way.
 
 The table gives what the wiring adds to each net: the capacitance of the top cell's extraction
 less that of the five cells extracted alone, summed over every other net. Both come from
