@@ -982,8 +982,10 @@ products those carried from the previous node at the fundamental's transfer (a s
 calculation on the printed phasors, not part of the project), stage 1's own IIP3 is +1.51 dBm and
 stage 2's own is -6.35 dBm, both referred to the input, for -6.75 dBm in all. Stage 1 now gives
 more gain than before the divider, so M2's gate swings further and stage 2's share fell from the
--5.8 dBm of the schematic budget. The chip bench at tt read 16.54 dB, the detector bench 41.5 ns
-(output) and 45.2 ns (reference), and the model bench an s21_error_db of 0.0029 dB.
+-5.8 dBm of the schematic budget. In high gain at tt, the chip bench read 16.54 dB, the detector
+bench 41.5 ns (output) and 45.2 ns (reference), the model bench an s21_error_db of 0.0029 dB and
+the infer bench (``--samples 0``) a gain error of 0.0034 dB at an S21 of 16.60 dB. No other corner
+of those benches was run.
 
 **First extraction: step and low-gain NF both missed.** With the schematic's sizes drawn (C_C
 18 um, C_SW 19.5 um, C_D 12 um, MSW 80 um), the extracted step was 4.95 dB at ss_hot and 5.25 dB
