@@ -32,9 +32,10 @@ cw_gain_lo gain_lo 0 10f
 xcore rf_in rf_out tnode atest 0 0 0 0 0 0 0 gain_lo vdda 0 lna_core
 
 * M2's saturation margin: a copy of M2 outside the core, at M2's own gate and
-* drain voltages, reports the vdsat that the extraction's renumbered devices hide
-eshadow_gate shadow_gate 0 xcore.xtop.xs2.g2 0 1
-eshadow_drain shadow_drain 0 xcore.xtop.xs2.cascode 0 1
+* drain voltages, reports the vdsat that the extraction's renumbered devices
+* hide. The two nets carry the extraction's flat names.
+eshadow_gate shadow_gate 0 xcore.xtop.xs2_g2 0 1
+eshadow_drain shadow_drain 0 xcore.xtop.xs2_cascode 0 1
 xshadow shadow_drain shadow_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=70 nf=14
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

@@ -290,8 +290,8 @@ From ``signoff run signoff/dobra_lna.toml`` (signoff 1.6c) on commit 26d3595, 20
 Low-gain mode
 -------------
 
-GAIN_LO high switches C_SW (0.78 pF) from M2's gate to VSS, and g2 then falls against C_C and
-M2's gate by about 5.5 dB at 4 GHz. In high gain C_D (0.3 pF) is switched onto d1 instead, where
+GAIN_LO high switches C_SW (0.9 pF) from M2's gate to VSS, and g2 then falls against C_C and
+M2's gate by 5.3 to 6.3 dB at 4 GHz. In high gain C_D (0.19 pF) is switched onto d1 instead, where
 it stands for the load that the divider puts on d1 through C_C in low gain. d1 sees about the same
 load in both modes, so the input match and stage 1's gain barely move. Both switch nodes are held
 at VSS through 20 kohm when their switch is off, so a gain change puts no DC step on g2 and the

@@ -1004,7 +1004,9 @@ at tt, ss_hot and ff_cold_high only.
     17.5        10.4       4.81 to 5.08          4.69 / 5.81
 
 With C_SW 20.5 um, C_D 11.5 um and a 4 um C_L, the two-tone bench's deck gave an IIP3 of -5.0 dBm
-in high gain and 0.0 dBm in low gain at tt. The schematic now holds C_SW 19.5 um and C_D 12 um.
+in high gain and 0.0 dBm in low gain at tt. We drew C_SW 19.5 um and C_D 12 um first, which missed
+on the extraction, and the drawn core holds C_C 20 um, C_SW 21 um, C_D 9.5 um and a 25 um MSW (see
+"Low-gain mode: the divider drawn").
 
 The noise figure in low gain is the tension. With g2 taken down, M2's channel noise is 28 % of
 the output noise at ss_hot and 3.1 GHz (M1 24 %, the source 29 %), so NF rises by about 1.3 dB
