@@ -462,15 +462,16 @@ on the load board, while the tester drives its tone into TEST_IN through 50 ohm.
 into RF_IN through C_T (100 fF). The reference detector reads the test node and the output detector
 reads RF_OUT, and the multiplexer puts one of them on ATEST at a time.
 
-=========  =====  =======  =================  ==========  ========  ==========================
-State      STATE  lna_off  ATEST              tnode_free  TONE_REQ  repeats
-=========  =====  =======  =================  ==========  ========  ==========================
-NORMAL     0      0        open               0           0
-BIAS_MON   1      0        bias monitor VMON  1           0         once
-REF        2      0        reference          1           0, 1      12 tone-off/tone-on pairs
-OUT        3      0        output             1           0, 1      12 pairs
-OFF        4      1        output             1           0, 1      12 pairs
-=========  =====  =======  =================  ==========  ========  ==========================
+=========  =====  =======  =======  =================  ==========  ========  ==========================
+State      STATE  lna_off  gain_lo  ATEST              tnode_free  TONE_REQ  repeats
+=========  =====  =======  =======  =================  ==========  ========  ==========================
+NORMAL     0      0        GAIN_LO  open               0           0
+BIAS_MON   1      0        0        bias monitor VMON  1           0         once
+REF        2      0        0        reference          1           0, 1      12 tone-off/tone-on pairs
+OUT        3      0        0        output             1           0, 1      12 pairs
+OUTLO      5      0        1        output             1           0, 1      12 pairs
+OFF        4      1        0        output             1           0, 1      12 pairs
+=========  =====  =======  =======  =================  ==========  ========  ==========================
 
 Each reading waits SETTLE = 16 clocks, then raises READY for 4 clocks. Every tone-off reading first
 discharges ATEST to VSS for 2 clocks, so the detector settles upward, where its follower's current
@@ -478,18 +479,21 @@ grows. The tester must switch its tone within SETTLE less 150 ns of TONE_REQ cha
 50 MHz). READY falls on the clock edge that starts the next reading, so the tester samples ATEST
 inside the READY window and clear of its falling edge. It may stop CLK while READY is high and
 average ATEST for as long as it likes. The outputs and the state hold while the clock is stopped.
-The states after OFF return to NORMAL, and the sequencer waits there until TEST_EN goes low.
+The states run in the order of the table, so OUTLO comes between OUT and OFF. During a pass the
+sequencer holds high gain except in OUTLO, whatever GAIN_LO does. After OFF it returns to NORMAL,
+where GAIN_LO sets the gain again, and waits there until TEST_EN goes low.
 
 TEST_EN low gates every control output to normal mode at once, without a clock. The state register
 returns to NORMAL on the next CLK edge, so a tester must give at least one clock edge with TEST_EN
-low before it starts another pass. The spare state codes 5 to 7 go to NORMAL on the next clock.
+low before it starts another pass. TEST_EN low also hands the gain back to GAIN_LO at once. The
+spare state codes 6 and 7 go to NORMAL on the next clock.
 
 **Averaging time.** The reading noise is that of the difference of a tone-off and a tone-on average,
 dominated by the followers' flicker noise. With 20 us averages and the 12 pairs of each state, the
 standard deviation of the inferred gain at the 7 dB gain floor is 0.24 dB at tt and at most 0.24 dB
 at any corner (an estimate from .noise, detector_noise bench on commit 940811f, see the design
-notes). A single pair would give 0.96 dB. One pass then takes 1532 clocks and 73 averages of 20 us,
-about 1.49 ms at 50 MHz.
+notes). A single pair would give 0.96 dB. One pass then takes 2036 clocks and 97 averages of 20 us,
+about 1.98 ms at 50 MHz.
 
 **Inferred gain.** With each dV the mean over the pairs of the tone-on minus tone-off reading,
 
@@ -499,11 +503,24 @@ about 1.49 ms at 50 MHz.
 
 K_cal is taken at tt on the extraction of the whole core (``make calibrate``, scripts/infer_cal.tcl,
 see the design notes, "Whole core drawn").
+The low gain comes from the OUTLO pairs with the same reference step and the same K_cal, because
+the same detectors read it:
+
+.. code-block:: text
+
+    G_inf,lo = 10 log10(dV_outlo / dV_ref) + K_cal,    step = G_inf - G_inf,lo
+
 ``tclsh scripts/infer.tcl READINGS`` computes G_inf from the tester's readings, given as
 ``name = value`` lines in the order taken: ref_off and ref_on for each pair, then out_off and
-out_on, then lnaoff_off and lnaoff_on. It refuses a reference step outside 0.6 to 7.5 mV, an output
-step that does not clear the LNA-off step by 50 uV, an odd count or a missing pair, so a missing,
-late or stuck tone fails the part instead of passing it.
+out_on, then outlo_off and outlo_on, then lnaoff_off and lnaoff_on. It refuses a reference step
+outside 0.6 to 7.5 mV, an output step that does not clear the LNA-off step by 50 uV, an odd count
+or a missing pair, so a missing, late or stuck tone fails the part instead of passing it. The low
+gain is taken whenever the high-gain reading of the same pass is valid and the OUTLO step is
+positive. At the 7 dB floor with a 7 dB step the OUTLO step is only 15 to 29 uV, so asking it to
+clear the LNA-off step by a margin would refuse good dies. A dead low-gain path shows instead as a
+step far outside 5 to 7 dB, which the tester fails. Near the floor the low-gain figure reads high
+by up to about 1 dB, because the feed-through that the LNA-off step shows adds to the small OUTLO
+step.
 
 **Tracking.** The test reads a low die about as accurately as a healthy one. With the gain brought
 down to about 8 dB by the mixer load in the bench, the inferred gain lies within 1.32 dB of S21 at

@@ -141,13 +141,17 @@ run that covers each one, and says where that coverage is still to come.
        relative swing is at M2's gate, not at d2.
      - serious
      - A measured distortion budget (third-order products at d1, g2 and d2) first, then the step
-       ahead of the stage that dominates.
-     - Not covered yet. It belongs to the low-gain mode, which is not built; its distortion budget
-       and its low-gain IIP3 row will cover it.
+       ahead of the stage that dominates. The budget put stage 2's own products, made by M2's gate
+       swing, at -5.8 dBm input-referred against stage 1's +2.5 dBm, so the step is a switched
+       capacitive divider at g2 with a complementary capacitor on d1.
+     - The two_tone_budget bench and its record in the design notes, and the row iip3_lo (at least
+       -2 dBm in low gain at tt).
    * - A gate and its bypass switched from VSS onto vbc dip vbc by 0.26 V for 0.4 pF at ss_cold and
        put M2 in triode on every gain change.
      - medium
      - A main bypass ten or more times the switched capacitance, or a replica feed for the switched
        gates, transmission gates sized for ss_cold and no undamped gate bypass.
-     - Not covered yet. It belongs to the low-gain mode, which is not built; its gain-settling bench
-       at ss_cold with M2's V_DS less vdsat, and the step and K rows in both modes, will cover it.
+     - No gate is switched onto vbc or vb2: the divider's switches go to VSS, and their nodes are
+       held at VSS when open, so a gain change puts no DC step on g2.
+     - The row gain_settle at every corner, whose bench prints M2's V_DS less vdsat through the
+       switching (ss_cold included), and the step, K and S11 rows in both modes.

@@ -15,20 +15,20 @@ The amplifier is a shunt-feedback common-source stage behind a resistive-capacit
                                |
                               C_S
                                |
-            vb1 -- L_G ------- g1 -- M1 -- d1 -- C_C -- M2/M3 -- d2 -- C_O --+--> RF_OUT (mixer)
-                               |           |                    |            |
-                               +-- R_F, C_F+                   L_2           +--> output detector --> atest_mux
-                                           |
-                                     L_D, R_L, C_L
+            vb1 -- L_G ------- g1 -- M1 -- d1 -- C_C -- g2 -- M2/M3 -- d2 -- C_O --+--> RF_OUT (mixer)
+                               |           |            |              |            |
+                               +-- R_F, C_F+     C_SW to VSS          L_2           +--> output detector --> atest_mux
+                                           |     in low gain
+                                 L_D, R_L, C_D to VSS in high gain
 
  lna_bias: beta-multiplier reference with start-up; vb1 (10 pF bypass), vb2, vbc, vbd, vbn, vmon
- lna_seq:  test sequencer on VDDD (CLK, RST_N, TEST_EN in; TONE_REQ, READY, STATE out)
+ lna_seq:  test sequencer on VDDD (CLK, RST_N, TEST_EN, GAIN_LO in; TONE_REQ, READY, STATE out)
 ```
 
 | Block | View | Layout | Contents |
 |---|---|---|---|
-| lna_stage1 | xschem | Magic Tcl, layout/lna_stage1.tcl | C_S, C_T and the test-node clamp, M1, R_F with C_F, tank capacitor, R_L |
-| lna_stage2 | xschem | Magic Tcl, layout/lna_stage2.tcl | C_C, cascode M2/M3 with the gate resistor and bypass, C_O |
+| lna_stage1 | xschem | Magic Tcl, layout/lna_stage1.tcl | C_S, C_T and the test-node clamp, M1, R_F with C_F, R_L |
+| lna_stage2 | xschem | Magic Tcl, layout/lna_stage2.tcl | C_C, cascode M2/M3 with the gate resistor and bypass, C_O, the gain divider (C_SW switched onto g2 in low gain, C_D onto d1 in high gain) and its decode on VDDA |
 | det_pair | xschem | Magic Tcl, layout/det_pair.tcl | the reference and output envelope detectors, 40 uA each, in one common-centroid array |
 | atest_mux | xschem | Magic Tcl, layout/atest_mux.tcl | three transmission gates and the ATEST discharge switch, each with its decode inverters |
 | lna_bias | xschem | Magic Tcl, layout/lna_bias.tcl | beta-multiplier reference, start-up, replicas and mirrors, detector bias, with the vb1, vb2 and vbd bypass arrays |
@@ -56,20 +56,21 @@ The top cell places and wires the five cells as Floorplan of the core describes,
 | CLK | in | VDDD | tester clock, at most 50 MHz, weak pull-down |
 | RST_N | in | VDDD | asynchronous assert, synchronous release, weak pull-down |
 | TEST_EN | in | VDDD | starts a test pass; low forces normal mode at once, weak pull-down |
+| GAIN_LO | in | VDDD | 1 selects low gain (5.3 to 6.3 dB less at 4 GHz) outside a test pass, weak pull-down |
 | TONE_REQ | out | VDDD | asks the tester for its tone |
 | READY | out | VDDD | ATEST has settled and may be sampled |
 | STATE[2:0] | out | VDDD | the current test state |
 | VDDA, VDDD, VSS | supply | | 1.71 to 1.89 V each |
 
-In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up without reset leaves the amplifier on. A test pass steps through the bias monitor and the tone-off and tone-on halves of the reference detector, the output detector and the output detector with the LNA off. Each of the three detector states repeats its tone-off and tone-on pair 12 times, so that the tester can average away the followers' flicker noise. Each reading settles for 16 clocks and then raises READY for 4. READY falls on the edge that starts the next state, so the tester samples ATEST inside the READY window and clear of its falling edge (the benches average from 10 ns after the rise to 20 ns before the fall). The inferred gain is
+In normal mode every internal control sits at 0 V, so a missing VDDD, an open TEST_EN or a power-up without reset leaves the amplifier on. GAIN_LO takes effect at once outside a test pass. It switches a capacitor from M2's gate to VSS, which lowers the gain ahead of the stage that makes most of the distortion, so low gain also lifts IIP3 (the distortion budget is in doc/design_notes.rst). A test pass steps through the bias monitor and the tone-off and tone-on halves of the reference detector, the output detector, the output detector in low gain (OUTLO, the only state in which the sequencer selects low gain) and the output detector with the LNA off. Each of the four detector states repeats its tone-off and tone-on pair 12 times, so that the tester can average away the followers' flicker noise. Each reading settles for 16 clocks and then raises READY for 4. READY falls on the edge that starts the next state, so the tester samples ATEST inside the READY window and clear of its falling edge (the benches average from 10 ns after the rise to 20 ns before the fall). The inferred gain is
 
     G_inf = 10 log10(dV_out / dV_ref) + K_cal
 
-with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 0.6 to 7.5 mV or an output step that does not clear the LNA-off step by 50 uV. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
+with each dV the tone-on minus tone-off reading averaged over the 12 pairs, and K_cal from `make calibrate` at tt (scripts/infer_cal.tcl). `tclsh scripts/infer.tcl READINGS` computes it and refuses a reference step outside 0.6 to 7.5 mV or an output step that does not clear the LNA-off step by 50 uV. From the OUTLO pairs it also gives the low gain with the same K_cal and the step between the two gains, and takes the low-gain reading whenever the high-gain reading of the pass is valid and the OUTLO step is positive. The datasheet (`doc/datasheet.rst`) gives the whole test procedure, the averaging time and the bond-wire correction.
 
 ## Results
 
-Every transistor row below is simulated by `signoff` on one flat extraction of the whole core: the top cell lna_top with the five cells inside it, extracted by Magic (capacitance only) and with each transistor's parallel fingers merged into one instance by scripts/merge_fingers.tcl. We read the netlist of each run folder of the run below (its cells.spice): each holds lna_top as the project's extraction and, where the sequencer's pins take part, the kit's sky130_fd_sc_hd__buf_2 from its SPICE netlist, and no subcircuit of any leaf cell of the core, so no block of the core is simulated from its schematic. Only the inductors, the package, the pins' wiring from the core's edge to the inductors and the control wiring of the macro are estimated, in spice/lna_core.spice and spice/dobra_lna.spice. signoff's status column reads "met on the schematic" on the rows whose benches use the kit buffers, which it lists as simulated with no layout extracted, and "met" on the others. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C, res and cap high), with res and cap at their high or low corners. The model row compares the real-number model with the extracted core in the same run. The logic rows come from Icarus (the sequencer's testbench around the model, and the reset test on the RTL and the synthesised netlist) and from the stock OpenROAD flow. The last two rows are the project's own: the production test with the gain brought down to about 8 dB by the mixer load in the bench (gain_inferred_floor), and the normal-mode power at every corner (a stretch row). Each drawn cell and the top cell also have their own configuration (signoff/lna_stage1.toml, lna_stage2.toml, det_pair.toml, lna_bias.toml, atest_mux.toml, lna_top.toml) with DRC, LVS and one row on that cell alone, and lna_top's also checks its LEF abstract.
+Every transistor row below is simulated by `signoff` on one flat extraction of the whole core: the top cell lna_top with the five cells inside it, extracted by Magic (capacitance only) and with each transistor's parallel fingers merged into one instance by scripts/merge_fingers.tcl. We read the netlist of each run folder of the run below (its cells.spice): each holds lna_top as the project's extraction and, where the sequencer's pins take part, the kit's sky130_fd_sc_hd__buf_2 from its SPICE netlist, and no subcircuit of any leaf cell of the core, so no block of the core is simulated from its schematic. Only the inductors, the package, the pins' wiring from the core's edge to the inductors and the control wiring of the macro are estimated, in spice/lna_core.spice and spice/dobra_lna.spice. signoff's status column reads "met on the schematic" on the rows whose benches use the kit buffers, which it lists as simulated with no layout extracted, and "met" on the others. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C, res and cap high), with res and cap at their high or low corners. The model row compares the real-number model with the extracted core in the same run. The logic rows come from Icarus (the sequencer's testbench around the model, and the reset test on the RTL and the synthesised netlist) and from the stock OpenROAD flow. The rows after the sequencer's are the project's own: the production test with the gain brought down to about 8 dB by the mixer load in the bench (gain_inferred_floor), the normal-mode power at every corner (a stretch row), and the low-gain mode's rows (S21, S11, K and NF in low gain, the step at 4 GHz, the gain's settling after GAIN_LO changes, the inferred low gain, the model in low gain, start-up with GAIN_LO high and IIP3 in low gain at tt). One planted fault of the mode (its two switch controls swapped) must fail the step row. Each drawn cell and the top cell also have their own configuration (signoff/lna_stage1.toml, lna_stage2.toml, det_pair.toml, lna_bias.toml, atest_mux.toml, lna_top.toml) with DRC, LVS and one row on that cell alone, and lna_top's also checks its LEF abstract.
 
 <!-- results begin -->
 From `signoff run signoff/dobra_lna.toml` (signoff 1.6c) on commit 26d3595, 2026-12-24 05:29 UTC, verdict PASS. Generated by `make results` (scripts/results.tcl).
@@ -122,7 +123,7 @@ The project needs the SKY130A PDK under `PDK_ROOT`, ngspice with the Icarus co-s
 | `make layout-png` | draws doc/img/CELL.png from each cell's GDS with KLayout |
 | `make seq` | the sequencer's testbench around the model in Icarus, as the seq bench runs it |
 | `make seq-reset`, `make flow` | the reset test and the stock OpenROAD flow of the sequencer, through `signoff sim` |
-| `make model-params` | the model bench at the five corners into build/model |
+| `make model-params` | the model bench at the five corners into build/model (`MODEL_FLAGS=--schematic` runs it on the schematic) |
 | `make model-compression`, `make model-band`, `make model-bond` | records from the model with those parameters: gain against input power past P1dB, S21 and NF from 1 to 10 GHz, inferred gain against S21 from 1.5 to 2.5 nH (`make model-records` runs all four) |
 | `make plots RUN=...` | draws the datasheet's curves into doc/img from the run folders of a whole sign-off run |
 | `make results CLONE=...` | copies the sign-off table of a whole run (by default this checkout's) into this README and the datasheet |
