@@ -429,6 +429,13 @@ user of the macro must still allow for.
   resumes where the last one stopped.
 - The inductors are lumped models outside the drawn core, and the wiring from the core's pins to
   them is estimated (4 to 6 fF a pin).
+- Low gain costs noise figure, because the divider lowers the signal ahead of M2's own noise. At
+  ss_hot the low-gain NF comes within about 0.2 dB of the 6 dB limit, and the step is smallest
+  there (about 5.3 dB) for that reason.
+- The divider's complement C_D is as small as the high-gain S11 with a 2.5 nH wire at ff_cold
+  allows, and that S11 is within about 0.4 dB of its -6 dB limit.
+- Near the gain floor the inferred low gain reads high by up to about 1 dB, because the feed-through
+  seen in the LNA-off step adds to the small OUTLO step.
 
 Layout
 ------

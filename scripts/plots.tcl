@@ -27,6 +27,15 @@ proc run_folder {run bench corner {suffix ""}} {
     return $folder
 }
 
+# run folder of a bench at a corner in low gain (its 'at' suffix starts with gain_lo)
+proc low_gain_folder {run bench corner} {
+    set found [glob -nocomplain -type d [file join $run spec $bench ${corner}_gain_lo_1*]]
+    if {[llength $found] != 1} {
+        fail "expected one low-gain run folder of $bench at $corner, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
 proc need_file {path} {
     if {![file readable $path] || [file size $path] == 0} {
         fail "missing or empty $path"
@@ -82,14 +91,16 @@ file mkdir $out
 set out [file normalize $out]
 set band "set object 1 rect from 3.1,graph 0 to 4.8,graph 1 fc rgb '#eeeeee' fs solid noborder behind\n"
 
-# S21 and S11 over frequency
+# S21 and S11 over frequency, high gain solid and low gain dashed
 foreach {name column ylabel limit} {s21 2 {|S21| (dB)} 7 s11 4 {|S11| (dB)} -8} {
     set lines {}
     foreach corner $corners colour $colours {
         set data [need_file [file join [run_folder $run sp $corner] sp_curves.dat]]
         lappend lines "'$data' using (\$1/1e9):$column with lines lw 2 lc rgb '$colour' title '$corner'"
+        set data [need_file [file join [low_gain_folder $run sp $corner] sp_curves.dat]]
+        lappend lines "'$data' using (\$1/1e9):$column with lines lw 2 dt 2 lc rgb '$colour' notitle"
     }
-    set script [header [file join $out $name.png] "$ylabel, 2 nH wire, extracted core" \
+    set script [header [file join $out $name.png] "$ylabel, 2 nH wire, extracted core (dashed: low gain)" \
         {frequency (GHz)} $ylabel]
     append script $band "set arrow from 3.1,$limit to 4.8,$limit nohead dt 2 lw 2 lc rgb 'black'\n"
     append script "set xrange \[0:10\]\nplot [join $lines {, }]\n"
@@ -99,26 +110,36 @@ foreach {name column ylabel limit} {s21 2 {|S21| (dB)} 7 s11 4 {|S11| (dB)} -8} 
 # noise figure over the band, from the noise bench's input-referred spectrum
 set lines {}
 foreach corner $corners colour $colours {
-    set folder [run_folder $run noise $corner]
-    set temp [run_temperature [file join $folder run.sp]]
-    if {[catch {nf::read_noise [need_file [file join $folder noise.dat]]} points]} {
-        fail $points
+    foreach mode {high low} {
+        if {$mode eq "high"} {
+            set folder [run_folder $run noise $corner]
+        } else {
+            set folder [low_gain_folder $run noise $corner]
+        }
+        set temp [run_temperature [file join $folder run.sp]]
+        if {[catch {nf::read_noise [need_file [file join $folder noise.dat]]} points]} {
+            fail $points
+        }
+        set data [file join $out nf_${corner}_$mode.dat]
+        set handle [open $data w]
+        foreach point $points {
+            lassign $point frequency density
+            puts $handle "[expr {$frequency / 1e9}] [nf::figure_db $density 50.0 [expr {$temp + 273.15}]]"
+        }
+        close $handle
+        if {$mode eq "high"} {
+            lappend lines "'$data' using 1:2 with linespoints lw 2 pt 7 ps 0.5 lc rgb '$colour' title '$corner'"
+        } else {
+            lappend lines "'$data' using 1:2 with linespoints lw 2 dt 2 pt 6 ps 0.5 lc rgb '$colour' notitle"
+        }
     }
-    set data [file join $out nf_$corner.dat]
-    set handle [open $data w]
-    foreach point $points {
-        lassign $point frequency density
-        puts $handle "[expr {$frequency / 1e9}] [nf::figure_db $density 50.0 [expr {$temp + 273.15}]]"
-    }
-    close $handle
-    lappend lines "'$data' using 1:2 with linespoints lw 2 pt 7 ps 0.5 lc rgb '$colour' title '$corner'"
 }
-set script [header [file join $out nf.png] {Noise figure, extracted core} {frequency (GHz)} {NF (dB)}]
+set script [header [file join $out nf.png] {Noise figure, extracted core (dashed: low gain)} {frequency (GHz)} {NF (dB)}]
 append script "set key top left\nset yrange \[0:6.5\]\n"
 append script "set arrow from 3.1,6 to 4.8,6 nohead dt 2 lw 2 lc rgb 'black'\nplot [join $lines {, }]\n"
 gnuplot $script
 foreach corner $corners {
-    file delete [file join $out nf_$corner.dat]
+    file delete [file join $out nf_${corner}_high.dat] [file join $out nf_${corner}_low.dat]
 }
 
 # inferred gain against S21 at 4 GHz
@@ -127,20 +148,23 @@ set handle [open $data w]
 set index 0
 foreach corner $corners {
     set figures [read_figures [file join [run_folder $run infer $corner] post.log]]
-    foreach name {s21_4g_db gain_inferred_db} {
+    foreach name {s21_4g_db gain_inferred_db s21_lo_4g_db gain_lo_inferred_db} {
         if {![dict exists $figures $name]} {
             fail "no $name in the infer post log of $corner"
         }
     }
-    puts $handle "$index $corner [dict get $figures s21_4g_db] [dict get $figures gain_inferred_db]"
+    puts $handle "$index $corner [dict get $figures s21_4g_db] [dict get $figures gain_inferred_db]\
+        [dict get $figures s21_lo_4g_db] [dict get $figures gain_lo_inferred_db]"
     incr index
 }
 close $handle
 set script [header [file join $out infer.png] {Inferred gain and S21 at 4 GHz, extracted core} \
     {corner} {gain (dB)}]
-append script "set key top left\nset yrange \[0:25\]\nset xrange \[-0.5:4.5\]\nset style fill solid 0.8\nset boxwidth 0.35\n"
-append script "plot '$data' using (\$1-0.18):3:xtic(2) with boxes lc rgb '#1f4e9a' title 'S21 (-40 dBm probe tone)', "
-append script "'$data' using (\$1+0.18):4 with boxes lc rgb '#e08020' title 'inferred (-25 dBm tone)'\n"
+append script "set key top left\nset yrange \[0:25\]\nset xrange \[-0.5:4.5\]\nset style fill solid 0.8\nset boxwidth 0.18\n"
+append script "plot '$data' using (\$1-0.27):3:xtic(2) with boxes lc rgb '#1f4e9a' title 'S21 (-40 dBm probe tone)', "
+append script "'$data' using (\$1-0.09):4 with boxes lc rgb '#e08020' title 'inferred (-25 dBm tone)', "
+append script "'$data' using (\$1+0.09):5 with boxes lc rgb '#7fa6d9' title 'S21, low gain', "
+append script "'$data' using (\$1+0.27):6 with boxes lc rgb '#f0c080' title 'inferred, low gain'\n"
 gnuplot $script
 file delete $data
 
