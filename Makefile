@@ -11,7 +11,7 @@ BENCHES   := sp noise chip infer detector power startup two_tone
 SIGNOFF   := signoff
 
 .PHONY: all build netlist rtl layout merged test sim check calibrate sweep reltol crossings infer-bond layout-png plots results clean \
-        seq seq-reset flow model-params model-compression model-band model-bond model-records \
+        seq seq-reset flow model-params model-defaults model-compression model-band model-bond model-records \
         infer-track tone-level
 
 all: build
@@ -168,6 +168,11 @@ model-band:
 
 model-bond:
 	tclsh scripts/model_records.tcl bond $(MODEL_CORNERS)
+
+# the model's parameter defaults from one fit, by default the tt fit of make model-params
+MODEL_DEFAULTS ?= build/model/tt/spec/model/tt/model_params.txt
+model-defaults:
+	tclsh scripts/model_defaults.tcl $(MODEL_DEFAULTS)
 
 model-records: model-params
 	$(MAKE) model-compression model-band model-bond

@@ -285,7 +285,7 @@ Detector reading noise
 The tester reads each detector as the difference of a tone-off and a tone-on average of 20 us,
 about 20.4 us apart. Because the transients are noiseless, the detector_noise bench takes the .noise
 density of ATEST with each detector selected and integrates it through
-|2 sin(pi f dt) sinc(pi f T)|^2 from 1 Hz (scripts/reading_noise.tcl). Every figure here is an
+``|2 sin(pi f dt) sinc(pi f T)|^2`` from 1 Hz (scripts/reading_noise.tcl). Every figure here is an
 estimate from .noise. The inferred-gain deviation is taken at the 7 dB gain floor, with the output
 step scaled down from the step at the corner's own gain. Figures from
 ``signoff sim signoff/dobra_lna.toml detector_noise`` on commit 3356693 with the extracted cells:
@@ -337,9 +337,9 @@ Inferred gain and the bond wire
 -------------------------------
 
 With the tone injected through C_T and the reference on the test node, G_inf/S21 =
-jwC_T(50 ohm + jwL_bond)/2. The infer_bond bench takes 20 log |V(rf_out)/V(tnode)| less S21 at
+jwC_T(50 ohm + jwL_bond)/2. The infer_bond bench takes ``20 log |V(rf_out)/V(tnode)|`` less S21 at
 4 GHz from an AC run in the output-detector state, at the given wire and at the bench's 2 nH, and
-compares the difference with 20 log10(|50 + jwL_bond| / |50 + jw 2 nH|). ``make infer-bond``
+compares the difference with ``20 log10(|50 + jwL_bond| / |50 + jw 2 nH|)``. ``make infer-bond``
 (``signoff sim ... infer_bond``) on commit 02eef39, with the three drawn cells extracted, gave, in
 dB:
 
@@ -395,7 +395,7 @@ C_S is four units of 25.4 um (5222 fF against 5233 fF for one 51 um plate), C_F 
 of 15.4 um (1934 and 1938 fF against 1941 and 1942 fF), and the xschem leaves repeat the units.
 
 **Stage 2 unstable once drawn.** With the first drawn lna_stage2 the amplifier's K fell to -6.9 at
-tt and -9.6 at ss_hot, with |S22| above 1 from 13.8 GHz. The generator's full-length metal strips on
+tt and -9.6 at ss_hot, with ``|S22|`` above 1 from 13.8 GHz. The generator's full-length metal strips on
 M3's interleaved drains and sources put 32 fF across M3, and a common-gate device with drain-source
 capacitance shows a negative conductance at its drain that grows with frequency. M3's metal now
 covers only the outer 40 % of each finger, drains at the top and sources at the bottom, which took
@@ -1294,3 +1294,60 @@ borders are taken off, so LVS found MSD's gate apart from the decode's high net.
 wells sat 0.09 um apart (nwell.2a). One nwell now covers both. The taps of low and high onto the
 switches' gate combs came 0.25 um from source straps over 3 um wide, which need 0.28 um
 (met2.3b). They now keep 0.32 um.
+
+Low-gain mode: sign-off
+-----------------------
+
+``.ci/run`` on a fresh clone of commit b9b2c16 (empty HOME, 8 cores) exited 0 in 1483 s. The
+dobra_lna specification group took 1258 s and its four faults 149 s, and all seven configurations
+ended SIGNOFF PASS with 32 of 32 specification items. Every row of the mode was met at every corner
+on the flat extraction, and the planted swap of the two switch controls failed the step row. The
+run's wall time per bench, summed over its runs (from the run folders' file times):
+
+.. code-block:: text
+
+    bench        runs   total    longest
+    infer        11     5314 s   505 s
+    detector     5      1189     251
+    infer_track  5      962      202
+    startup      25     839      72
+    chip         5      602      123
+    model        5      330      70
+    gain_settle  5      253      52
+    seq          1      145      145
+    power        5      115      27
+    two_tone     2      94       48
+    flow         1      78       78
+    sp, noise, gain_step, seq_reset   48       32       9
+
+The infer runs are still the long pole, in two waves on eight workers. Their tester now turns the
+tone on 170 ns after TONE_REQ, which paid for the OUTLO pair (see "Low-gain mode: control and
+production test").
+
+**d1 is not held still.** The model bench of that run prints how far stage 1's transfer moves
+between the modes, and it moved by 2.2 to 2.8 dB (stage1_lo_shift_db). At 4 GHz d1 stands 1.5 to
+2.7 dB lower against RF_IN in low gain, so about 40 % of the step is taken in stage 1, and S11 moves
+by up to 2 dB between the modes. The drawn C_D (9.5 um) is smaller than the divider's load on d1,
+which the size search of the drawn divider chose for the step and the noise figure. We tried the
+balanced complement on copies of the extraction with the sizes changed in place (plain ngspice
+with signoff's settings, scratch runs not in the project; C_C 20 um):
+
+.. code-block:: text
+
+    MSW     C_SW  C_D    step over five corners   d1 move    worst S11 2 nH / 2.5 nH   NF low, ss_hot
+    25 um   21    9.5    5.30 .. 6.32             1.5..2.7   -8.58 / -6.38             5.85 (drawn)
+    25 um   24    12     4.76 .. 6.58             1.2..1.8   -8.29 / -6.98             6.03
+    40 um   22    13.5   5.13 .. 5.81             0.2..0.3   -8.94 / -7.68             6.74
+    65 um   23    14     5.53 .. 6.02             0.0..0.1   -9.01 / -7.86             7.22
+
+A complement that holds d1 still gives a tight step and more S11 margin, but the low-gain noise
+figure at ss_hot goes to 6.7 dB and over. With the narrow switch, its on-resistance at 85 C keeps
+the step from growing at ss_hot once C_SW is large. We kept the drawn sizes, which meet every row,
+and the datasheet says that d1 and S11 move between the modes.
+
+**The model's low-gain stage 1.** The same stage 1 move is what the model fits worst: stage 1's
+low-gain fit error reached 1.32 dB and 20 degrees at ff_cold_high (0.32 to 0.62 dB elsewhere), and
+the model's low-gain S21 at 4 GHz stood 0.289 dB from the transistors there, against 0.014 to
+0.147 dB at the other corners. The row allows 0.5 dB. The model's parameter defaults were then
+written from that run's tt fit (``tclsh scripts/model_defaults.tcl`` on its model_params.txt), so
+an unfitted model now has the drawn divider's step.

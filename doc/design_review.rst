@@ -150,8 +150,8 @@ run that covers each one, and says where that coverage is still to come.
        put M2 in triode on every gain change.
      - medium
      - A main bypass ten or more times the switched capacitance, or a replica feed for the switched
-       gates, transmission gates sized for ss_cold and no undamped gate bypass.
-     - No gate is switched onto vbc or vb2: the divider's switches go to VSS, and their nodes are
-       held at VSS when open, so a gain change puts no DC step on g2.
+       gates, transmission gates sized for ss_cold and no undamped gate bypass. The divider built
+       switches no gate onto vbc or vb2: its switches go to VSS, and their nodes are held at VSS
+       when open, so a gain change puts no DC step on g2.
      - The row gain_settle at every corner, whose bench prints M2's V_DS less vdsat through the
        switching (ss_cold included), and the step, K and S11 rows in both modes.

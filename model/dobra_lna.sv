@@ -8,6 +8,9 @@
 // moves the output from one to the other within a few ns. The test path runs
 // in envelope form on a 1 ns step, because the tester's tone has one known
 // frequency and the detectors only report its amplitude squared.
+//
+// The parameter defaults are the model bench's fit at tt on the extracted core,
+// written by scripts/model_defaults.tcl (make model-defaults).
 
 `timescale 1ns / 1ps
 
@@ -19,65 +22,65 @@ module dobra_lna_core_model #(
     // Stage transfers H(s) = k (s - z1)..(s - z4) / ((s - p1)..(s - p4)), s in units of
     // 2 pi GHz, roots real or in conjugate pairs (z1, z2), (z3, z4), (p1, p2), (p3, p4).
     // s1: v(d1)/v(rf_in), s2: v(rf_out)/v(d1) into the mixer.
-    parameter real s1_k = 0.101155,
-    parameter real s1_z1_re = -0.243678, parameter real s1_z1_im = 0.634804,
-    parameter real s1_z2_re = -0.243678, parameter real s1_z2_im = -0.634804,
-    parameter real s1_z3_re = -0.561299, parameter real s1_z3_im = 0.0,
-    parameter real s1_z4_re = 128.008, parameter real s1_z4_im = 0.0,
-    parameter real s1_p1_re = -1.51057, parameter real s1_p1_im = 1.82919,
-    parameter real s1_p2_re = -1.51057, parameter real s1_p2_im = -1.82919,
-    parameter real s1_p3_re = -0.302688, parameter real s1_p3_im = 1.11313,
-    parameter real s1_p4_re = -0.302688, parameter real s1_p4_im = -1.11313,
-    parameter real s2_k = 0.0215876,
-    parameter real s2_z1_re = -125.583, parameter real s2_z1_im = 0.0,
-    parameter real s2_z2_re = -0.497181, parameter real s2_z2_im = 0.0,
-    parameter real s2_z3_re = 0.0121776, parameter real s2_z3_im = 0.0,
-    parameter real s2_z4_re = 89.7632, parameter real s2_z4_im = 0.0,
-    parameter real s2_p1_re = -1.95058, parameter real s2_p1_im = 3.09297,
-    parameter real s2_p2_re = -1.95058, parameter real s2_p2_im = -3.09297,
-    parameter real s2_p3_re = -25.0192, parameter real s2_p3_im = 0.0,
-    parameter real s2_p4_re = -6.50457, parameter real s2_p4_im = 0.0,
+    parameter real s1_k = 0.03073,
+    parameter real s1_z1_re = -0.244981, parameter real s1_z1_im = 0.63779,
+    parameter real s1_z2_re = -0.244981, parameter real s1_z2_im = -0.63779,
+    parameter real s1_z3_re = -0.493939, parameter real s1_z3_im = 0,
+    parameter real s1_z4_re = 563.831, parameter real s1_z4_im = 0,
+    parameter real s1_p1_re = -1.9666, parameter real s1_p1_im = 1.86693,
+    parameter real s1_p2_re = -1.9666, parameter real s1_p2_im = -1.86693,
+    parameter real s1_p3_re = -0.29462, parameter real s1_p3_im = 1.09846,
+    parameter real s1_p4_re = -0.29462, parameter real s1_p4_im = -1.09846,
+    parameter real s2_k = 0.0161966,
+    parameter real s2_z1_re = -183.883, parameter real s2_z1_im = 0,
+    parameter real s2_z2_re = -0.496639, parameter real s2_z2_im = 0,
+    parameter real s2_z3_re = 0.0198899, parameter real s2_z3_im = 0,
+    parameter real s2_z4_re = 86.1592, parameter real s2_z4_im = 0,
+    parameter real s2_p1_re = -1.92422, parameter real s2_p1_im = 3.08707,
+    parameter real s2_p2_re = -1.92422, parameter real s2_p2_im = -3.08707,
+    parameter real s2_p3_re = -29.269, parameter real s2_p3_im = 0,
+    parameter real s2_p4_re = -6.34907, parameter real s2_p4_im = 0,
 
     // RF_IN pin admittance, pad and core in normal mode (siemens):
     // Y(s) = (y0 + y1 s + .. + y5 s^5) / (1 + e1 s + .. + e5 s^5)
-    parameter real yin_y0 = 0.000250283, parameter real yin_y1 = 0.0261871, parameter real yin_y2 = 0.0198078,
-    parameter real yin_y3 = 0.0126791, parameter real yin_y4 = 0.00276506, parameter real yin_y5 = 0.000586382,
-    parameter real yin_e1 = 0.996501, parameter real yin_e2 = 1.18202, parameter real yin_e3 = 0.491907,
-    parameter real yin_e4 = 0.135414, parameter real yin_e5 = 7.17464e-05,
+    parameter real yin_y0 = 0.00026153, parameter real yin_y1 = 0.0264876, parameter real yin_y2 = 0.0193924,
+    parameter real yin_y3 = 0.0115844, parameter real yin_y4 = 0.00264678, parameter real yin_y5 = 0.000456113,
+    parameter real yin_e1 = 0.975282, parameter real yin_e2 = 1.14339, parameter real yin_e3 = 0.461239,
+    parameter real yin_e4 = 0.103409, parameter real yin_e5 = 6.49917e-05,
     parameter real lbond = 2e-9,
 
     // noise figure at 4 GHz with the source at 290 K, dB
-    parameter real nf_db = 3.15857,
+    parameter real nf_db = 3.13815,
     parameter int  rf_noise_on = 1,
 
     // compression: input-referred IIP3 at 4 GHz, dBm available from 50 ohm
-    parameter real iip3_dbm = -6.17588,
+    parameter real iip3_dbm = -6.66546,
 
     // low gain (GAIN_LO = 1): the same set, fitted with the divider at g2 switched in
-    parameter real lo_s1_k = -0.117813,
-    parameter real lo_s1_z1_re = -0.240385, parameter real lo_s1_z1_im = 0.678985,
-    parameter real lo_s1_z2_re = -0.240385, parameter real lo_s1_z2_im = -0.678985,
-    parameter real lo_s1_z3_re = -142.159, parameter real lo_s1_z3_im = 0.0,
-    parameter real lo_s1_z4_re = -0.424204, parameter real lo_s1_z4_im = 0.0,
-    parameter real lo_s1_p1_re = -1.92651, parameter real lo_s1_p1_im = 1.76226,
-    parameter real lo_s1_p2_re = -1.92651, parameter real lo_s1_p2_im = -1.76226,
-    parameter real lo_s1_p3_re = -0.297794, parameter real lo_s1_p3_im = 1.12753,
-    parameter real lo_s1_p4_re = -0.297794, parameter real lo_s1_p4_im = -1.12753,
-    parameter real lo_s2_k = 0.0872877,
-    parameter real lo_s2_z1_re = -34.184, parameter real lo_s2_z1_im = 0.0,
-    parameter real lo_s2_z2_re = -0.502527, parameter real lo_s2_z2_im = 0.0,
-    parameter real lo_s2_z3_re = 0.0148233, parameter real lo_s2_z3_im = 0.0,
-    parameter real lo_s2_z4_re = 63.148, parameter real lo_s2_z4_im = 0.0,
-    parameter real lo_s2_p1_re = -1.96115, parameter real lo_s2_p1_im = 3.01909,
-    parameter real lo_s2_p2_re = -1.96115, parameter real lo_s2_p2_im = -3.01909,
-    parameter real lo_s2_p3_re = -31.9487, parameter real lo_s2_p3_im = 0.0,
-    parameter real lo_s2_p4_re = -9.29993, parameter real lo_s2_p4_im = 0.0,
-    parameter real lo_yin_y0 = 0.000218434, parameter real lo_yin_y1 = 0.025283, parameter real lo_yin_y2 = 0.0187687,
-    parameter real lo_yin_y3 = 0.010707, parameter real lo_yin_y4 = 0.00224884, parameter real lo_yin_y5 = 0.000387027,
-    parameter real lo_yin_e1 = 0.981433, parameter real lo_yin_e2 = 1.10992, parameter real lo_yin_e3 = 0.458644,
-    parameter real lo_yin_e4 = 0.105178, parameter real lo_yin_e5 = 0.000119757,
-    parameter real lo_nf_db = 4.62787,
-    parameter real lo_iip3_dbm = -1.36019,
+    parameter real lo_s1_k = -0.0920377,
+    parameter real lo_s1_z1_re = 0.0467031, parameter real lo_s1_z1_im = 0.581952,
+    parameter real lo_s1_z2_re = 0.0467031, parameter real lo_s1_z2_im = -0.581952,
+    parameter real lo_s1_z3_re = -1013.82, parameter real lo_s1_z3_im = 0,
+    parameter real lo_s1_z4_re = -54.3706, parameter real lo_s1_z4_im = 0,
+    parameter real lo_s1_p1_re = -0.544208, parameter real lo_s1_p1_im = 1.09859,
+    parameter real lo_s1_p2_re = -0.544208, parameter real lo_s1_p2_im = -1.09859,
+    parameter real lo_s1_p3_re = -359.446, parameter real lo_s1_p3_im = 0,
+    parameter real lo_s1_p4_re = -2.34528, parameter real lo_s1_p4_im = 0,
+    parameter real lo_s2_k = 0.0873603,
+    parameter real lo_s2_z1_re = -26.7282, parameter real lo_s2_z1_im = 0,
+    parameter real lo_s2_z2_re = -0.463071, parameter real lo_s2_z2_im = 0,
+    parameter real lo_s2_z3_re = -0.00966518, parameter real lo_s2_z3_im = 0,
+    parameter real lo_s2_z4_re = 55.0474, parameter real lo_s2_z4_im = 0,
+    parameter real lo_s2_p1_re = -11.9219, parameter real lo_s2_p1_im = 5.44593,
+    parameter real lo_s2_p2_re = -11.9219, parameter real lo_s2_p2_im = -5.44593,
+    parameter real lo_s2_p3_re = -1.93192, parameter real lo_s2_p3_im = 3.11021,
+    parameter real lo_s2_p4_re = -1.93192, parameter real lo_s2_p4_im = -3.11021,
+    parameter real lo_yin_y0 = 0.000283865, parameter real lo_yin_y1 = 0.0264002, parameter real lo_yin_y2 = 0.0209053,
+    parameter real lo_yin_y3 = 0.0134855, parameter real lo_yin_y4 = 0.00316374, parameter real lo_yin_y5 = 0.000696356,
+    parameter real lo_yin_e1 = 1.02809, parameter real lo_yin_e2 = 1.23542, parameter real lo_yin_e3 = 0.528417,
+    parameter real lo_yin_e4 = 0.155193, parameter real lo_yin_e5 = 0.000210357,
+    parameter real lo_nf_db = 4.5046,
+    parameter real lo_iip3_dbm = -0.679913,
 
     // Time constant of the move between the two chains. It is not fitted: the
     // transistors settle within about 2 ns, and 0.7 ns gives the model the same
@@ -85,23 +88,23 @@ module dobra_lna_core_model #(
     parameter real gain_tau_ns = 0.7,
 
     // LNA off: rf_out over rf_in at 4 GHz
-    parameter real off_gain = 0.0247993,
+    parameter real off_gain = 0.00334662,
 
     // test path at 4 GHz: tnode over test_tone, read as the tester's open-circuit peak
     // behind 50 ohm (35.6 mV for -25 dBm), effective C_T, tnode's share with the clamp on
-    parameter real tnode_gain = 0.769562,
-    parameter real c_test = 1.05947e-13,
-    parameter real clamp_gain = 0.0912418,
+    parameter real tnode_gain = 0.75719,
+    parameter real c_test = 1.06277e-13,
+    parameter real clamp_gain = 0.0912385,
 
     // detectors: tone-off levels (V), square-law gains (V/V^2), settling (ns)
-    parameter real ref_level = 0.222304,
-    parameter real out_level = 0.222304,
-    parameter real ref_k = 2.20125,
-    parameter real out_k = 2.2716,
-    parameter real ref_tau_ns = 1.74478,
-    parameter real out_tau_ns = 8.78469,
+    parameter real ref_level = 0.222382,
+    parameter real out_level = 0.222382,
+    parameter real ref_k = 2.15657,
+    parameter real out_k = 2.19115,
+    parameter real ref_tau_ns = 1.66443,
+    parameter real out_tau_ns = 8.48286,
     parameter real atest_tau_ns = 6.0,
-    parameter real vmon_level = 0.580453,
+    parameter real vmon_level = 0.577898,
 
     // reading noise at ATEST, from the detector_noise bench at tt: flicker at 1 kHz and
     // white, V/sqrt(Hz)

@@ -27,13 +27,9 @@ proc run_folder {run bench corner {suffix ""}} {
     return $folder
 }
 
-# run folder of a bench at a corner in low gain (its 'at' suffix starts with gain_lo)
+# run folder of a bench at a corner in low gain, 2 nH wire
 proc low_gain_folder {run bench corner} {
-    set found [glob -nocomplain -type d [file join $run spec $bench ${corner}_gain_lo_1*]]
-    if {[llength $found] != 1} {
-        fail "expected one low-gain run folder of $bench at $corner, found [llength $found]"
-    }
-    return [lindex $found 0]
+    return [run_folder $run $bench $corner _gain_lo_1]
 }
 
 proc need_file {path} {
@@ -135,7 +131,7 @@ foreach corner $corners colour $colours {
     }
 }
 set script [header [file join $out nf.png] {Noise figure, extracted core (dashed: low gain)} {frequency (GHz)} {NF (dB)}]
-append script "set key top left\nset yrange \[0:6.5\]\n"
+append script "set key bottom right\nset yrange \[0:6.5\]\n"
 append script "set arrow from 3.1,6 to 4.8,6 nohead dt 2 lw 2 lc rgb 'black'\nplot [join $lines {, }]\n"
 gnuplot $script
 foreach corner $corners {
@@ -161,7 +157,8 @@ close $handle
 set script [header [file join $out infer.png] {Inferred gain and S21 at 4 GHz, extracted core} \
     {corner} {gain (dB)}]
 append script "set key top left\nset yrange \[0:25\]\nset xrange \[-0.5:4.5\]\nset style fill solid 0.8\nset boxwidth 0.18\n"
-append script "plot '$data' using (\$1-0.27):3:xtic(2) with boxes lc rgb '#1f4e9a' title 'S21 (-40 dBm probe tone)', "
+append script "plot '$data' using 1:(0):xtic(2) with points ps 0 notitle, "
+append script "'$data' using (\$1-0.27):3 with boxes lc rgb '#1f4e9a' title 'S21 (-40 dBm probe tone)', "
 append script "'$data' using (\$1-0.09):4 with boxes lc rgb '#e08020' title 'inferred (-25 dBm tone)', "
 append script "'$data' using (\$1+0.09):5 with boxes lc rgb '#7fa6d9' title 'S21, low gain', "
 append script "'$data' using (\$1+0.27):6 with boxes lc rgb '#f0c080' title 'inferred, low gain'\n"
