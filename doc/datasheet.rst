@@ -520,9 +520,8 @@ det_flicker_1k, det_white   detector reading noise                              
 A stage fit may put a spare pole in the right half-plane, far above 10 GHz. The fit then mirrors it
 to the left, which keeps its magnitude, and fits the zeros again to take up its phase (the bench
 prints how many poles it mirrored). The defaults in the file are typical values for a run that
-sets none. The high-gain and test-path defaults come from an extracted run at tt, and the
-low-gain defaults from the schematic run at tt of commit 4f570d6, because the divider was not yet
-drawn.
+sets none. They are the model bench's fit at tt on the extracted core in the sign-off run of commit
+b9b2c16, written into the file by ``make model-defaults`` (scripts/model_defaults.tcl).
 
 ``scripts/model.tcl`` is the model bench. At each corner it simulates the blocks of the extracted
 core in both gains, fits the parameters, runs the model in Icarus on a 4 GHz tone in each gain,
@@ -533,7 +532,7 @@ after a change of gain (settle_ns). The records below come from ``make model-rec
 takes the parameters that the model bench wrote at each corner.
 
 
-From ``make model-records`` on commit b22364f (model parameters from the extracted core at each
+From ``make model-records`` on commit 3fa00fa (model parameters from the extracted core at each
 corner, 2 nH wire). Gain is the small-signal S21 at 4 GHz, P1dB is the input power at which the
 model's gain has fallen by 1 dB, and the last three columns are the inferred gain less S21 with the
 committed K_cal, at the three wires.
@@ -541,39 +540,39 @@ committed K_cal, at the three wires.
 .. code-block:: text
 
     corner        gain    P1dB       G_inf - S21 at 1.5 nH  2.0 nH  2.5 nH
-    tt            16.30   -15.8 dBm  -1.22                  -0.14   +0.94
-    ss_hot        14.85   -15.4 dBm  -0.02                  +1.06   +2.14
-    ss_cold       15.85   -18.3 dBm  -0.06                  +1.02   +2.10
-    ff_cold       18.29   -15.9 dBm  -2.51                  -1.43   -0.35
-    ff_cold_high  17.40   -19.1 dBm  -0.16                  +0.92   +2.00
+    tt            16.60   -16.4 dBm  -1.19                  -0.11   +0.98
+    ss_hot        15.51   -16.5 dBm  -0.06                  +1.02   +2.10
+    ss_cold       16.32   -19.4 dBm  -0.07                  +1.01   +2.09
+    ff_cold       18.26   -15.6 dBm  -2.36                  -1.28   -0.20
+    ff_cold_high  18.00   -19.2 dBm  -0.08                  +1.00   +2.08
 
-The model's inferred gain at 2 nH agrees with the transistor infer bench to 0.2 dB at every corner
-(for example +1.02 dB against +1.22 dB at ss_cold). The same run gives S21 at 1, 3, 4, 6 and 10 GHz
-of -12.0, 14.8, 16.3, 11.0 and -6.7 dB at tt.
+The model's inferred gain at 2 nH follows the transistor infer bench's corner terms (for example
++1.01 dB at ss_cold, where the infer bench of the results table's run read +1.15 dB). The same
+run gives S21 at 1, 3, 4, 6 and 10 GHz of -12.7, 15.0, 16.6, 11.5 and -5.4 dB at tt.
 
 The model's noise figure is fitted at 4 GHz only. Away from 4 GHz it follows the input network
 alone: at tt it reads 3.75 dB at 3.5 GHz and 2.96 dB at 4.5 GHz, where the transistors' .noise gives
 about 3.3 and 3.2 dB. Use the noise figure curve for the band.
 
-The low-gain mode's table comes from ``make model-records MODEL_FLAGS=--schematic`` on commit
-4f570d6, with the model bench on the schematic of lna_top at each corner (2 nH wire), because the
-divider's layout was not drawn at that commit. It has not been run on the extracted core yet. S21
-and the step are the model's at 4 GHz, with the transistors' step from the same run, and the error
-is the model's low-gain S21 against the transistors'. NF and IIP3 are the block figures that the
-model takes (.noise and the -30 dBm two-tone run), and P1dB is the model's.
+The low-gain mode's table comes from the same ``make model-records`` run on commit 3fa00fa, with the
+model bench on the extracted core at each corner (2 nH wire). S21 and the step are the model's at
+4 GHz, with the transistors' step from the same run, and the error is the model's low-gain S21
+against the transistors'. NF and IIP3 are the block figures that the model takes (.noise at 4 GHz
+and the bench's own -30 dBm two-tone run), and P1dB is the model's.
 
 .. code-block:: text
 
     corner        S21 high  S21 low  step   transistors  error     NF low   IIP3 low    P1dB low
-    tt            15.49     10.16    5.33   5.33         0.005 dB  4.63 dB  -1.36 dBm   -11.1 dBm
-    ss_hot        14.35      9.12    5.24   5.24         0.025     5.60     -1.02       -10.8
-    ss_cold       15.33      9.91    5.42   5.42         0.009     3.94     -3.50       -13.3
-    ff_cold       17.09     11.71    5.37   5.37         0.001     3.43     -1.59       -11.3
-    ff_cold_high  16.71     11.12    5.59   5.59         0.001     3.28     -4.98       -14.7
+    tt            16.60     10.93    5.68   5.71         0.034 dB  4.50 dB  -0.68 dBm   -10.4 dBm
+    ss_hot        15.52     10.36    5.16   5.30         0.147     5.34     +0.02       -9.7
+    ss_cold       16.33     10.30    6.03   6.04         0.014     3.93     -3.40       -13.2
+    ff_cold       18.26     12.54    5.72   5.77         0.046     3.27     -1.64       -11.4
+    ff_cold_high  18.00     11.37    6.64   6.35         0.289     3.19     -5.06       -14.8
 
-In high gain the same runs give s21_error_db of 0.0004 to 0.022 dB. In low gain the band record
-gives S21 at 1, 3, 4, 6 and 10 GHz of -19.8, 8.1, 10.2, 7.3 and -7.9 dB at tt. Its noise figure
-away from 4 GHz follows the input network, as in high gain.
+The low-gain stage 1 is what the model fits worst, because d1 moves between the modes (see
+Low-gain mode), and at ff_cold_high its fit error gives the table's largest error. In low gain the
+band record gives S21 at 1, 3, 4, 6 and 10 GHz of -17.5, 8.7, 10.9, 6.4 and -9.4 dB at tt. Its noise
+figure away from 4 GHz follows the input network, as in high gain.
 
 Limits of the design
 --------------------
