@@ -985,8 +985,9 @@ shunt also loads d1 through C_C, by C_C^2 / (2 (C_C + C_g2)) more for a 6 dB ste
 0.12 pF, is M2's gate with its wiring). With the old 1 pF C_C that was 0.45 pF, more than the
 whole 0.4 pF C_L of the d1 tank, so C_C went down to 0.65 pF (18 um square), which costs about
 0.6 dB of high gain. C_D (0.3 pF) is switched onto d1 in high gain by MSD and stands for the
-divider's extra load, and C_L is gone from stage 1. d1 then sees about the same capacitance in both
-modes, and S11 moves by under 0.3 dB between them. RHG and RHD hold the switch nodes at VSS when
+divider's extra load, and C_L is gone from stage 1. On the schematic d1 then saw about the same
+capacitance in both modes, and S11 moved by under 0.3 dB between them (the drawn C_D is smaller,
+see "Low-gain mode: sign-off"). RHG and RHD hold the switch nodes at VSS when
 their switches are off, so neither C_SW nor C_D changes its DC voltage on a gain change and g2
 sees only the switches' charge. No gate is switched onto vbc or vb2, so design review finding 15
 does not arise here.

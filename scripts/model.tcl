@@ -245,8 +245,8 @@ if {[catch {
     lassign [fit_gain high "" ""] numerator denominator
     fit_gain low lo_ _lo
 
-    # Stage 1 and the input move a little with the divider (through C_C and
-    # d1's load), which this shows against their fit errors.
+    # Stage 1 and the input move with the divider, because C_D is smaller than
+    # the divider's load on d1; this shows how far, against their fit errors.
     puts [format "stage1_lo_shift_db = %.5f" [shift_db $high(h1) $low(h1)]]
     puts [format "input_lo_shift_db = %.5f" [shift_db $high(yin) $low(yin)]]
 

@@ -67,7 +67,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -360 380 0 0 {name=CSW model=cap_mim_m3_1 W=21
 C {lab_pin.sym} -360 350 0 0 {name=l20 lab=g2}
 C {lab_pin.sym} -360 410 0 0 {name=l21 lab=divider}
 T {C_SW 0.9 pF: with M2's gate it
-takes g2 down about 5 to 6 dB} -340 420 0 0 0.18 0.18 {}
+takes g2 about 3.4 dB down against d1,
+and d1's own fall makes up the step} -340 420 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 380 0 0 {name=MSW L=0.15 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 380 0 0 {name=l22 lab=low}
 C {lab_pin.sym} -180 350 0 1 {name=l23 lab=divider}
@@ -91,9 +92,9 @@ C {lab_pin.sym} 200 350 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 200 410 0 0 {name=l30 lab=complement}
 T {C_D 0.19 pF, on in high gain: it stands
 for part of the divider's load on d1.
-Smaller than a full match, which lifts
-the high gain; ff_cold's S11 at 2.5 nH
-sets how small} 220 420 0 0 0.18 0.18 {}
+A full match costs low-gain NF at
+ss_hot (6.7 dB); ff_cold's S11 at
+2.5 nH sets how small} 220 420 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 380 0 0 {name=MSD L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 380 0 0 {name=l31 lab=high}
 C {lab_pin.sym} 380 350 0 1 {name=l32 lab=complement}
