@@ -54,12 +54,12 @@ carry the inductors' ends, the RF ports, the test pins, the controls and the VDD
 Ports
 -----
 
-==========  =========  ======  ===================================================================
+==========  =========  ======  =============================================================================
 Port        Direction  Domain  Function
-==========  =========  ======  ===================================================================
+==========  =========  ======  =============================================================================
 RF_IN       in         VDDA    RF input, after the pad
 RF_OUT      out        VDDA    to the mixer input, AC coupled
-TEST_IN     in         VDDA    the test node, driven by the tester's tone through 50 ohm
+TEST_IN     in         VDDA    the test node, driven by the tester's tone through 50 ohm, with 300 fF of pad
 ATEST       out        VDDA    analog test pin, at most 5 pF of tester load
 CLK         in         VDDD    tester clock, at most 50 MHz, weak pull-down
 RST_N       in         VDDD    asynchronous assert, synchronous release, weak pull-down
@@ -71,22 +71,22 @@ STATE[2:0]  out        VDDD    the current test state, for the tester's log
 VDDA        supply             analog supply
 VDDD        supply             supply of the sequencer and its pin buffers
 VSS         supply             ground
-==========  =========  ======  ===================================================================
+==========  =========  ======  =============================================================================
 
 Operating conditions
 --------------------
 
-==================================  ==========================================================
+==================================  ===========================================================================================
 Condition                           Range
-==================================  ==========================================================
+==================================  ===========================================================================================
 VDDA, VDDD                          1.71 to 1.89 V, in any order
 Temperature                         -40 to 85 C
 Source                              50 ohm through a 1.5 to 2.5 nH bond wire and a 300 fF pad
 Load                                50 ohm in parallel with 150 fF (mixer input)
-Test tone                           -25 dBm (-28.4 to -20 dBm) at 4 GHz from 50 ohm into TEST_IN
+Test tone                           -25 dBm (-28.4 to -20 dBm) at 4 GHz from 50 ohm into TEST_IN, with 300 fF of pad at the pin
 Tester clock                        at most 50 MHz
 ATEST load                          at most 5 pF
-==================================  ==========================================================
+==================================  ===========================================================================================
 
 The corners simulated are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C),
 ff_cold (1.89 V, -40 C) and ff_cold_high (1.89 V, -40 C). ss corners take the resistors and MIM
@@ -703,11 +703,15 @@ commit 2171c65, with lna_bias and atest_mux then still schematics, see the desig
 0.1 dB at every corner, so the inferred gain does not depend on the tone's exact level and K_cal
 holds. At -25 dBm the reference steps by 1.33 mV (ss_hot) to 2.35 mV (ff_cold_high), and the range
 is where the slowest and the fastest corner stay inside infer.tcl's window. The lower end is set by
-the reading noise of the reference step and the upper end by the detectors leaving square law. A
-weaker tone costs reach at the floor. A die at 7 dB clears the 50 uV floor rule only with a
-reference step of about 1.1 mV or more, so at ss_hot a tone more than 0.9 dB under -25 dBm makes
-such a die read as no gain (a fail, never a pass), and the reading noise at the floor grows in
-proportion as the tone falls.
+the reading noise of the reference step and the upper end by the detectors leaving square law. These
+steps and this range are for 300 fF of pad at TEST_IN. With less capacitance at the pin the tone
+there is larger and so is the reference step, so the upper end of the range falls: with TEST_IN
+bare, driven by the tester's 50 ohm alone, a -20 dBm tone takes the reference step at ff_cold_high
+above the window and a good die is refused. Both steps follow the tone at the pin, so the pin's load
+does not move their ratio or the inferred gain. A weaker tone costs reach at the floor. A die at 7
+dB clears the 50 uV floor rule only with a reference step of about 1.1 mV or more, so at ss_hot a
+tone more than 0.9 dB under -25 dBm makes such a die read as no gain (a fail, never a pass), and the
+reading noise at the floor grows in proportion as the tone falls.
 
 **Bond wire.** G_inf/S21 = jwC_T(50 ohm + jwL_bond)/2, so the tester reads S21 through the bond
 wire that the board presents. K_cal is taken with 2 nH. For another wire, add

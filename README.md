@@ -51,7 +51,7 @@ The top cell places and wires the five cells as Floorplan of the core describes,
 |---|---|---|---|
 | RF_IN | in | VDDA | RF input, after the pad |
 | RF_OUT | out | VDDA | to the mixer input, AC coupled |
-| TEST_IN | in | VDDA | the test node, driven by the tester's tone through 50 ohm |
+| TEST_IN | in | VDDA | the test node, driven by the tester's tone through 50 ohm, with 300 fF of pad |
 | ATEST | out | VDDA | analog test pin, at most 5 pF of tester load |
 | CLK | in | VDDD | tester clock, at most 50 MHz, weak pull-down |
 | RST_N | in | VDDD | asynchronous assert, synchronous release, weak pull-down |
