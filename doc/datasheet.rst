@@ -703,15 +703,15 @@ commit 2171c65, with lna_bias and atest_mux then still schematics, see the desig
 0.1 dB at every corner, so the inferred gain does not depend on the tone's exact level and K_cal
 holds. At -25 dBm the reference steps by 1.33 mV (ss_hot) to 2.35 mV (ff_cold_high), and the range
 is where the slowest and the fastest corner stay inside infer.tcl's window. The lower end is set by
-the reading noise of the reference step and the upper end by the detectors leaving square law. These
-steps and this range are for 300 fF of pad at TEST_IN. With less capacitance at the pin the tone
-there is larger and so is the reference step, so the upper end of the range falls: with TEST_IN
-bare, driven by the tester's 50 ohm alone, a -20 dBm tone takes the reference step at ff_cold_high
-above the window and a good die is refused. Both steps follow the tone at the pin, so the pin's load
-does not move their ratio or the inferred gain. A weaker tone costs reach at the floor. A die at 7
-dB clears the 50 uV floor rule only with a reference step of about 1.1 mV or more, so at ss_hot a
-tone more than 0.9 dB under -25 dBm makes such a die read as no gain (a fail, never a pass), and the
-reading noise at the floor grows in proportion as the tone falls.
+the reading noise of the reference step and the upper end by the detectors leaving square law. The
+steps and the range above hold for 300 fF of pad at TEST_IN. With less capacitance at the pin the
+tone there is larger, and so is the reference step, so the upper end of the range falls: with
+TEST_IN bare, driven by the tester's 50 ohm alone, a -20 dBm tone takes the reference step at
+ff_cold_high above the window and a good die is refused. The pin's load scales both steps alike and
+does not move the inferred gain. A weaker tone costs reach at the floor. A die at 7 dB clears the 50
+uV floor rule only with a reference step of about 1.1 mV or more, so at ss_hot a tone more than 0.9
+dB under -25 dBm makes such a die read as no gain (a fail, never a pass), and the reading noise at
+the floor grows in proportion as the tone falls.
 
 **Bond wire.** G_inf/S21 = jwC_T(50 ohm + jwL_bond)/2, so the tester reads S21 through the bond
 wire that the board presents. K_cal is taken with 2 nH. For another wire, add
