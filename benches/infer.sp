@@ -14,11 +14,12 @@ vddd vddd 0 {vddd}
 
 * RF input terminated in 50 ohm through the package, as on the load board
 * Before the test pass two -40 dBm probe bursts measure |S21| at 4 GHz between
-* 50 ohm terminations, in high gain from 20 to 80 ns and with GAIN_LO high from
-* 180 to 240 ns. ngspice runs the Icarus co-simulation only once per deck, so
-* S21 comes from this transient and not from a second analysis.
+* 50 ohm terminations, in high gain from 40 to 80 ns and with GAIN_LO high from
+* 200 to 240 ns, each read over its last 20 ns (80 periods). ngspice runs the
+* Icarus co-simulation only once per deck, so S21 comes from this transient
+* and not from a second analysis.
 brf rf_emf 0 v = {probe_emf} * sin(2*pi*ftone*time)
-+ * ((time > 20n ? 1 : 0) * (time < 80n ? 1 : 0) + (time > 180n ? 1 : 0) * (time < 240n ? 1 : 0))
++ * ((time > 40n ? 1 : 0) * (time < 80n ? 1 : 0) + (time > 200n ? 1 : 0) * (time < 240n ? 1 : 0))
 rsrc rf_emf rf_pkg 50
 lbond rf_pkg rf_in {lbond}
 cpad rf_in 0 300f
@@ -37,15 +38,16 @@ rgain gain_src gain_lo 50
 vtest test_src 0 pwl(0 0 260n 0 261n {vddd})
 rtest test_src test_en 50
 
-* The tester turns its tone on 170 ns after TONE_REQ rises, the latest that
-* the sequencer allows (SETTLE less 150 ns), and off 35 ns after it falls.
-* Every reading then comes at the latest tone, and the run carries about a
-* third less of the 4 GHz tone, which sets its length.
+* The tester turns its tone on 240 ns after TONE_REQ rises, 80 ns before READY
+* and 70 ns later than the datasheet allows a tester (SETTLE less 150 ns), so
+* the detectors get less time to settle than on any tester in the datasheet's
+* terms. It turns the tone off 35 ns after TONE_REQ falls. The 4 GHz tone sets
+* the time step, and each pair carries 195 ns of it.
 atone_adc [tone_req] [tone_req_d] tone_adc
 atone_delay tone_req_d tone_gate_d tone_delay
 atone_dac [tone_gate_d] [tone_gate] tone_dac
 .model tone_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
-.model tone_delay d_buffer(rise_delay=170n fall_delay=35n)
+.model tone_delay d_buffer(rise_delay=240n fall_delay=35n)
 .model tone_dac dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 btone tester_emf 0 v = {tone_emf} * sin(2*pi*ftone*time) * (v(tone_gate) > 0.5 ? 1 : 0)
 rtone tester_emf test_in 50
@@ -77,12 +79,12 @@ save v(atest) v(ready) v(vddd) v(rf_out) v(rf_emf)
 tran 10p 4.045u 0 100p
 
 * S21 from the last 30 ns of each probe burst, in normal mode
-meas tran probe_out pp v(rf_out) from=50n to=80n
-meas tran probe_in pp v(rf_emf) from=50n to=80n
+meas tran probe_out pp v(rf_out) from=60n to=80n
+meas tran probe_in pp v(rf_emf) from=60n to=80n
 let s21_db = 20*log10(2*probe_out/probe_in)
 echo "s21_db = $&s21_db"
-meas tran probe_lo_out pp v(rf_out) from=210n to=240n
-meas tran probe_lo_in pp v(rf_emf) from=210n to=240n
+meas tran probe_lo_out pp v(rf_out) from=220n to=240n
+meas tran probe_lo_in pp v(rf_emf) from=220n to=240n
 let s21_lo_db = 20*log10(2*probe_lo_out/probe_lo_in)
 echo "s21_lo_db = $&s21_lo_db"
 

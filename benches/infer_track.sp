@@ -19,9 +19,9 @@ vddd vddd 0 {vddd}
 xcore rf_in rf_out test_in atest lna_off det_on sel_bias sel_ref sel_out atest_dis tnode_free 0 vdda 0 lna_core
 
 * RF input terminated in 50 ohm through the package; a -40 dBm probe tone
-* from 20 to 80 ns measures S21 in normal mode, and vac drives the AC runs
+* from 40 to 80 ns measures S21 in normal mode, and vac drives the AC runs
 brf rf_mid 0 v = {probe_emf} * v(probe_envelope) * sin(2*pi*ftone*time)
-vprobe probe_envelope 0 pwl(0 0 20n 0 20.1n 1 80n 1 80.1n 0)
+vprobe probe_envelope 0 pwl(0 0 40n 0 40.1n 1 80n 1 80.1n 0)
 vac rf_emf rf_mid dc 0 ac 1
 rsrc rf_emf rf_pkg 50
 lbond rf_pkg rf_in {lbond}
@@ -33,10 +33,9 @@ cload rf_out 0 150f
 
 * Test states as the sequencer steps them at 50 MHz: BIAS_MON from 100 ns,
 * then REF, OUT and OFF, each a 40 ns discharge, a tone-off half of 400 ns
-* and a tone-on half of 400 ns. The tester here turns its tone on as late as
-* the test allows (170 ns into a tone-on half, SETTLE less 150 ns) and off
-* 35 ns into the next half. Every reading then comes at the latest tone, and
-* the run carries a third less of the 4 GHz tone, which sets its length.
+* and a tone-on half of 400 ns. The tester here turns its tone on as the infer
+* bench's does, 240 ns into a tone-on half (80 ns before READY, later than the
+* datasheet's SETTLE less 150 ns), and off 35 ns into the next half.
 vlna_off lna_off_drive 0 pwl(0 0 2180n 0 2181n {vddd})
 vdet_on det_on_drive 0 pwl(0 0 100n 0 101n {vddd})
 vtnode_free tnode_free_drive 0 pwl(0 0 100n 0 101n {vddd})
@@ -45,8 +44,8 @@ vsel_ref sel_ref_drive 0 pwl(0 0 540n 0 541n {vddd} 1340n {vddd} 1341n 0)
 vsel_out sel_out_drive 0 pwl(0 0 1380n 0 1381n {vddd} 2180n {vddd} 2181n 0 2220n 0 2221n {vddd})
 vatest_dis atest_dis_drive 0 pwl(0 0 500n 0 501n {vddd} 540n {vddd} 541n 0
 + 1340n 0 1341n {vddd} 1380n {vddd} 1381n 0 2180n 0 2181n {vddd} 2220n {vddd} 2221n 0)
-vtone tone_envelope 0 pwl(0 0 1110n 0 1110.1n 1 1375n 1 1375.1n 0 1950n 0 1950.1n 1
-+ 2215n 1 2215.1n 0 2790n 0 2790.1n 1)
+vtone tone_envelope 0 pwl(0 0 1180n 0 1180.1n 1 1375n 1 1375.1n 0 2020n 0 2020.1n 1
++ 2215n 1 2215.1n 0 2860n 0 2860.1n 1)
 btone tester_emf 0 v = {tone_emf} * v(tone_envelope) * sin(2*pi*ftone*time)
 rtone tester_emf test_in 50
 ctest test_in 0 300f
@@ -108,8 +107,8 @@ save v(atest) v(rf_out) v(rf_emf)
 tran 10p 3005n 0 100p
 
 * S21 from the probe tone, as the infer bench takes it
-meas tran probe_out pp v(rf_out) from=50n to=80n
-meas tran probe_in pp v(rf_emf) from=50n to=80n
+meas tran probe_out pp v(rf_out) from=60n to=80n
+meas tran probe_in pp v(rf_emf) from=60n to=80n
 let s21_db = 20*log10(2*probe_out/probe_in)
 echo "s21_db = $&s21_db"
 
