@@ -837,8 +837,8 @@ efd4f38 took 250 to 280 s of one core a corner, about 22 minutes for the five co
 6.5 minutes for each run of the infer bench. On the whole core's extraction the five runs took 320
 to 425 s each in CI, and signoff starts them last, after every row of the specification, so they
 ran on their own at the end of the spec group (see "The whole core in sign-off"). The bench's tester
-now turns its tone on 170 ns into each tone-on half, the latest that the test allows, and off 35 ns
-into the next half, which takes a third of the 4 GHz tone out of the run. ``signoff sim
+then turned its tone on 170 ns into each tone-on half, the latest that the test allows, and off 35 ns
+into the next half (80 ns before READY since "Infer runs against the bench's time limit"), which takes a third of the 4 GHz tone out of the run. ``signoff sim
 signoff/dobra_lna.toml infer_track --corner tt,ss_cold`` with the bench of commit e0b9a79 took
 252 s for the two runs side by side, and moved gain_error_db from 0.1222 to 0.1266 dB (tt) and from
 1.2626 to 1.2680 dB (ss_cold) against the CI run of commit 18127ad.
@@ -1143,10 +1143,11 @@ OUTLO and fell again. On the schematic at tt (``signoff sim signoff/dobra_lna.to
 --schematic``, commit 17c3545) it gave 15.48 dB with both checks passed.
 
 **Infer bench run time.** The 4 GHz tone sets the time step, so the length of the run follows the
-time the tone is on. The tester in the infer bench now delays TONE_REQ by 170 ns on its rising edge
+time the tone is on. The tester in the infer bench then delayed TONE_REQ by 170 ns on its rising edge
 (the latest that the test allows, SETTLE less 150 ns) and by 35 ns on its falling edge, through an
-XSPICE buffer on the tester's side. Every reading then comes at the latest tone, and each pair
-carries 265 ns of tone instead of about 400 ns. Before the pass two -40 dBm probe bursts give S21,
+XSPICE buffer on the tester's side. Every reading then came at the latest tone, and each pair
+carried 265 ns of tone instead of about 400 ns (see "Infer runs against the bench's time limit" for
+the later timing). Before the pass two -40 dBm probe bursts give S21,
 in high gain (20 to 80 ns) and with GAIN_LO high from 80 to 240 ns (burst from 180 ns), each read
 over its last 30 ns. The run stops 15 ns after the last READY window. Wall time of ``signoff sim
 signoff/dobra_lna.toml infer --corner tt --samples 0`` on this machine with other simulations
@@ -1352,3 +1353,49 @@ the model's low-gain S21 at 4 GHz stood 0.289 dB from the transistors there, aga
 0.147 dB at the other corners. The row allows 0.5 dB. The model's parameter defaults were then
 written from that run's tt fit (``tclsh scripts/model_defaults.tcl`` on its model_params.txt), so
 an unfitted model now has the drawn divider's step.
+
+Infer runs against the bench's time limit
+-----------------------------------------
+
+**An infer run timed out.** ``.ci/run`` on a fresh clone of commit 3368720 (empty HOME, 8 cores)
+failed: the infer run of mismatch sample 4 at tt had not finished after the bench's 30 minutes, so
+gain_inferred_mismatch had no value. The run of commit e1bba89 on the same machine had passed with
+that run at 1795 s. The machine was about three times slower than the one the benches were timed
+on: the other infer runs took 1427 to 1672 s, against 505 s at most in the run of commit b9b2c16,
+and the core's netlists and the infer bench were the same. The 4 GHz tone sets the time step, so
+the length of a run follows the tone's time in it: each of the four pairs carried 265 ns of tone
+(from 170 ns after TONE_REQ to 35 ns after it fell) and the two probe bursts 60 ns each.
+
+**Fix.** The bench's tester now turns its tone on 240 ns after TONE_REQ rises, 80 ns before READY
+and 70 ns later than the datasheet allows a tester, and still off 35 ns after TONE_REQ falls. The
+detectors settle in at most 65.8 ns to 1 % (settle_ref, ss_hot), so the window that starts 90 ns
+after the tone still reads a settled step, with less time than any tester in the datasheet's terms
+gives it. Each pair carries 195 ns of tone, and the probe bursts last 40 ns and are read over their
+last 20 ns (80 periods). The tracking bench takes the same timing (commit 8ad6b5d).
+
+``signoff sim signoff/dobra_lna.toml infer --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_high
+--samples 0 -j 5`` with that bench, in a clone of commit 3368720 on the same machine and beside six
+other infer runs, against the CI run of commit 3368720 (error in dB, high gain / low gain):
+
+.. code-block:: text
+
+    corner        before           after            ref step mV       OUTLO step mV     run
+    tt            0.0206 / 0.0023  0.0162 / 0.0224  1.5656 -> 1.5671  0.1796 -> 0.1808  1542 -> 1233 s
+    ss_hot        1.1032 / 1.0970  1.1118 / 1.1424  1.2944 -> 1.2958  0.1636 -> 0.1655  1433 -> 1184 s
+    ss_cold       1.1468 / 1.3802  1.1499 / 1.3952  1.9074 -> 1.9088  0.2619 -> 0.2630  1488 -> 1129 s
+    ff_cold       1.1806 / 1.0298  1.1796 / 1.0286  2.0178 -> 2.0180  0.2643 -> 0.2644  1427 -> 1126 s
+    ff_cold_high  1.1293 / 1.1320  1.1265 / 1.1460  2.3138 -> 2.3149  0.4104 -> 0.4119  1550 -> 1194 s
+
+The probes' S21 moved by 0.0002 dB at most. The steps grow a little with the later tone, the
+OUTLO and LNA-off steps by about 1 % and 1 uV: a slow part of the detectors' response after the
+tone starts still lowers the reading by about 1 % of the output step over the 70 ns that the
+tone lost. The high-gain error moved by 0.009 dB at most and the low-gain error by up to
+0.045 dB (ss_hot), each towards a larger error, as the stricter timing should. A tone 60 ns before
+READY (tt and ss_hot only) moved the low-gain error further, to 0.0388 and 1.1724 dB, and saved
+little more time, so 80 ns was kept.
+
+The tracking bench with the same timing (``signoff sim signoff/dobra_lna.toml infer_track`` at the
+five corners, ``-j 5``, in the same clone) moved gain_error_db from 0.0623 to 0.1011 (tt), 1.1375
+to 1.1882 (ss_hot), 1.3858 to 1.4062 (ss_cold), 0.8379 to 0.8253 (ff_cold) and 1.4054 to 1.4223 dB
+(ff_cold_high), the output step growing by about 1 % as in the infer bench, and its runs took 278
+to 325 s against 426 to 540 s in the CI run.
