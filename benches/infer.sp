@@ -78,7 +78,7 @@ save v(atest) v(ready) v(vddd) v(rf_out) v(rf_emf)
 * ngspice otherwise meets at some clock edges.
 tran 10p 4.045u 0 100p
 
-* S21 from the last 30 ns of each probe burst, in normal mode
+* S21 from the last 20 ns of each probe burst
 meas tran probe_out pp v(rf_out) from=60n to=80n
 meas tran probe_in pp v(rf_emf) from=60n to=80n
 let s21_db = 20*log10(2*probe_out/probe_in)

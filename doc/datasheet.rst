@@ -695,9 +695,9 @@ step.
 **Tracking.** The test reads a low die about as accurately as a healthy one. With the gain brought
 down to about 8 dB by the mixer load in the bench, the inferred gain lies within 1.42 dB of S21 at
 every corner (row gain_inferred_floor in the results table, run of commit b452731), most of it C_T's
-corner term. From 17
-to 5 dB of S21 the error moved by 0.26 dB at tt and 0.42 dB at ss_cold (``make infer-track`` on
-commit 2171c65, with lna_bias and atest_mux then still schematics, see the design notes).
+corner term. From 17 to 5 dB of S21 the error moved by 0.26 dB at tt and 0.42 dB at ss_cold (``make
+infer-track`` on commit 2171c65, with lna_bias and atest_mux then still schematics, see the design
+notes).
 
 **Tone level.** The tone may lie anywhere in the range given under Operating conditions, which is
 3.4 dB under and 5.0 dB over -25 dBm. Over that range the ratio of the two steps moves by at most

@@ -835,13 +835,14 @@ gives its gain.
 **CPU time of the row.** ``signoff sim signoff/dobra_lna.toml infer_track --corner C`` on commit
 efd4f38 took 250 to 280 s of one core a corner, about 22 minutes for the five corners, against about
 6.5 minutes for each run of the infer bench. On the whole core's extraction the five runs took 320
-to 425 s each in CI, and signoff starts them last, after every row of the specification, so they
-ran on their own at the end of the spec group (see "The whole core in sign-off"). The bench's tester
-then turned its tone on 170 ns into each tone-on half, the latest that the test allows, and off 35 ns
-into the next half (80 ns before READY since "Infer runs against the bench's time limit"), which takes a third of the 4 GHz tone out of the run. ``signoff sim
-signoff/dobra_lna.toml infer_track --corner tt,ss_cold`` with the bench of commit e0b9a79 took
-252 s for the two runs side by side, and moved gain_error_db from 0.1222 to 0.1266 dB (tt) and from
-1.2626 to 1.2680 dB (ss_cold) against the CI run of commit 18127ad.
+to 425 s each in CI, and signoff starts them last, after every row of the specification, so they ran
+on their own at the end of the spec group (see "The whole core in sign-off"). The bench's tester
+then turned its tone on 170 ns into each tone-on half, the latest that the test allows, and off 35
+ns into the next half, which took a third of the 4 GHz tone out of the run (the tone now comes 80 ns
+before READY, see "Infer runs against the bench's time limit"). ``signoff sim signoff/dobra_lna.toml
+infer_track --corner tt,ss_cold`` with the bench of commit e0b9a79 took 252 s for the two runs side
+by side, and moved gain_error_db from 0.1222 to 0.1266 dB (tt) and from 1.2626 to 1.2680 dB
+(ss_cold) against the CI run of commit 18127ad.
 
 Whole core drawn
 ----------------
@@ -1143,15 +1144,14 @@ OUTLO and fell again. On the schematic at tt (``signoff sim signoff/dobra_lna.to
 --schematic``, commit 17c3545) it gave 15.48 dB with both checks passed.
 
 **Infer bench run time.** The 4 GHz tone sets the time step, so the length of the run follows the
-time the tone is on. The tester in the infer bench then delayed TONE_REQ by 170 ns on its rising edge
-(the latest that the test allows, SETTLE less 150 ns) and by 35 ns on its falling edge, through an
-XSPICE buffer on the tester's side. Every reading then came at the latest tone, and each pair
+time the tone is on. The tester in the infer bench then delayed TONE_REQ by 170 ns on its rising
+edge (the latest that the test allows, SETTLE less 150 ns) and by 35 ns on its falling edge, through
+an XSPICE buffer on the tester's side. Every reading then came at the latest tone, and each pair
 carried 265 ns of tone instead of about 400 ns (see "Infer runs against the bench's time limit" for
-the later timing). Before the pass two -40 dBm probe bursts give S21,
-in high gain (20 to 80 ns) and with GAIN_LO high from 80 to 240 ns (burst from 180 ns), each read
-over its last 30 ns. The run stops 15 ns after the last READY window. Wall time of ``signoff sim
-signoff/dobra_lna.toml infer --corner tt --samples 0`` on this machine with other simulations
-running beside it:
+the later timing). Before the pass two -40 dBm probe bursts gave S21, in high gain (20 to 80 ns) and
+with GAIN_LO high from 80 to 240 ns (burst from 180 ns), each read over its last 30 ns. The run
+stops 15 ns after the last READY window. Wall time of ``signoff sim signoff/dobra_lna.toml infer
+--corner tt --samples 0`` on this machine with other simulations running beside it:
 
 .. code-block:: text
 
@@ -1386,16 +1386,16 @@ other infer runs, against the CI run of commit 3368720 (error in dB, high gain /
     ff_cold       1.1806 / 1.0298  1.1796 / 1.0286  2.0178 -> 2.0180  0.2643 -> 0.2644  1427 -> 1126 s
     ff_cold_high  1.1293 / 1.1320  1.1265 / 1.1460  2.3138 -> 2.3149  0.4104 -> 0.4119  1550 -> 1194 s
 
-The probes' S21 moved by 0.0002 dB at most. The steps grow a little with the later tone, the
-OUTLO and LNA-off steps by about 1 % and 1 uV: a slow part of the detectors' response after the
-tone starts still lowers the reading by about 1 % of the output step over the 70 ns that the
-tone lost. The high-gain error moved by 0.009 dB at most and the low-gain error by up to
-0.045 dB (ss_hot), each towards a larger error, as the stricter timing should. A tone 60 ns before
-READY (tt and ss_hot only) moved the low-gain error further, to 0.0388 and 1.1724 dB, and saved
-little more time, so 80 ns was kept.
+The probes' S21 moved by 0.0002 dB at most. The steps grow a little with the later tone: the
+reference step by 0.01 to 0.11 %, the OUTLO step by 0.04 % (ff_cold) to 1.2 % (ss_hot) and the
+LNA-off step by 0.2 to 1.8 uV. A slow part of the output detector's response after the tone starts
+thus still lowers its reading by up to about 1 % of the step over the 70 ns that the tone lost. The
+high-gain error moved by 0.009 dB at most, either way, and the low-gain error grew at four corners,
+by up to 0.045 dB (ss_hot). A tone 60 ns before READY (tt and ss_hot only) moved the low-gain error
+further, to 0.0388 and 1.1724 dB, and saved little more time, so 80 ns was kept.
 
 The tracking bench with the same timing (``signoff sim signoff/dobra_lna.toml infer_track`` at the
-five corners, ``-j 5``, in the same clone) moved gain_error_db from 0.0623 to 0.1011 (tt), 1.1375
-to 1.1882 (ss_hot), 1.3858 to 1.4062 (ss_cold), 0.8379 to 0.8253 (ff_cold) and 1.4054 to 1.4223 dB
-(ff_cold_high), the output step growing by about 1 % as in the infer bench, and its runs took 278
+five corners, ``-j 5``, in the same clone) moved gain_error_db from 0.0623 to 0.1011 (tt), 1.1375 to
+1.1882 (ss_hot), 1.3858 to 1.4062 (ss_cold), 0.8379 to 0.8253 (ff_cold) and 1.4054 to 1.4223 dB
+(ff_cold_high), the output step growing by 0.3 to 1.2 % as in the infer bench, and its runs took 278
 to 325 s against 426 to 540 s in the CI run.
